@@ -146,14 +146,16 @@ XMQN  QN   VBN  VSS  VSS  sg13_hv_nmos w=2u l=8u
 * XMLC pulls LOW down once W - X exceeds its VGS. W sits one VSG below VIN
 * and X carries the loop current on R_L, so LOW falls at
 * VIN = VSG(XMLD) + VGS(XMLC) + I R_L. The I R_L term is PTAT and offsets the
-* falling gate voltages, so the level stays within 1.82 to 2.03 V (1.91 V at
+* falling gate voltages, so the level stays within 1.84 to 2.01 V (1.91 V at
 * tt_27).
 * R_L is grounded because a resistor string between two MOS that are both
 * off at low VIN floats, and a supply sweep at -40 C stalls on it.
-* The lockout has no hysteresis. Both a quarter unit switched by OK and one
-* switched by ENA gave 0.13 V, but the first stalls ngspice in slow supply
-* ramps and the second in the supply sweep at fs, -40 C. The ready filter
-* still holds ENA low for 0.5 us after every dip of OK.
+* Once OK is high, XMLH shorts the lowest three units of R_L, so the falling
+* level lies 95 to 135 mV below the rising one. The body effect of XMLC adds
+* to the 3 I R step. Outside that band the lockout has one operating point.
+* A switched quarter unit, driven by OK or by ENA, stalled ngspice in
+* earlier versions. The tap switch sits across grounded units instead, so no
+* node floats while it is off.
 
 * loop current into R_L
 * M3 copy, 1 uA in 8u: gm/ID 9 at L=4u tt_27, 0.13 uA/um
@@ -174,6 +176,11 @@ XRL11 RL10 RL11 VSS  rppd w=0.5u l=54u
 XRL12 RL11 RL12 VSS  rppd w=0.5u l=54u
 XRL13 RL12 RL13 VSS  rppd w=0.5u l=54u
 XRL14 RL13 VSS  VSS  rppd w=0.5u l=54u
+
+* hysteresis tap, about 18 kOhm on at VGS 1.8 V, a fifth of the three units
+* VTH 0.59 V and 3.9 uA/um at VGS 1.0 V, L=2u tt_27. At L=0.5u the supply
+* sweep from 0 V stalled at fs, -40 C.
+XMLH  RL11 OK   VSS  VSS  sg13_hv_nmos w=1u l=2u
 
 * VIN side, run only once the bias is ready
 * W then rises after X has settled, so that LOW cannot fall early.
