@@ -29,14 +29,18 @@ Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 set num_threads=1
 * sweep from the top so that every step starts from a running bias
 dc Vsup 3.6 2.2 -0.02
-meas dc vout_high find v(vout) at=3.6
-meas dc vout_low  find v(vout) at=2.2
-let line_reg_mv_per_v = 1000 * abs(vout_high - vout_low) / 1.4
-print vout_high vout_low
-if abs(vout_high - 1.2) < 0.06 & abs(vout_low - 1.2) < 0.06
+
+* whole sweep, not its end points, because VOUT need not be monotonic in VIN
+let points = length(v(vout))
+let vout_max = vecmax(v(vout))
+let vout_min = vecmin(v(vout))
+let error_max = vecmax(abs(v(vout) - 1.2))
+let line_reg_mv_per_v = 1000 * (vout_max - vout_min) / 1.4
+print vout_max vout_min
+if points = 71 & error_max < 0.06
   print line_reg_mv_per_v
 else
-  echo "regulator out of regulation at an end of the sweep"
+  echo "regulator out of regulation within the sweep, or sweep incomplete"
 end
 .endc
 .end
