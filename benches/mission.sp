@@ -44,6 +44,18 @@ let vout_error_mv = 1000 * vecmax(errors)
 print v_noload v_10m v_20m v_supply v_release
 print vout_error_mv
 
+* range after start-up, from EN at 1 us plus the 20 us settling limit; each
+* measure starts from -1, because a failed meas keeps its old value
+let vout_low_v = -1
+let vout_high_v = -1
+meas tran vout_low_v  min v(vout) from=21u to=110u
+meas tran vout_high_v max v(vout) from=21u to=110u
+if vout_low_v > 0 & vout_high_v > 0
+  print vout_low_v vout_high_v
+else
+  echo "mission: VOUT range after start-up not measured"
+end
+
 write mission.raw v(vout)
 .endc
 .end
