@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all tables mission test signoff plots pending clean
+.PHONY: all tables mission test signoff plots crossings pending clean
 
 all: tables test
 
@@ -40,6 +40,11 @@ plots:
 	$(PYTHON) scripts/plot.py mission  $(SIM).mission/spec/mission/tt   doc/img/mission_vout.png
 	$(PYTHON) scripts/plot.py loadstep $(SIM).loadstep/spec/loadstep/tt doc/img/loadstep_vout.png
 	$(PYTHON) scripts/plot.py loop     $(SIM).loop/spec/loop/tt         doc/img/loop_gain.png
+
+# crossing corners, outside CI: each block's shortest bench, one run at a time
+# Misses and failed runs are recorded in the table, not returned as errors.
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@cat signoff/pending
