@@ -325,7 +325,7 @@ def write(path, corners, runs, head, changed, complete):
            f", with uncommitted changes to {', '.join(changed)}."),
         "Every run was one call of signoff sim with the crossings configuration,",
         "one at a time on one core, and its folder is build/crossings/CROSSING/BENCH.",
-        ("Every crossing and bench of the map was run."
+        ("Every crossing and every built bench of the map was run."
          if complete else "Only the crossings and benches listed were run."),
         "The calls are listed below.",
         "",
