@@ -3,9 +3,13 @@
 * iq.sp   supply current, enabled and unloaded
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
+.include cells/ldo_slew.spice
 .include cells/ldo.spice
 
-Vsup  VSUP 0 {vdd}
+* the run starts from every node at zero (uic) with the supply ramping in,
+* because the operating point with the bias disabled does not converge at
+* slow_cold
+Vsup  VSUP 0 pwl(0 0 0.5u {vdd})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
 Vref  VREFS 0 0.6
@@ -18,7 +22,7 @@ Xdut  VIN VOUT VREF EN 0 ldo
 .control
 set num_threads=1
 save i(Vsup) i(Vref) v(vout)
-tran 20n 50u 0 100n
+tran 20n 50u 0 100n uic
 
 * taken after start-up; EN draws nothing in steady state
 meas tran isup avg i(Vsup) from=40u to=50u

@@ -3,10 +3,13 @@
 * loadstep.sp   load transient of the regulated output
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
+.include cells/ldo_slew.spice
 .include cells/ldo.spice
 
-* sources with their impedances
-Vsup  VSUP 0 {vdd}
+* The run starts from every node at zero (uic) with the supply ramping in,
+* because the operating point with the bias disabled does not converge at
+* slow_cold; EN then rises at 1 us as in a real power-up.
+Vsup  VSUP 0 pwl(0 0 0.5u {vdd})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
 Vref  VREFS 0 0.6
@@ -21,14 +24,40 @@ Iload VOUT 0 pwl(0 0 40u 0 41u 20m 80u 20m 81u 0)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xreg.xcore.xota.b1)
-tran 5n 110u 0 20n
+save v(vout) v(vin) v(xdut.xreg.xcore.xota.b1)
+save v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
+tran 5n 110u 0 20n uic
 
 * gate of M5 while VOUT rises, so that a collapsing booster shows
 meas tran b1_min_v min v(xdut.xreg.xcore.xota.b1) from=80u to=90u
 meas tran b1_idle_v avg v(xdut.xreg.xcore.xota.b1) from=75u to=80u
 print b1_min_v b1_idle_v
 
-write loadstep.raw v(vout)
+* ---------------------------------------------------------------------------
+* Driver firings
+* ---------------------------------------------------------------------------
+
+* A driver fires when its gate moves 0.3 V from its idle level towards
+* conduction, which is a few uA in the driver; each edge is counted over the
+* 20 us window that meas.step uses.
+let down_gate = v(xdut.xreg.xcore.xslew.xdrv.b)
+let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+meas tran down_idle avg down_gate from=38u to=39.9u
+meas tran up_idle avg up_gate from=38u to=39.9u
+let down_on = down_gate gt (down_idle + 0.3)
+let up_on = up_gate lt (up_idle - 0.3)
+let count = length(time)
+let down_starts = down_on[1,count-1] gt down_on[0,count-2]
+let up_starts = up_on[1,count-1] gt up_on[0,count-2]
+let later = time[1,count-1]
+let rise_window = (later ge 40u) and (later lt 60u)
+let fall_window = (later ge 80u) and (later lt 100u)
+let pulldown_rise = mean(down_starts and rise_window) * (count - 1)
+let pullup_rise = mean(up_starts and rise_window) * (count - 1)
+let pulldown_fall = mean(down_starts and fall_window) * (count - 1)
+let pullup_fall = mean(up_starts and fall_window) * (count - 1)
+print pulldown_rise pullup_rise pulldown_fall pullup_fall
+
+write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
 .endc
 .end

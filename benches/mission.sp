@@ -3,13 +3,16 @@
 * mission.sp   whole-regulator mission profile
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
+.include cells/ldo_slew.spice
 .include cells/ldo.spice
 
 * supply step goes to the other end of the 2.2 to 3.6 V range
 .param vother = {vdd > 2.9 ? 2.2 : 3.6}
 
-* sources with their impedances
-Vsup  VSUP 0 pwl(0 {vdd} 70u {vdd} 71u {vother})
+* sources with their impedances; the run starts from every node at zero
+* (uic) with the supply ramping in, because the operating point with the
+* bias disabled does not converge at slow_cold
+Vsup  VSUP 0 pwl(0 0 0.5u {vdd} 70u {vdd} 71u {vother})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
 Vref  VREFS 0 0.6
@@ -25,7 +28,7 @@ Iload VOUT 0 pwl(0 0 30u 0 31u 10m 50u 10m 51u 20m 90u 20m 91u 0)
 .control
 set num_threads=1
 save v(vout)
-tran 20n 110u 0 50n
+tran 20n 110u 0 50n uic
 
 * settled level at the end of each phase
 meas tran v_noload  avg v(vout) from=28u  to=30u

@@ -3,6 +3,7 @@
 * noise.sp   output noise density and integrated noise
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
+.include cells/ldo_slew.spice
 .include cells/ldo.spice
 
 Vsup  VSUP 0 {vdd}
@@ -11,19 +12,18 @@ Ren   VIN EN 1k
 Vref  VREFS 0 dc 0.6 ac 1
 Rref  VREFS VREF 1k
 
+.param iload = 20m
+
 Xdut  VIN VOUT VREF EN 0 ldo
 * load sink: exact at the regulated output, collapsing below 0.3 V so that a
 * disabled output cannot run away while the operating point is searched
-Iset  0 NSET 20m
+Iset  0 NSET {iload}
 Rset  NSET 0 1
 Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 
-* starting guesses for the operating point; without them ngspice needs its
-* transient fallback at slow_cold, which can stop before REFF has settled
-.nodeset v(VOUT)=1.2 v(xdut.xreg.reff)=0.6 v(xdut.xreg.vfb)=0.6 v(xdut.xreg.gate)={vdd - 1.05}
-.nodeset v(xdut.xreg.xcore.xota.d5)={vdd - 0.95} v(xdut.xreg.xcore.xota.tail)=1.25
-.nodeset v(xdut.xreg.xcore.xota.b1)=1.55 v(xdut.xreg.xcore.xota.b2)=1.55 v(xdut.xreg.xcore.xota.t1)=1.68 v(xdut.xreg.xcore.xota.t2)=1.68
-.nodeset v(xdut.xreg.xcore.xa)=0.65 v(xdut.xreg.xcore.xb)=0.65
+* starting guesses for every node, in vdd and iload
+.include $ROOT/benches/op_guess.inc
+.nodeset v(VOUT)=1.2
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 * startup.sp   start-up settling and peak
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
+.include cells/ldo_slew.spice
 .include cells/ldo.spice
 
 .param iload = 0
@@ -16,9 +17,12 @@
 .param ramp = {max(ramp_us, 1e-3) * 1u}
 .param t_ramp = {t_start - ramp * v_cross / vdd}
 
-* supply: constant for an EN step, a ramp from 0 otherwise
-.param v_initial = {ramp_us > 0 ? 0 : vdd}
-Vsup  VSUP 0 pwl(0 {v_initial} {t_ramp} {v_initial} {t_ramp + ramp} {vdd})
+* supply: up within the first microsecond for an EN step, a ramp at t_ramp
+* otherwise. Every run starts from all nodes at zero (uic), because the
+* operating point with the bias disabled does not converge at slow_cold.
+.param t_up0 = {ramp_us > 0 ? t_ramp : 0.1u}
+.param t_up1 = {ramp_us > 0 ? t_ramp + ramp : 1u}
+Vsup  VSUP 0 pwl(0 0 {t_up0} 0 {t_up1} {vdd})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
 
@@ -40,7 +44,7 @@ Rload VOUT 0 {r_load}
 .control
 set num_threads=1
 save v(vout)
-tran 10n 1.5m 0 200n
+tran 10n 1.5m 0 200n uic
 write startup.raw v(vout)
 .endc
 .end

@@ -8,7 +8,7 @@
 .subckt ldo_reg VIN PD VOUT VREF EN VSS
 Xbias VIN EN VBP VBN ENA ENB VSS          ldo_bias
 Xsoft VREF REFF ENB VSS                   ldo_softstart
-Xcore VIN REFF VFB GATE VOUT VBP VBN VSS  ldo_core
+Xcore VIN REFF VFB GATE VOUT VBP VBN ENA VSS ldo_core
 Xpass VIN GATE PD ENA                     ldo_pass
 Xdiv  VOUT VFB VSS                        ldo_divider
 Xcout VOUT VSS                            ldo_cout

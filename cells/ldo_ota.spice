@@ -50,4 +50,42 @@ XR2   T2 B2 VSS         rppd w=0.5u l=45u
 XM13a T1 VBP VIN VIN    sg13_hv_pmos w=20u l=4u
 XM13b T2 VBP VIN VIN    sg13_hv_pmos w=20u l=4u
 
+* ---------------------------------------------------------------------------
+* Adaptive bias
+* ---------------------------------------------------------------------------
+
+* replicas of four 2 um fingers against the 4 mm pass device, 1/457 of its
+* current: 44 uA at 20 mA, 0.09 uA at the 40 uA minimum load
+* The tail replica feeds the tail directly, so the added tail has no mirror
+* pole. The sink replica feeds a diode that sets the added folding sinks.
+* The added tail carries the gate through the rest of a load edge once
+* ldo_slew has moved it, and raises gm_in where supply rejection is
+* specified.
+XMRT  TAIL GATE VIN VIN   sg13_hv_pmos w=8u l=0.5u
+XMRS  NAD  GATE VIN VIN   sg13_hv_pmos w=8u l=0.5u
+
+* added sinks, 0.75 of the added tail on each folding node, so each cascode
+* keeps a quarter of it; four diode units against three on each side
+* 11 uA a unit at 20 mA in 6u/4u: gm/ID 5 at L=4u tt_27, VGS 0.99 V,
+* Vdsat 0.32 V, under the 0.45 V of XA and XB at slow_cold
+* XA and XB must match, because their difference is an input offset at
+* heavy load: 72 um2 a side gives 0.4 % of 1 sigma, 2 mV at VOUT for 3 sigma.
+* The XB side is 3 % narrower on purpose. The replica, the tail and the
+* cascodes form a local loop around GATE whose gain at DC is the OTA's
+* output resistance times a tiny imbalance, so its sign follows a 1 %
+* difference of these sinks; with XB the smaller, a heavier load leaves
+* more current in M5 than in M6, which pulls GATE back up (degenerative) with
+* room for 3 sigma of mismatch. The offset that this costs is 2 mV at VOUT
+* at 20 mA.
+XMAD1 NAD  NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAD2 NAD  NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAD3 NAD  NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAD4 NAD  NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAA1 XA   NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAA2 XA   NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAA3 XA   NAD  VSS VSS   sg13_hv_nmos w=6u l=4u
+XMAB1 XB   NAD  VSS VSS   sg13_hv_nmos w=5.82u l=4u
+XMAB2 XB   NAD  VSS VSS   sg13_hv_nmos w=5.82u l=4u
+XMAB3 XB   NAD  VSS VSS   sg13_hv_nmos w=5.82u l=4u
+
 .ends ldo_ota

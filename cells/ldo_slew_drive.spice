@@ -1,0 +1,140 @@
+* ---------------------------------------------------------------------------
+* ldo_slew_drive.spice   transient detectors and gate drivers
+* ---------------------------------------------------------------------------
+* Sizes from build/gmid/summary.txt (scripts/gmid.py), tt_27. I0 is half a
+* bias unit, 0.5 uA at tt_27 (0.36 uA at slow_cold, 0.72 uA at fast_hot).
+
+.subckt ldo_slew_drive VIN A C GATE VBP VBN ENA VSS
+
+* ---------------------------------------------------------------------------
+* Pull-down on a falling VOUT
+* ---------------------------------------------------------------------------
+
+* detector diode on A, I0 from a half VBN unit
+* 0.5 uA in 4u/1u: gm/ID 16 at L=1u, VSG 0.69 V
+* A is a high-impedance node, so it follows VOUT and the diode current
+* grows by exp(dA / n UT) on a fast fall; it settles back within about
+* 1 us through I0, so slow moves of VOUT are not seen.
+XMPA  A    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMNA  A    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+
+* mirror of 6 against sinks of 9 half units, so B idles low until the
+* detector current exceeds 1.5 I0 (dead zone x = 0.5)
+* 3 sigma of the ratio is 16 % (diode 4 um2 in weak inversion, sinks 8 um2
+* each), inside x less the 0.2 that DIBL of the short mirror takes at
+* 3.6 V. L = 1u is kept because L = 2u slowed the trigger by 40 mV of
+* undershoot at fast_hot (failure notes).
+XMPB1 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB2 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB3 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB4 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB5 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB6 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMNB1 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB2 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB3 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB4 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB5 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB6 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB9 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+
+* driver diode and pull-down, M = 10
+* 15 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
+* the pull-down needs 8 um of channel at that current; its drain adds
+* 20 fF to GATE. K M Cd is 90 pF; 120 pF made the pass device overshoot
+* the load by 400 mV at fast_hot (failure notes).
+XMBD  B    B    VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Pull-up on a rising VOUT
+* ---------------------------------------------------------------------------
+
+* detector diode on C, I0 from a half VBP unit
+* 0.5 uA in 2u/2u: gm/ID 15 at L=2u, VGS 0.65 V
+XMNC  C    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMPC  C    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+
+* mirror of 8 against sources of 10 half units, dead zone x = 0.25
+* D idles near VIN, 3 V above C at 3.6 V, so the mirror is 2 um long: at
+* 1 um its DIBL ate the whole dead zone at slow_cold and 3.6 V and left the
+* pull-up half on (failure notes). 3 sigma of the ratio is 9 % (diode and
+* units 4 um2 at gm/ID 15, sources 8 um2 each).
+XMND1 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND2 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND3 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND4 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND5 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND6 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND7 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMND8 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
+XMPD1 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD2 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD3 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD4 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD5 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD6 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD7 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD8 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD9 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD10 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+
+* driver diode and pull-up, M = 10
+* 15 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
+* 33 um at that current); the pull-up drain faces VIN through its well,
+* so it adds no capacitance from GATE to ground.
+XMDD  D    D    VIN VIN sg13_hv_pmos w=4u l=0.5u
+XMUP  GATE D    VIN VIN sg13_hv_pmos w=40u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Cross hold
+* ---------------------------------------------------------------------------
+
+* A firing driver holds the other one off for about 300 ns (74 fF charged
+* over 2 V by a half unit), so the pass device's own overshoot after a
+* fast correction cannot fire the opposite driver and start a relay cycle.
+XHB1  HB   B    VSS VSS sg13_hv_nmos w=1u l=0.5u
+XHB2  HB   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XHBC  HB   VSS          cap_cmim w=7u l=7u
+XHB3  D    HB   VIN VIN sg13_hv_pmos w=1u l=0.5u
+
+XHD1  HD   D    VIN VIN sg13_hv_pmos w=2u l=0.5u
+XHD2  HD   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XHDC  HD   VSS          cap_cmim w=7u l=7u
+XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Hold-off after enable
+* ---------------------------------------------------------------------------
+
+* ENS rises once Q, charged by an eighth of a VBP unit, crosses the
+* inverter threshold: 2 pF over VIN/2 at 0.09 to 0.18 uA is 15 to 25 us,
+* more than five soft-start time constants at slow_cold (2.9 us each).
+XIAP  ENAN ENA  VIN VIN sg13_hv_pmos w=1u l=0.5u
+XIAN  ENAN ENA  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+XMQC  Q    VBP  VIN VIN sg13_hv_pmos w=1u l=8u
+XCQ   Q    VSS          cap_cmim w=36.5u l=36.5u
+XMQR  Q    ENAN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* long first inverter against the crowbar current of the slow ramp on Q
+XIQP  QN   Q    VIN VIN sg13_hv_pmos w=0.5u l=4u
+XIQN  QN   Q    VSS VSS sg13_hv_nmos w=0.5u l=4u
+XISP  ENS  QN   VIN VIN sg13_hv_pmos w=1u l=0.5u
+XISN  ENS  QN   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XITP  ENSN ENS  VIN VIN sg13_hv_pmos w=1u l=0.5u
+XITN  ENSN ENS  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* reset while held off: detector inputs to their rails, driver gates off,
+* hold nodes released. This also leaves no node without a DC path while
+* the bias is down.
+XRA   A    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XRC   C    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XRB   B    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XRD   D    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XRHB  HB   ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XRHD  HD   ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+.ends ldo_slew_drive

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# opguess.py   operating-point starting guesses from power-up transients
+# ---------------------------------------------------------------------------
+"""Write the .nodeset files that the AC and DC benches include.
+
+    python3 scripts/opguess.py
+
+The regulator is powered up four times in ngspice at slow_cold (VIN 2.2 V
+and 3.6 V, 0 and 20 mA) from all nodes at zero with `uic`, so no operating
+point is solved. The node voltages at the end of each run are fitted per
+node as bilinear in vdd and sqrt(iload / 20 mA), and written as .nodeset
+lines with those two parameters. One file is written per hierarchy: the loop bench
+instantiates ldo_reg, most benches ldo, and the ota and slew benches build
+the regulator from its blocks at the top level.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "opguess"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+SUPPLIES = (2.2, 3.6)
+LOADS = (0.0, 20e-3)
+FILES = {                           # bench file, prefix of the regulator
+    "benches/op_guess.inc":     "xdut.xreg.",
+    "benches/op_guess_reg.inc": "xdut.",
+    "benches/op_guess_top.inc": "",
+}
+HEADER = """\
+* ---------------------------------------------------------------------------
+* {name}   operating-point guesses, generated
+* ---------------------------------------------------------------------------
+* Written by scripts/opguess.py from power-up transients at slow_cold; do not
+* edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
+* sets the parameter iload and changes it with alterparam and reset.
+"""
+
+# ---------------------------------------------------------------------------
+# Power-up runs
+# ---------------------------------------------------------------------------
+
+
+def deck(vdd, iload):
+    cells = sorted((ROOT / "cells").glob("*.spice"))
+    includes = "\n".join(f".include {path}" for path in cells)
+    load = f"{1.2 / iload:.6g}" if iload > 0 else "1e12"
+    return f"""* power-up at slow_cold, {vdd} V, {iload * 1e3:g} mA
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.option reltol=1e-4 method=gear
+.temp -40
+{includes}
+Vsup  VSUP 0 pwl(0 0 2u {vdd})
+Rsup  VSUP VIN 0.5
+Ren   VIN EN 1k
+Vref  VREFS 0 0.6
+Rref  VREFS VREF 1k
+Xdut  VIN VOUT VREF EN 0 ldo
+Rload VOUT 0 {load}
+.control
+set num_threads=1
+tran 20n 80u 0 50n uic
+wrnodev nodes.txt
+.endc
+.end
+"""
+
+
+def run_one(case):
+    vdd, iload = case
+    folder = OUT / f"vdd{vdd}_load{iload * 1e3:g}m"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    (folder / "powerup.sp").write_text(deck(vdd, iload))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", "powerup.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    (folder / "powerup.log").write_text(result.stdout + result.stderr)
+    nodes = folder / "nodes.txt"
+    if result.returncode != 0 or not nodes.exists():
+        raise RuntimeError(f"ngspice failed in {folder}")
+    return case, parse(nodes)
+
+
+def parse(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "vout" not in values or not 1.15 < values["vout"] < 1.25:
+        raise RuntimeError(f"{path}: the regulator did not reach 1.2 V")
+    return values
+
+# ---------------------------------------------------------------------------
+# Fit and files
+# ---------------------------------------------------------------------------
+
+
+def kept(name):
+    # device-internal nodes and the bench's own sources are left out
+    return (name.startswith("xdut.") and "#" not in name
+            and not name.endswith(".dt") and not name.endswith(".1"))
+
+
+def expression(v00, v10, v01, v11):
+    """v(vdd, s) with v00 at (2.2 V, s = 0), v10 at 3.6 V, v01 at s = 1."""
+    span = SUPPLIES[1] - SUPPLIES[0]
+    slope0 = (v10 - v00) / span
+    slope1 = (v11 - v01) / span - slope0
+    step = v01 - v00
+    text = f"{v00:.4f}"
+    if abs(slope0) > 1e-4:
+        text += f"{slope0:+.4f}*(vdd-{SUPPLIES[0]})"
+    if abs(step) > 1e-4 or abs(slope1) > 1e-4:
+        text += f"+sqrt(iload/20m)*({step:.4f}{slope1:+.4f}*(vdd-{SUPPLIES[0]}))"
+    return "{" + text + "}"
+
+
+def write(results):
+    low, high = SUPPLIES
+    names = [n for n in results[(low, 0.0)] if kept(n)]
+    for path, prefix in FILES.items():
+        lines = [HEADER.format(name=Path(path).name)]
+        for name in names:
+            values = [results[(v, i)][name] for v, i in
+                      ((low, 0.0), (high, 0.0), (low, LOADS[1]), (high, LOADS[1]))]
+            if not name.startswith("xdut.xreg."):
+                continue
+            local = name[len("xdut.xreg."):]
+            if not prefix:
+                local = local.replace("xcore.", "").replace("xslew.", "")
+            local = prefix + local
+            lines.append(f".nodeset v({local})={expression(*values)}")
+        (ROOT / path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if argv:
+        raise SystemExit(__doc__)
+    OUT.mkdir(parents=True, exist_ok=True)
+    cases = [(v, i) for v in SUPPLIES for i in LOADS]
+    with ThreadPoolExecutor(len(cases)) as pool:
+        results = dict(pool.map(run_one, cases))
+    write(results)
+    print("guesses written to " + ", ".join(FILES))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
