@@ -17,6 +17,9 @@ Xbias VIN EN VBP VBN ENA ENB 0               ldo_bias
 Xsoft VREF REFF ENB 0                        ldo_softstart
 Xota  VIN VFB REFF GATE XA XB VBP VBN 0      ldo_ota
 Xcomp VOUT XA XB 0                           ldo_comp
+Xdrv  VIN A C GATE VBP VBN ENA 0             ldo_slew_drive
+XCD   VOUT A      cap_cmim w=31.6u l=31.6u
+XCU   VOUT C      cap_cmim w=31.6u l=31.6u
 Xpass VIN GATE VOUT ENA                      ldo_pass
 Xdiv  VOUT VFB 0                             ldo_divider
 Xcout VOUT 0                                 ldo_cout
@@ -25,15 +28,15 @@ Cw_vout VOUT 0 200f
 
 * load sink: exact at the regulated output, collapsing below 0.3 V so that a
 * disabled output cannot run away while the operating point is searched
-Iset  0 NSET 20m
+Iset  0 NSET {iload}
 Rset  NSET 0 1
 Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 Itest 0 XB dc 0 ac 1 pwl(0 0 30u 0 30.01u 1u)
 
-* starting guesses for the operating point, as in the regulator benches
-.nodeset v(VOUT)=1.2 v(REFF)=0.6 v(VFB)=0.6 v(GATE)={vdd - 1.05}
-.nodeset v(xota.d5)={vdd - 0.95} v(xota.tail)=1.25 v(XA)=0.65 v(XB)=0.65
-.nodeset v(xota.b1)=1.55 v(xota.b2)=1.55 v(xota.t1)=1.68 v(xota.t2)=1.68
+* starting guesses for every node, in vdd and iload
+.param iload = 20m
+.include $ROOT/benches/op_guess_top.inc
+.nodeset v(VOUT)=1.2
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * slew: loop of the transient path, opened at its coupling capacitors
 * ---------------------------------------------------------------------------
-* slew.sp   ldo_slew loop gain with each driver at the edge of conduction
+* slew.sp   ldo_slew loop gain at the idle point of its drivers
 * ---------------------------------------------------------------------------
 
 * The regulator is assembled from its blocks, with the coupling capacitors
@@ -39,24 +39,15 @@ Iset  0 NSET {iload}
 Rset  NSET 0 1
 Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 
-* ---------------------------------------------------------------------------
-* Edge of conduction
-* ---------------------------------------------------------------------------
+* The drivers are left at their idle point. A DC current into the
+* detectors that biases a driver into conduction has no regulated operating
+* point at light load: the driver current grows steeply with it, and past the
+* 2.25 uA that the OTA can return to GATE at no load the only DC solution has
+* VOUT at VIN (failure notes, section 11). The loop gain at idle is the small
+* signal seen by a driver just below conduction; how the drivers act above
+* it is counted by the loadstep and toggle benches.
 
-* A DC current out of A is what VOUT falling at Ia / 1.5 pF would draw, and
-* one into C what a rising VOUT would push. Each is swept until its driver
-* carries 5 uA (3 % of its 150 uA peak), found against a diode-connected copy
-* of the driver fed with 5 uA; the other one stays at zero.
-.param ia = 0
-.param ic = 0
-Ia    A 0  {ia}
-Ic    0 C  {ic}
-Ibd   0 NBD 5u
-XMBD  NBD NBD 0 0       sg13_hv_nmos w=10u l=0.5u
-Ibu   NBU 0 5u
-XMBU  NBU NBU VIN VIN   sg13_hv_pmos w=40u l=0.5u
-
-.save v(vout) v(sense) i(vslew) v(xdrv.b) v(xdrv.d) v(nbd) v(nbu)
+.save v(vout) v(sense) i(vslew)
 
 * starting guesses for every node, in vdd and iload
 .include $ROOT/benches/op_guess_top.inc
@@ -64,65 +55,29 @@ XMBU  NBU NBU VIN VIN   sg13_hv_pmos w=40u l=0.5u
 
 .control
 set num_threads=1
-let failures = 0
-
-* pull-down: a current out of A, its driver against the NMOS copy
 foreach load 0 50u 200u 1m 2m 5m 10m 20m
   alterparam iload = $load
-  alterparam ia = 0
-  alterparam ic = 0
   reset
+* a failed operating point then leaves no vector behind, so the run fails
+* instead of reading the previous load
   destroy all
-  dc Ia 0 4u 0.05u
-  let excess = v(xdrv.b) - v(nbd)
-  let bias = -1
-  meas dc bias when excess=0 rise=1
-  if bias < 0
-    echo "load $load pull-down: no edge of conduction below 4 uA"
-    let failures = failures + 1
-  else
-    alterparam ia = $&bias
-    reset
-    destroy all
-    alter vslew acmag = 1
-    alter islew acmag = 0
-    ac dec 40 1k 1g
-    set voltage_run = $curplot
-    alter vslew acmag = 0
-    alter islew acmag = 1
-    ac dec 40 1k 1g
-    set current_run = $curplot
-    write loop_dn_{$load}.raw {$voltage_run}.all {$current_run}.all
+  alter vslew acmag = 1
+  alter islew acmag = 0
+  op
+  set regulating = 0
+  if abs(v(vout) - 1.2) < 0.06
+    set regulating = 1
   end
-end
-
-* pull-up: a current into C, its driver against the PMOS copy
-foreach load 0 50u 200u 1m 2m 5m 10m 20m
-  alterparam iload = $load
-  alterparam ia = 0
-  alterparam ic = 0
-  reset
-  destroy all
-  dc Ic 0 4u 0.05u
-  let excess = v(nbu) - v(xdrv.d)
-  let bias = -1
-  meas dc bias when excess=0 rise=1
-  if bias < 0
-    echo "load $load pull-up: no edge of conduction below 4 uA"
-    let failures = failures + 1
+  ac dec 40 1k 1g
+  set voltage_run = $curplot
+  alter vslew acmag = 0
+  alter islew acmag = 1
+  ac dec 40 1k 1g
+  set current_run = $curplot
+  if $regulating = 1
+    write loop_idle_{$load}.raw {$voltage_run}.all {$current_run}.all
   else
-    alterparam ic = $&bias
-    reset
-    destroy all
-    alter vslew acmag = 1
-    alter islew acmag = 0
-    ac dec 40 1k 1g
-    set voltage_run = $curplot
-    alter vslew acmag = 0
-    alter islew acmag = 1
-    ac dec 40 1k 1g
-    set current_run = $curplot
-    write loop_up_{$load}.raw {$voltage_run}.all {$current_run}.all
+    echo "load $load: not in regulation at the operating point"
   end
 end
 .endc

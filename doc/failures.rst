@@ -92,8 +92,8 @@ the fix that was taken.
   half on (1 uA at fast_hot). A current-limited PMOS level shift was added.
 - Lockout hysteresis stalled ngspice, both when switched by the comparator
   (slow ramps, and the regulator's start-up bench) and when switched by ENA
-  (.dc sweep at fs, -40 C). The hysteresis was removed, so a slow and noisy
-  VIN near 1.9 V can make ENA chatter, limited only by the ready filter.
+  (.dc sweep at fs, -40 C). The first circuit went without hysteresis; the
+  hysteresis that replaced it is described in section 10.
 - The ready detector watched only the multiplier core, so ENA rose while VBP
   still carried 2 nA during a 1 us ramp at slow_cold. It now also compares a
   VBP unit and a VBN unit against the loop current.
@@ -113,3 +113,110 @@ dc and noise benches still need ngspice's transient fallback, which stops
 with a time step too small. Starting guesses for the core's nodes fixed the
 line and ota benches there but not these four. The rows they feed stay in
 the pending list until the operating point converges.
+
+7. Operating points at slow_cold
+================================
+
+The whole regulator turned to NaN in .op at 2.2 V and -40 C. Removing
+blocks one at a time showed that the bias block, the OTA and the divider
+each converge alone, and that the first Newton solve of the whole circuit
+already reported a singular matrix at a node between two rppd units or
+inside one (scratch runs at ss, -40 C). Every such node hangs on the kit's
+r3_cmc resistors, whose conductance vanishes and then turns to NaN when an
+iterate puts a large voltage across them. Newton reached such iterates from
+its starting point because the enable logic of ldo_bias (ENA, the ready
+detector and the lockout) and the core nodes were far from their solution.
+Given the enable logic at its rail levels and the core at its solution, the
+same netlist converged directly. ngspice's gmin, gshunt and pivtol options
+did not help.
+
+The fix is in the benches. scripts/opguess.py powers the regulator up four
+times at slow_cold from all nodes at zero (uic, so no operating point is
+solved), at 2.2 and 3.6 V and at 0 and 20 mA, and writes a .nodeset for every
+node, bilinear in vdd and sqrt(iload / 20 mA). Every AC and DC bench includes
+it and changes vdd and iload by alterparam and reset, so the guesses follow
+each case. The transient benches start from all nodes at zero with the
+supply ramping in, because the operating point with the bias disabled also
+failed at slow_cold once ldo_slew was added. With these guesses every AC and
+DC bench reaches its operating point at tt, slow_cold and fast_hot without
+the transient fallback (scratch runs of the loop, psr, line and dc decks).
+
+8. Transient path
+=================
+
+The first cuts of ldo_slew, all at tt in scratch runs unless named, show
+where the limits of the class-B path lie.
+
+- A rate detector with K M Cd of 60 pF (mirror 4, driver 15, 1 pF) gave
+  132 mV under and 123 mV over, but the drivers fired in turn at about
+  10 MHz for 300 ns on the rising edge, a relay cycle between the pull-down,
+  the pull-up and the Cc path. A cross hold, in which a firing driver holds
+  the other off for about 300 ns, stopped the pull-up from firing in it.
+- Disabling both drivers above a pass current of 0.9 mA, to keep the slew
+  loop away from heavy load, gave 182 mV under and 430 mV over: on the
+  release the pass current lags the load, so the pull-up was still disabled
+  when it was needed. A window at 5 mA did not stop the ringing at light
+  load either. No window was kept.
+- Raising Cc to 3 and 6 pF, to give the gate more undelayed rate feedback,
+  made the regulator oscillate at 20 mA with ldo_slew in place (fast_hot).
+- K M Cd of 120 pF (driver 20) made the pass device overshoot the load by
+  400 mV at fast_hot. 90 pF (mirror 6, driver 10, 1.5 pF) was kept.
+- Detector mirrors of 2 um length were 40 mV slower at fast_hot (189 mV
+  under) than at 1 um, so the pull-down side kept 1 um. On the pull-up side
+  a 1 um mirror idles 3 V above its diode at 3.6 V, and its DIBL ate the
+  whole dead zone: at slow_cold and 3.6 V the idle pull-up gate sat 0.60 V
+  below VIN and pulled VOUT 3.7 mV low (dc bench). That side now uses 2 um
+  mirrors with a dead zone of 0.25, which idles at 0.16 V and gives 88 mV
+  of overshoot at tt.
+- The adaptive tail at 1/1830 of the pass current left 487 mV under and
+  463 mV over without ldo_slew; raising it to 1/457 took the overshoot with
+  ldo_slew from 116 to 103 mV at tt and from 159 to 141 mV at fast_hot.
+
+9. Local loop of the adaptive bias
+==================================
+
+At fast_hot the loop bench read a loop gain of -180 deg from 0.1 Hz up at
+5 to 20 mA, that is a loop with positive feedback at DC. The replica, the
+tail and the cascodes form a local loop around GATE whose gain at DC is the
+OTA's output resistance times the imbalance of the added XA and XB sinks.
+With the replicas shrunk to nothing the loop gain was +117 dB at 10 mA; with
+the XB sinks 1 % narrower it was +100 dB and with the XA sinks 1 % narrower
+-89 dB, so the sign followed a 1 % difference. The XB sinks are now 3 %
+narrower, so a heavier load leaves more current in M5 than in M6 and the
+local loop is degenerative with room for 3 sigma of mismatch (0.4 % of
+1 sigma). The offset that this costs is about 2 mV at VOUT at 20 mA.
+
+10. Lockout hysteresis
+======================
+
+The hysteresis is an NMOS across the lowest three units of the lockout
+string, switched by the lockout's own output OK, so the operating point is
+unique outside the band. Its first cut at L = 0.5 um set the right
+thresholds but the supply sweep at fs, -40 C stalled at 1.045 V, where the
+beta multiplier has a fold: sweeping down its on state persists to about
+0.8 V, sweeping up the near-zero state lasts to about 1.04 V, and whether
+Newton lands after the jump depends on the netlist. The unchanged cell stalls
+there too at 2 and 4 mV steps. Resetting OK by RUNN fixed that sweep but
+failed the EN-high operating point at fs, -40 C and 2.2 V and stalled the
+sf, -40 C sweep at 0.64 V, so it was dropped. The switch at L = 2 um passes
+every sweep and operating point of a scratch matrix over seven corners
+except an operating point inside the hysteresis band at fs, -40 C, where
+three DC solutions exist and no bench solves one. This is a numerical margin,
+not a proof: the fold of the start-up remains.
+
+11. Slew bench
+==============
+
+Biasing each driver to 5 uA for the linearised slew loop pulled VOUT to VIN
+in the operating point at no load, because the OTA can return only about its
+2.25 uA tail to GATE there. The bench now biases each driver to 1 uA.
+
+12. Enable toggle
+=================
+
+When EN falls, VBN and VBP collapse two gate delays before ENA falls and
+ldo_slew resets its drivers. For about 10 ns the pull-down sees its sinks
+gone while its mirror still conducts, and its gate rises to 0.63 V (toggle
+bench at tt). The pass gate is then being pulled to VIN, and VOUT does not
+move. The toggle bench counts this as one firing while EN is low; after EN
+returns no driver fires. It is recorded, not mended.

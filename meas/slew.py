@@ -5,8 +5,8 @@
 
 The transient path senses VOUT through capacitors, so its loop gain rises
 from zero at low frequency instead of starting from a DC gain, and it may
-stay below 0 dB everywhere. Each file holds the two probe runs of one
-driver at one load (loop_dn_<load>.raw, loop_up_<load>.raw). For every 0 dB
+stay below 0 dB everywhere. Each file holds the two probe runs at one load
+(loop_idle_<load>.raw). For every 0 dB
 crossing the margin is 180 deg less the magnitude of the loop-gain phase,
 wrapped to (-180, 180], which is the distance from the critical point that
 the phase margin measures. A loop that stays below 0 dB cannot ring, and
@@ -26,7 +26,7 @@ from . import figures, rawfile
 from .figures import MeasurementError
 from .loop import loop_gain
 
-_NAME = re.compile(r"loop_(dn|up)_([a-z0-9]+)")
+_NAME = re.compile(r"loop_idle_([a-z0-9]+)")
 
 
 def crossing_margins(freq, gain):
@@ -58,16 +58,16 @@ def crossing_margins(freq, gain):
 
 
 def measure_folder(folder, expect):
-    """Peak gain and margins over every expected driver and load."""
+    """Peak gain and margins of every expected load."""
     paths = sorted(folder.glob("loop_*.raw"))
     found = {}
     for path in paths:
         match = _NAME.fullmatch(path.stem)
         if not match:
             raise MeasurementError(f"{path.name}: name is not "
-                                   f"loop_dn_<load> or loop_up_<load>")
-        found[f"{match.group(1)}_{match.group(2)}"] = path
-    wanted = [f"{driver}_{load}" for driver in ("dn", "up") for load in expect]
+                                   f"loop_idle_<load>")
+        found[match.group(1)] = path
+    wanted = list(expect)
     missing = [label for label in wanted if label not in found]
     extra = sorted(set(found) - set(wanted))
     if missing:
@@ -95,11 +95,11 @@ def measure_folder(folder, expect):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.slew",
-        description="Margin of the ldo_slew loop from loop_dn_*.raw and "
-                    "loop_up_*.raw in SIGNOFF_DIR.")
+        description="Margin of the ldo_slew loop from loop_idle_*.raw in "
+                    "SIGNOFF_DIR.")
     parser.add_argument("--expect", required=True,
-                        help="comma-separated load labels; a file for each "
-                             "driver at each load must be present")
+                        help="comma-separated load labels that must all be "
+                             "present, and no others")
     options = parser.parse_args(argv)
     expect = [label.strip() for label in options.expect.split(",")]
     if not all(expect):
@@ -113,7 +113,7 @@ def main(argv=None):
         if margins:
             lines.append(("slew_pm_min_deg", min(margins)))
         for label, (crossings, level) in results.items():
-            lines.append((f"slew_{label}_peak_db", level))
+            lines.append((f"slew_peak_{label}_db", level))
         return lines
 
     figures.run(measure, "meas.slew")
