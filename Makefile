@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all tables mission test signoff plots crossings pending clean
+.PHONY: all tables guess mission test signoff plots crossings pending clean
 
 all: tables test
 
@@ -16,6 +16,11 @@ tables: build/gmid/summary.txt
 
 build/gmid/summary.txt: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py
+
+# operating-point guesses that the AC and DC benches include; remade by hand
+# after a netlist change, and committed
+guess:
+	$(PYTHON) scripts/opguess.py
 
 # main job: mission profile at the typical corner, figures and a VOUT plot
 # A missed row makes the simulation exit 1; the plot is drawn all the same.

@@ -53,40 +53,43 @@ XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
 * ---------------------------------------------------------------------------
 
 * detector diode on C, I0 from a half VBP unit
-* 0.5 uA in 2u/2u: gm/ID 15 at L=2u, VGS 0.65 V
-XMNC  C    C    VSS VSS sg13_hv_nmos w=2u l=2u
+* 0.5 uA in 4u/2u: gm/ID 17 at L=2u, VGS 0.62 V
+XMNC  C    C    VSS VSS sg13_hv_nmos w=4u l=2u
 XMPC  C    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* mirror of 8 against sources of 10 half units, dead zone x = 0.25
+* mirror of 8 against sources of 11 half units, dead zone x = 0.375
 * D idles near VIN, 3 V above C at 3.6 V, so the mirror is 2 um long: at
 * 1 um its DIBL ate the whole dead zone at slow_cold and 3.6 V and left the
-* pull-up half on (failure notes). 3 sigma of the ratio is 9 % (diode and
-* units 4 um2 at gm/ID 15, sources 8 um2 each).
-XMND1 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND2 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND3 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND4 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND5 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND6 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND7 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMND8 D    C    VSS VSS sg13_hv_nmos w=2u l=2u
-XMPD1 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD2 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD3 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD4 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD5 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD6 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD7 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD8 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD9 D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+* pull-up half on. 3 sigma of the ratio is 14 % (diode and units 8 um2 at
+* gm/ID 17, sources 8 um2 each); x = 0.25 with 4 um2 units left the pull-up
+* on in 10 of 90 mismatch samples, and x = 0.5 gave 169 mV of overshoot at
+* fast_hot (failure notes).
+XMND1 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND2 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND3 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND4 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND5 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND6 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND7 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND8 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMPD1  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD2  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD3  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD4  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD5  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD6  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD7  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD8  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD9  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD10 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMPD11 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* driver diode and pull-up, M = 10
-* 15 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
+* driver diode and pull-up, M = 15
+* 10 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
 * 33 um at that current); the pull-up drain faces VIN through its well,
 * so it adds no capacitance from GATE to ground.
 XMDD  D    D    VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMUP  GATE D    VIN VIN sg13_hv_pmos w=40u l=0.5u
+XMUP  GATE D    VIN VIN sg13_hv_pmos w=60u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Cross hold
@@ -104,6 +107,38 @@ XHD1  HD   D    VIN VIN sg13_hv_pmos w=2u l=0.5u
 XHD2  HD   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XHDC  HD   VSS          cap_cmim w=7u l=7u
 XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Load window
+* ---------------------------------------------------------------------------
+
+* The pull-down is held off while the pass current is above about 3.7 mA
+* (2.6 mA at slow_cold, 5.3 mA at fast_hot), a one-finger replica of the
+* pass device against four half units, and the pull-up above twice that.
+* At 20 mA the pass device's gm is 100 mS and the drivers' loop cycled with
+* a supply step (mission bench at slow_cold, failure notes); above the
+* window the OTA with its adaptive tail carries the gate. The pull-up's
+* window is wider because on the release the pass current lags the load.
+XMHE  HE   GATE VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMHS1 HE   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHS2 HE   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHS3 HE   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHS4 HE   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XIHP  HEN  HE   VIN VIN sg13_hv_pmos w=1u l=0.5u
+XIHN  HEN  HE   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWB   B    HE   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMHU  HU   GATE VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMHT1 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT2 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT3 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT4 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT5 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT6 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT7 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT8 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XIUP  HUN  HU   VIN VIN sg13_hv_pmos w=1u l=0.5u
+XIUN  HUN  HU   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWD   D    HUN  VIN VIN sg13_hv_pmos w=1u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Hold-off after enable
