@@ -80,15 +80,12 @@
 .nodeset v(xdut.xcore.xslew.a)={1.4065+0.9982*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.c)={0.7084+0.0024*(vdd-2.2)}
 .nodeset v(xdut.xcore.xslew.xdrv.b)={0.0894+0.0048*(vdd-2.2)+sqrt(iload/20m)*(-0.0857-0.0053*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew.xdrv.d)={2.1105+0.9803*(vdd-2.2)+sqrt(iload/20m)*(0.0611+0.0198*(vdd-2.2))}
+.nodeset v(xdut.xcore.xslew.xdrv.dm)={0.1617+0.0061*(vdd-2.2)}
+.nodeset v(xdut.xcore.xslew.xdrv.d)={2.1838+1.0015*(vdd-2.2)+sqrt(iload/20m)*(-0.0093-0.0004*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.xdrv.hb)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.xdrv.hd)={0.0000}
-.nodeset v(xdut.xcore.xslew.xdrv.he)={0.0015+sqrt(iload/20m)*(2.1705+0.9987*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew.xdrv.hen)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-2.2000-1.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew.xdrv.hu)={0.0007+sqrt(iload/20m)*(2.1515+0.9972*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew.xdrv.hun)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-2.2000-1.0000*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.xdrv.enan)={0.0000}
-.nodeset v(xdut.xcore.xslew.xdrv.q)={2.2000+0.9810*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0015*(vdd-2.2))}
+.nodeset v(xdut.xcore.xslew.xdrv.q)={2.2000+0.9809*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0017*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.xdrv.qn)={0.0000}
 .nodeset v(xdut.xcore.xslew.xdrv.ens)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew.xdrv.ensn)={0.0000}

@@ -57,21 +57,22 @@ XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
 XMNC  C    C    VSS VSS sg13_hv_nmos w=4u l=2u
 XMPC  C    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* mirror of 8 against sources of 11 half units, dead zone x = 0.375
-* D idles near VIN, 3 V above C at 3.6 V, so the mirror is 2 um long: at
-* 1 um its DIBL ate the whole dead zone at slow_cold and 3.6 V and left the
-* pull-up half on. 3 sigma of the ratio is 14 % (diode and units 8 um2 at
-* gm/ID 17, sources 8 um2 each); x = 0.25 with 4 um2 units left the pull-up
-* on in 10 of 90 mismatch samples, and x = 0.5 gave 169 mV of overshoot at
-* fast_hot (failure notes).
-XMND1 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND2 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND3 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND4 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND5 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND6 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND7 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
-XMND8 D    C    VSS VSS sg13_hv_nmos w=4u l=2u
+* mirror of 8 against sources of 10 half units, dead zone x = 0.25
+* The mirror works into D through a cascode on VBN, so its drain sits near
+* C whatever VIN is: without it, DIBL over the 3 V from C to D at 3.6 V ate
+* the dead zone and left the pull-up on in mismatch samples at slow_cold
+* (failure notes). 3 sigma of the ratio is 14 % (diode and units 8 um2 at
+* gm/ID 17, sources 8 um2 each).
+XMND1 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND2 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND3 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND4 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND5 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND6 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND7 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+XMND8 DM   C    VSS VSS sg13_hv_nmos w=4u l=2u
+* cascode, 4 uA at gm/ID 20 in 16u/1u, VGS 0.62 V, leaving 0.28 V on DM
+XMNDC D    VBN  DM  VSS sg13_hv_nmos w=16u l=1u
 XMPD1  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD2  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD3  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
@@ -82,14 +83,14 @@ XMPD7  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD8  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD9  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD10 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMPD11 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* driver diode and pull-up, M = 15
-* 10 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
+* driver diode and pull-up, M = 10
+* 15 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
 * 33 um at that current); the pull-up drain faces VIN through its well,
-* so it adds no capacitance from GATE to ground.
+* so it adds no capacitance from GATE to ground. 60 um overdrove GATE past
+* its no-load level at the end of the release edge.
 XMDD  D    D    VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMUP  GATE D    VIN VIN sg13_hv_pmos w=60u l=0.5u
+XMUP  GATE D    VIN VIN sg13_hv_pmos w=40u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Cross hold
@@ -139,6 +140,13 @@ XMHT8 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XIUP  HUN  HU   VIN VIN sg13_hv_pmos w=1u l=0.5u
 XIUN  HUN  HU   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWD   D    HUN  VIN VIN sg13_hv_pmos w=1u l=0.5u
+
+* pull-up also held off below about 60 uA of pass current (30 um replica,
+* 1/133, against a half unit), so it is off at rest and stops before the
+* gate passes its no-load level
+XMHL  HL   GATE VIN VIN sg13_hv_pmos w=30u l=0.5u
+XMHLS HL   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XWL   D    HL   VIN VIN sg13_hv_pmos w=1u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Hold-off after enable

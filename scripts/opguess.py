@@ -10,7 +10,8 @@ The regulator is powered up four times in ngspice at slow_cold (VIN 2.2 V
 and 3.6 V, 0 and 20 mA) from all nodes at zero with `uic`, so no operating
 point is solved. The node voltages at the end of each run are fitted per
 node as bilinear in vdd and sqrt(iload / 20 mA), and written as .nodeset
-lines with those two parameters. One file is written per hierarchy: the loop bench
+lines with those two parameters. Nodes that swing from rail to rail between
+the two loads get no guess. One file is written per hierarchy: the loop bench
 instantiates ldo_reg, most benches ldo, and the ota and slew benches build
 the regulator from its blocks at the top level.
 """
@@ -127,6 +128,12 @@ def expression(v00, v10, v01, v11):
     return "{" + text + "}"
 
 
+def switching(values):
+    """A node that goes from one rail to the other between 0 and 20 mA."""
+    v00, v10, v01, v11 = values
+    return abs(v01 - v00) > SUPPLIES[0] / 2 or abs(v11 - v10) > SUPPLIES[1] / 2
+
+
 def write(results):
     low, high = SUPPLIES
     names = [n for n in results[(low, 0.0)] if kept(n)]
@@ -135,6 +142,12 @@ def write(results):
         for name in names:
             values = [results[(v, i)][name] for v, i in
                       ((low, 0.0), (high, 0.0), (low, LOADS[1]), (high, LOADS[1]))]
+            # The load window of ldo_slew switches somewhere between the two
+            # loads, at a load that depends on the corner, so a guess between
+            # the rails would be wrong at every load; Newton settles these
+            # nodes from GATE.
+            if switching(values):
+                continue
             if not name.startswith("xdut.xreg."):
                 continue
             local = name[len("xdut.xreg."):]
