@@ -28,7 +28,10 @@ Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 
 .control
 set num_threads=1
-* both ends of the supply range and the corner's own supply
+* both ends of the supply range and the corner's own supply, each load by
+* one supply sweep from 2.2 V (to 3.65 V, so that 3.6 V lies inside it
+* against rounding): only its first point is solved from the
+* guesses, and every later point starts from the one before it
 let supply_corner = @vsup[dc]
 set supply_corner = "$&supply_corner"
 let errors = vector(6)
@@ -36,21 +39,30 @@ let headroom = vector(6)
 let down_idle = vector(6)
 let up_idle = vector(6)
 let k = 0
-foreach supply 2.2 3.6 $supply_corner
-  foreach load 0 20m
-    alterparam vdd = $supply
-    alterparam iload = $load
-    reset
-* a failed operating point then leaves no vector behind, so the run fails
-* instead of reading the previous case
-    destroy all
-    op
-    let vout_now = v(vout)
-    let headroom_now = v(vin) - v(xdut.xreg.gate)
+foreach load 0 20m
+  alterparam vdd = 2.2
+  alterparam iload = $load
+  reset
+* a failed sweep then leaves no vector behind, so the run fails instead of
+* reading the previous load
+  destroy all
+  dc Vsup 2.2 3.65 0.05
+  let gate_margin = v(vin) - v(xdut.xreg.gate)
+  let down_gate = v(xdut.xreg.xcore.xslew.xdrv.b)
+  let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+  foreach supply 2.2 3.6 $supply_corner
+    let vout_now = -1
+    let headroom_now = -1
+    let down_now = -1
+    let up_now = -1
+    meas dc vout_now find v(vout) at=$supply
+    meas dc headroom_now find gate_margin at=$supply
+    meas dc down_now find down_gate at=$supply
+    meas dc up_now find up_gate at=$supply
     let errors[k] = 100 * abs(vout_now / 1.2 - 1)
     let headroom[k] = headroom_now
-    let down_idle[k] = v(xdut.xreg.xcore.xslew.xdrv.b)
-    let up_idle[k] = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+    let down_idle[k] = down_now
+    let up_idle[k] = up_now
     echo "vin $supply load $load: vout $&vout_now headroom $&headroom_now"
     let k = k + 1
   end
@@ -62,6 +74,10 @@ let vin_gate_min_v = vecmin(headroom)
 * conduction (about 0.5 V) in every case and sample
 let pulldown_idle_max_v = vecmax(down_idle)
 let pullup_idle_max_v = vecmax(up_idle)
-print vout_error_pct vin_gate_min_v pulldown_idle_max_v pullup_idle_max_v
+if vecmin(headroom) > 0 & vecmin(down_idle) > -1 & vecmin(up_idle) > -1
+  print vout_error_pct vin_gate_min_v pulldown_idle_max_v pullup_idle_max_v
+else
+  echo "dc: a measure failed, no figure is printed"
+end
 .endc
 .end

@@ -135,3 +135,115 @@ the outcome of each.
        must run every regulator bench with the extracted core inside ldo, and
        the model's PSR must be compared with that netlist.
      - ldo_core configuration (pending)
+
+3. Findings on the first circuit and the revised plan
+=====================================================
+
+The first circuit and the revised plan (adaptive bias, ldo_slew, lockout
+hysteresis) were read again and ten more cases came back. The table below
+records the fix taken in the second circuit and the run that covers each.
+"signoff run" is ``signoff run signoff/ldo.toml`` on the schematic; the
+recorded benches, which no locked row uses and which the sign-off run
+therefore skips, were run by ``signoff sim signoff/ldo.toml BENCH --corner
+C`` at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - The differentiator cannot carry the load step: 616 mV under and
+       668 mV over at tt in the first circuit.
+     - serious
+     - Adaptive bias from two pass-device replicas (1/457) in ldo_ota, and
+       the class-B path ldo_slew: rate detectors on VOUT through 1.5 and
+       2 pF, a pull-down and a pull-up on GATE, both held off above a
+       pass-current window (failure notes, sections 8 and 9).
+     - loadstep bench at every corner in the signoff run: worst 144.6 mV
+       under and 139.4 mV over, both at fast_hot (rows load_undershoot,
+       load_overshoot)
+   * - R11
+     - 50 uA of pull-down reaches 1 mA too late.
+     - serious
+     - The pull-down is sized for 150 uA at 15 uA into its diode, K M Cd of
+       90 pF; it fires within about 20 ns of the edge.
+     - loadstep bench at slow_cold and fast_hot (rows load_undershoot,
+       load_undershoot_stretch, the stretch row missed at 144.6 mV)
+   * - R12
+     - The pull-down and pull-up form a relay loop that rings.
+     - serious
+     - A firing driver holds the other off for about 300 ns, and both are
+       held off above the load window. The pull-down still fires three
+       times on the rising edge, a decaying cycle with itself and the Cc
+       path, and once after the release peak; the loop linearised at the
+       drivers' idle point stays below 0 dB at every load. Biasing a driver
+       into conduction has no regulated DC solution at light load, so the
+       margin at the edge of conduction itself is not measured (failure
+       notes, section 11).
+     - slew bench (figures slew_gain_peak_db, slew_crossings); driver
+       firings printed by the loadstep bench (pulldown_rise,
+       pullup_rise, pulldown_fall, pullup_fall)
+   * - R13
+     - The soft-start ramp and enable toggles fire the detectors.
+     - serious
+     - ldo_slew is held off, with detector inputs, driver gates and hold
+       nodes reset, until ENS rises 15 to 25 us after ENA (a small current
+       into 2 pF), more than five soft-start time constants at slow_cold.
+     - startup bench at every ramp and load in the signoff run (rows
+       startup_settle, startup_peak); toggle bench once at every corner
+       (no driver fires after EN returns; one 10 ns firing while the bias
+       shuts down, failure notes, section 12)
+   * - R14
+     - A fixed tail cannot carry the rest of the edge without losing the
+       no-load margin.
+     - serious
+     - The tail stays at 2.25 uA at no load and grows by 44 uA at 20 mA
+       through a replica of the pass device.
+     - loop bench over eight loads at every corner in the signoff run
+       (row phase_margin, worst 49.1 deg at tt, no load)
+   * - R15
+     - The rejection estimate was wrong and gate capacitance to ground
+       costs about 0.6 dB per 0.1 pF.
+     - serious
+     - The adaptive rise of gm_in at 20 mA carries the row; ldo_slew adds
+       the 20 fF drain of its pull-down to ground and the replicas face
+       VIN.
+     - psr bench at every corner and both supplies in the signoff run
+       (rows psrr_dc, psrr_100k, worst 44.9 dB at 100 kHz at fast_hot and
+       2.2 V); the model bench is not built
+   * - R16
+     - The dead zones drift and have no matched reference.
+     - moderate
+     - Each dead zone is a ratio of matched units fed from the same bias
+       (x = 0.5 for the pull-down, 0.25 for the cascoded pull-up, 3 sigma
+       of the ratio 14 to 16 %). A first pull-up mirror without the
+       cascode was left on by DIBL and mismatch in samples at slow_cold.
+     - dc bench with 30 seeds at every corner (row output_accuracy_mismatch,
+       figures pulldown_idle_max_v and pullup_idle_max_v)
+   * - R17
+     - The whole-regulator operating point fails at 2.2 V and -40 C.
+     - serious
+     - Generated starting guesses for every node in every AC and DC bench,
+       transient benches started from zero with the supply ramping in
+       (failure notes, section 7).
+     - signoff run: no transient-fallback note for any AC or DC bench; the
+       bias_start sweep from the all-off state keeps its note (R6)
+   * - R18
+     - The lockout has no hysteresis and ENA chatters.
+     - serious
+     - A tap switch across three units of the lockout string, driven by
+       the lockout's own output (failure notes, section 10).
+     - lockout bench at tt, slow_cold and fast_hot: rising threshold 1.83
+       to 2.01 V, hysteresis 110 to 132 mV, one ENA toggle each way
+   * - R19
+     - The line figure uses the sweep's end points only.
+     - moderate
+     - The figure is the largest VOUT difference over the whole sweep over
+       1.4 V. It stays small (0.032 to 0.054 mV/V) because VOUT rises and
+       then falls across the sweep, so the end points nearly meet.
+     - line bench at every corner in the signoff run (row line_regulation)
