@@ -7,10 +7,11 @@ VIN lockout thresholds and hysteresis under a slow rippled supply ramp
 * Supply and enable
 * ---------------------------------------------------------------------------
 
-* The ramp runs from 1.6 to 2.3 V and back at 2 mV/us, slow enough for the
-* ready filter and the bias to follow. It ignores the corner's vdd.
+* The ramp runs from 1.6 V to the corner's vdd (2.3 V at least) and back
+* in 350 us each way, 2 to 5.7 mV/us, slow enough for the ready filter and
+* the bias to follow.
 .param v_low  = 1.6
-.param v_high = 2.3
+.param v_high = {max(vdd, 2.3)}
 Vramp  RAMP 0    pwl(0 {v_low}  10u {v_low}  360u {v_high}  380u {v_high}  730u {v_low}  740u {v_low})
 
 * ripple of 20 mV peak to peak, a new uniform value every 1 us, repeated every
