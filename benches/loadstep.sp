@@ -45,7 +45,7 @@ let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
 meas tran down_idle avg down_gate from=38u to=39.9u
 meas tran up_idle avg up_gate from=38u to=39.9u
 let down_on = down_gate gt (down_idle + 0.3)
-let up_on = up_gate lt (up_idle - 0.3)
+let up_on = up_gate gt (up_idle + 0.3)
 let count = length(time)
 let down_starts = down_on[1,count-1] gt down_on[0,count-2]
 let up_starts = up_on[1,count-1] gt up_on[0,count-2]

@@ -48,7 +48,7 @@ let later = time[1,count-1]
 let off_window = (later ge 40u) and (later lt 41.2u)
 let on_window = later ge 41.2u
 let down_on = down_gate gt (down_idle + 0.3)
-let up_on = up_gate lt (up_idle - 0.3)
+let up_on = up_gate gt (up_idle + 0.3)
 let down_starts = down_on[1,count-1] gt down_on[0,count-2]
 let up_starts = up_on[1,count-1] gt up_on[0,count-2]
 let off_pulldown = mean(down_starts and off_window) * (count - 1)

@@ -4,7 +4,9 @@ This is a capacitor-less low-dropout regulator hard macro for the 1.2 V digital 
 
 The loop uses current-buffer compensation as described in "An On-chip LDO Voltage Regulator with Improved Current Buffer Compensation" (Lv, Bian, Yue), sections II and III. Cc runs from VOUT through Rf into the source (XB) of the gain-boosted NMOS cascode of a folded-cascode error amplifier, so the compensation current reaches the pass gate without a Miller feed-forward path. A differentiator made of MF, Rf and the same Cc pulls current from the other folding node (XA) on a rising output.
 
-This is the first cut at transistor level. Every block is a hand-written SPICE subcircuit in `cells/`, and every row of the specification has a bench in `benches/`. No block is drawn yet.
+Two additions carry the load step, which the differentiator cannot carry in this process. Adaptive bias from two replicas of the pass device adds 1/457 of the pass current to the error amplifier's tail, and three quarters of it to each folding sink, so the amplifier has 2.25 uA of tail at no load and 46 uA at 20 mA. The class-B path ldo_slew senses VOUT through 1.5 and 2 pF MIM capacitors and drives the pass gate with an NMOS pull-down and a PMOS pull-up, both off at rest, held off for 15 to 25 us after enable and above a window of pass current, and each holding the other off for 300 ns once it fires.
+
+Every block is a hand-written SPICE subcircuit in `cells/`, and every row of the specification has a bench in `benches/`. The whole regulator is transistor level and no block is drawn yet.
 
 ## 1. Block diagram
 
@@ -12,12 +14,13 @@ This is the first cut at transistor level. Every block is a hand-written SPICE s
   VREF --1k--> ldo_softstart --REFF--> (-) ldo_ota (+) <--VFB-- ldo_divider <--+
   EN   --1k--> ldo_bias --VBP, VBN, ENA, ENB                                     |
                       ldo_ota --GATE--> ldo_pass (4 mm sg13_hv PMOS) --> VOUT ---+--> ldo_cout 100 pF
-                        ^XA    ^XB                                        |
-                        |      +--- Rf 1k --NCC-- Cc 1.5 pF --------------+
-                        +--- MF (gate NCC), twin of MF on XB     (ldo_comp)
+                        ^XA    ^XB  ^replicas of the pass device     |   |
+                        |      +--- Rf 1k --NCC-- Cc 1.5 pF ---------+   |
+                        +--- MF (gate NCC), twin of MF on XB (ldo_comp)  |
+                      ldo_slew: pull-down and pull-up on GATE <--1.5 pF, 2 pF--+
 ```
 
-The error amplifier and the compensation form `ldo_core`, the unit that is to be drawn. `ldo` is the top level with estimated wire loads on GATE, VOUT, VFB and REFF.
+The error amplifier, the compensation and the transient path form `ldo_core`, the unit that is to be drawn. `ldo` is the top level with estimated wire loads on GATE, VOUT, VFB and REFF.
 
 | Port | Direction | Description |
 |---|---|---|
