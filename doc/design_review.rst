@@ -185,9 +185,11 @@ C`` at tt, slow_cold and fast_hot.
        into conduction has no regulated DC solution at light load, so the
        margin at the edge of conduction itself is not measured (failure
        notes, section 11).
-     - slew bench (figures slew_gain_peak_db, slew_crossings); driver
-       firings printed by the loadstep bench (pulldown_rise,
-       pullup_rise, pulldown_fall, pullup_fall)
+     - slew bench: peak loop gain at idle -24.8, -25.1 and -19.0 dB at tt,
+       slow_cold and fast_hot, no crossing; loadstep bench: the pull-down
+       fires 3, 2 and 3 times on the rising edge and 1, 1 and 0 times on
+       the falling one, the pull-up 0 times on the rising edge and once on
+       the falling one, at every corner
    * - R13
      - The soft-start ramp and enable toggles fire the detectors.
      - serious
@@ -195,9 +197,11 @@ C`` at tt, slow_cold and fast_hot.
        nodes reset, until ENS rises 15 to 25 us after ENA (a small current
        into 2 pF), more than five soft-start time constants at slow_cold.
      - startup bench at every ramp and load in the signoff run (rows
-       startup_settle, startup_peak); toggle bench once at every corner
-       (no driver fires after EN returns; one 10 ns firing while the bias
-       shuts down, failure notes, section 12)
+       startup_settle, startup_peak, worst 12.6 us and 1.212 V); toggle
+       bench once at every corner: no driver fires after EN returns, the
+       peak is 1.2125 V at fast_hot and VOUT settles 4.4 to 12.6 us after
+       EN; the pull-down fires once for about 10 ns while the bias shuts
+       down (failure notes, section 12)
    * - R14
      - A fixed tail cannot carry the rest of the edge without losing the
        no-load margin.
@@ -238,8 +242,8 @@ C`` at tt, slow_cold and fast_hot.
      - serious
      - A tap switch across three units of the lockout string, driven by
        the lockout's own output (failure notes, section 10).
-     - lockout bench at tt, slow_cold and fast_hot: rising threshold 1.83
-       to 2.01 V, hysteresis 110 to 132 mV, one ENA toggle each way
+     - lockout bench at tt, slow_cold and fast_hot: rising threshold 1.85
+       to 2.01 V, hysteresis 110 to 158 mV, one ENA toggle each way
    * - R19
      - The line figure uses the sweep's end points only.
      - moderate

@@ -156,7 +156,13 @@ where the limits of the class-B path lie.
   loop away from heavy load, gave 182 mV under and 430 mV over: on the
   release the pass current lags the load, so the pull-up was still disabled
   when it was needed. A window at 5 mA did not stop the ringing at light
-  load either. No window was kept.
+  load either, and the first sign-off run went without a window.
+- Without a window the regulator oscillated between 0.3 and 2.1 V in the
+  mission bench at slow_cold once VIN stepped from 2.2 to 3.6 V at 20 mA
+  (163.6 mV of settled error, row regulation), a relay cycle of the drivers
+  at a load where the pass device's gm is 100 mS. The pull-down is now held
+  off above about 3.7 mA of pass current and the pull-up above twice that,
+  which gave 6.5 mV in the same bench and 128 mV of overshoot at tt.
 - Raising Cc to 3 and 6 pF, to give the gate more undelayed rate feedback,
   made the regulator oscillate at 20 mA with ldo_slew in place (fast_hot).
 - K M Cd of 120 pF (driver 20) made the pass device overshoot the load by
@@ -165,9 +171,17 @@ where the limits of the class-B path lie.
   under) than at 1 um, so the pull-down side kept 1 um. On the pull-up side
   a 1 um mirror idles 3 V above its diode at 3.6 V, and its DIBL ate the
   whole dead zone: at slow_cold and 3.6 V the idle pull-up gate sat 0.60 V
-  below VIN and pulled VOUT 3.7 mV low (dc bench). That side now uses 2 um
-  mirrors with a dead zone of 0.25, which idles at 0.16 V and gives 88 mV
-  of overshoot at tt.
+  below VIN and pulled VOUT 3.7 mV low (dc bench). 2 um mirrors with a
+  dead zone of 0.25 fixed the nominal case, but in the sign-off run 10 of 90
+  mismatch samples had the pull-up on at rest, with output errors up to
+  100 % (slow_cold sample 17). A dead zone of 0.5 gave 169 mV of overshoot
+  at fast_hot, 0.375 left one sample at 2.96 %. The mirror now works into D
+  through a cascode on VBN, which removes the DIBL, with a dead zone of
+  0.25: every one of the 90 samples idles below 0.04 V.
+- With the cascode the last pull-up pulse of the release drove GATE past
+  its no-load level (60 um pull-up, 151 mV at tt), and VOUT rang twice as
+  the divider discharged it. The pull-up is now 40 um and held off below
+  about 60 uA of pass current.
 - The adaptive tail at 1/1830 of the pass current left 487 mV under and
   463 mV over without ldo_slew; raising it to 1/457 took the overshoot with
   ldo_slew from 116 to 103 mV at tt and from 159 to 141 mV at fast_hot.

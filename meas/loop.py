@@ -110,6 +110,22 @@ def loop_gain(run1, run2, source="vprobe", node="drive", other="vout"):
 # Margins
 # ---------------------------------------------------------------------------
 
+def checked(freq, gain):
+    """Frequency and loop gain as arrays, or an error for a garbled sweep."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 2:
+        raise MeasurementError("loop gain needs matching frequency and gain "
+                               "arrays of two points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("loop gain holds a value that is not finite")
+    if freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
+        raise MeasurementError("frequency must be positive and increasing")
+    if np.any(gain == 0.0):
+        raise MeasurementError("loop gain is exactly zero at some frequency")
+    return freq, gain
+
+
 @dataclass
 class Crossing:
     """One 0 dB crossing of the loop gain."""
@@ -143,17 +159,7 @@ def margins(freq, gain):
     margins are taken where the phase first falls through -180 deg, as
     (frequency, margin in dB) pairs.
     """
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 2:
-        raise MeasurementError("loop gain needs matching frequency and gain "
-                               "arrays of two points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
-        raise MeasurementError("loop gain holds a value that is not finite")
-    if freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
-        raise MeasurementError("frequency must be positive and increasing")
-    if np.any(gain == 0.0):
-        raise MeasurementError("loop gain is exactly zero at some frequency")
+    freq, gain = checked(freq, gain)
 
     logf = np.log10(freq)
     level = 20.0 * np.log10(np.abs(gain))

@@ -24,24 +24,14 @@ import numpy as np
 
 from . import figures, rawfile
 from .figures import MeasurementError
-from .loop import loop_gain
+from .loop import checked, loop_gain
 
 _NAME = re.compile(r"loop_idle_([a-z0-9]+)")
 
 
 def crossing_margins(freq, gain):
     """Margins at every 0 dB crossing and the peak loop gain in dB."""
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 2:
-        raise MeasurementError("loop gain needs matching frequency and gain "
-                               "arrays of two points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
-        raise MeasurementError("loop gain holds a value that is not finite")
-    if freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
-        raise MeasurementError("frequency must be positive and increasing")
-    if np.any(gain == 0.0):
-        raise MeasurementError("loop gain is exactly zero at some frequency")
+    freq, gain = checked(freq, gain)
 
     level = 20.0 * np.log10(np.abs(gain))
     if level[-1] > 0.0:

@@ -35,6 +35,23 @@ def transient(run_dir, name, out, title):
     figure.savefig(out)
 
 
+def load_edges(run_dir, out):
+    plot = rawfile.read(Path(run_dir) / "loadstep.raw")[0]
+    time = plot["time"] * 1e6
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axis, (start, title) in zip(axes, ((40, "0 to 20 mA at 40 us"),
+                                           (80, "20 to 0 mA at 80 us"))):
+        window = (time >= start - 0.5) & (time <= start + 2.5)
+        axis.plot(time[window], plot["v(vout)"][window], linewidth=1)
+        axis.axvspan(start, start + 1, color="grey", alpha=0.15)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.grid(True, alpha=0.4)
+    axes[0].set_ylabel("VOUT (V)")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def loop_gain(run_dir, out):
     files = sorted(Path(run_dir).glob("loop_*.raw"),
                    key=lambda p: float(p.stem[5:].replace("u", "e-6").replace("m", "e-3")))
@@ -65,7 +82,7 @@ def main(argv):
     if kind == "mission":
         transient(run_dir, "mission", out, "mission profile (enable, 0/10/20 mA, supply step, 0 mA)")
     elif kind == "loadstep":
-        transient(run_dir, "loadstep", out, "0 to 20 to 0 mA, 1 us edges")
+        load_edges(run_dir, out)
     elif kind == "loop":
         loop_gain(run_dir, out)
     else:

@@ -32,33 +32,52 @@ The error amplifier, the compensation and the transient path form `ldo_core`, th
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). All figures come from the schematic, with estimated wire loads, in the run `signoff run signoff/ldo.toml` of the committed netlists; the psr and noise figures at typical come from `signoff sim signoff/ldo.toml psr --corner tt` and `... noise --corner tt`. A row that is not met, or not measured at a corner, is listed in `signoff/pending` with its reason.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). All figures come from the schematic, with estimated wire loads, in the run `signoff run signoff/ldo.toml` of commit 5f7a986, whose netlists are the committed ones. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Bench | Status |
 |---|---|---|---|---|---|
-| regulation_typical | at most 30 mV | 1.5 mV | (tt only) | mission | met |
-| regulation | at most 30 mV | 1.5 mV | 11.9 mV at fast_hot | mission | met |
-| phase_margin | at least 45 deg | 48.5 deg (no load) | 48.3 deg at fast_hot; slow_cold not measured | loop | pending |
+| regulation_typical | at most 30 mV | 7.4 mV | (tt only) | mission | met |
+| regulation | at most 30 mV | 7.4 mV | 12.0 mV at fast_hot | mission | met |
+| phase_margin | at least 45 deg | 49.1 deg (no load) | 49.1 deg at tt, no load | loop | met |
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | bias_start | met |
 | startup_settle | at most 20 us | 7.9 us | 12.6 us at slow_cold | startup | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | startup | met |
-| load_undershoot | at most 150 mV | 616 mV | 704 mV at fast_hot | loadstep | missed, pending |
-| load_overshoot | at most 150 mV | 668 mV | 733 mV at fast_hot | loadstep | missed, pending |
-| load_undershoot_stretch | at most 80 mV | 616 mV | 704 mV at fast_hot | loadstep | missed (stretch) |
-| psrr_dc | at least 50 dB | 74.4 dB (3.6 V) | 69.0 dB at fast_hot, 3.6 V; slow_cold 2.2 V not measured | psr | pending |
-| psrr_100k | at least 26 dB | 26.7 dB (2.2 V) | 26.7 dB at tt, 2.2 V; slow_cold 2.2 V not measured | psr | pending |
-| psrr_1m_stretch | at least 20 dB | 9.5 dB (2.2 V) | 8.6 dB at fast_hot, 2.2 V | psr | missed (stretch) |
-| line_regulation | at most 5 mV/V | 0.005 mV/V | 0.029 mV/V at fast_hot | line | met |
-| output_accuracy | at most 2.5 % | 0.16 % | 0.99 % at fast_hot; slow_cold not measured | dc | pending |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.07 % | 1.94 % at fast_hot; slow_cold not valid | dc | pending |
-| quiescent_current | at most 120 uA | 75.4 uA | (tt only) | iq | met |
+| load_undershoot | at most 150 mV | 123.2 mV | 144.6 mV at fast_hot | loadstep | met |
+| load_overshoot | at most 150 mV | 116.4 mV | 139.4 mV at fast_hot | loadstep | met |
+| load_undershoot_stretch | at most 80 mV | 123.2 mV | 144.6 mV at fast_hot | loadstep | missed (stretch) |
+| psrr_dc | at least 50 dB | 79.5 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | psr | met |
+| psrr_100k | at least 26 dB | 46.8 dB (2.2 V) | 44.9 dB at fast_hot, 2.2 V | psr | met |
+| psrr_1m_stretch | at least 20 dB | 26.5 dB (2.2 V) | 24.5 dB at fast_hot, 2.2 V | psr | met (stretch) |
+| line_regulation | at most 5 mV/V | 0.036 mV/V | 0.054 mV/V at fast_hot | line | met |
+| output_accuracy | at most 2.5 % | 0.62 % | 1.00 % at fast_hot | dc | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.46 % | 2.36 % at fast_hot, sample 17 | dc | met |
+| quiescent_current | at most 120 uA | 84.1 uA | (tt only) | iq | met |
 | model_psr_agreement | at most 3 dB | no model yet | | model | pending |
 
-Recorded figures at typical, from the same runs: unity-gain frequency 0.9 MHz at no load and 34 MHz at 20 mA (loop); output noise 538 nV/rtHz at 1 kHz and 79 uV rms from 10 Hz to 100 kHz at 20 mA (noise, .noise result); VIN - V(GATE) at least 0.50 V at tt and 0.28 V at fast_hot (dc); M13 source-drain voltage 0.42 V at slow_cold and booster gain 35 dB with 4.9 MHz bandwidth (ota, `signoff sim ... ota --corner slow_cold`).
+Recorded figures, from the same run unless named, all from the schematic:
 
-The operating points of the AC and DC benches do not converge at slow_cold without ngspice's transient fallback, and that fallback stops there, so those rows are not yet measured at slow_cold. The load step misses its rows by a factor of four, because the error amplifier slews the 4 mm pass gate with its 2.25 uA tail only. Both are described in the failure notes, sections 4 and 6.
+| Figure | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| unity-gain frequency at no load / 20 mA | 0.86 / 25 MHz | 0.90 / 29 MHz | 0.78 / 20 MHz | loop |
+| phase margin at 20 mA | 69.3 deg | 58.0 deg | 78.5 deg | loop |
+| lowest / highest VOUT after start-up | 1.101 / 1.310 V | 1.102 / 1.316 V | 1.094 / 1.332 V | mission |
+| VIN - V(GATE), lowest case | 0.50 V | 0.65 V | 0.28 V | dc |
+| idle pull-down / pull-up gate-source voltage, highest case | 0.12 / 0.02 V | 0.10 / 0.02 V | 0.15 / 0.03 V | dc |
+| peak loop gain of ldo_slew at idle, no 0 dB crossing | -24.8 dB | -25.1 dB | -19.0 dB | slew (1) |
+| lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
+| ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
+| output noise at 1 kHz, 20 mA (.noise result) | 260 nV/rtHz | 239 nV/rtHz | 290 nV/rtHz | noise (1) |
+| output noise 10 Hz to 100 kHz, 20 mA (.noise result) | 41 uV rms | 38 uV rms | 44 uV rms | noise (1) |
+| M13 source-drain voltage | 1.61 V | 0.34 V | 2.11 V | ota (1) |
+| booster gain, bandwidth | 35.2 dB, 6.5 MHz | 35.1 dB, 6.3 MHz | 35.1 dB, 5.7 MHz | ota (1) |
 
-Plots from the same typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`), through the load step (`loadstep_vout.png`) and the loop gain at the eight loads (`loop_gain.png`), all from the schematic. `make plots` remakes them.
+(1) `signoff sim signoff/ldo.toml BENCH` on the netlists of that commit, run between commits 56531b6 and 5f7a986, which change benches only, because no locked row uses these benches and the sign-off run skips them. The driver firings per load edge are printed by the loadstep bench and the enable toggle by the toggle bench; their figures are in the design review findings (R12, R13).
+
+The pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 4 to 7 % of margin at fast_hot, the undershoot stretch row is missed, and the load step at fast_hot with 2.2 V misses load_undershoot (crossings, below). The failure notes describe how the transient path came to this form.
+
+Plots from typical-corner runs of the same commit are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`), through the load step (`loadstep_vout.png`) and the loop gain at the eight loads (`loop_gain.png`), all from the schematic. `make plots` remakes them.
+
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. Every miss there is listed in `signoff/pending`.
 
 ## 3. Sign-off tool
 
@@ -73,19 +92,21 @@ make mission
 make test
 ```
 
-`make signoff` runs the whole sign-off configuration, and `make tables` writes the gm/ID tables that the device sizes cite. CI (`.ci/run`) installs what it uses, builds the tables, runs the tests and the whole sign-off, and prints `signoff/pending`.
+`make signoff` runs the whole sign-off configuration, and `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold); they are committed, and must be remade after a netlist change. `make crossings` runs the crossing corners. CI (`.ci/run`) installs what it uses, builds the tables, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
 ## 5. Contents
 
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block, sizes with their reasons |
-| `benches/` | plain ngspice decks, one per bench of the locked limits, plus the ota and noise benches |
-| `meas/` | raw-file reader, loop gain from Tian's probe, load-step and start-up figures |
+| `benches/` | plain ngspice decks, one per bench of the locked limits, plus the ota, noise, slew, toggle and lockout benches, and the generated operating-point guesses |
+| `meas/` | raw-file reader, loop gain from Tian's probe, margin of the ldo_slew loop, load-step and start-up figures |
 | `scripts/gmid.py` | gm/ID tables of the thick-oxide devices, swept in ngspice |
+| `scripts/opguess.py` | operating-point guesses from power-up transients |
+| `scripts/crossings.py`, `crossings/` | crossing-corner runs and their table |
 | `scripts/plot.py` | PNG plots from bench raw files |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review findings, failure notes and plots |
+| `doc/` | design review findings, failure notes, the crossings table and plots |
 | `tests/` | tests of the measurement code; their inputs are in `tests/cases/` |
 
 ## 6. Changes from the original 0.18 um design
@@ -101,4 +122,7 @@ The reference design regulates 1.8 V at up to 100 mA in a 0.18 um process. The t
 | Rf | 100 kOhm | 1 kOhm | a large Rf puts the Cc branch pole inside the loop |
 | Cc | 3 pF | 1.5 pF | the local Cc loop peaks at 20 mA above about 2 pF |
 | booster sources | one shared M13 | one source per booster | an overdriven booster could turn the other cascode off |
-| input pair | not stated | 2 uA tail, gm_in about 24 uS | margin at no load against rejection at 100 kHz |
+| input pair | not stated | 2.25 uA tail at no load, gm_in about 27 uS | margin at no load against rejection at 100 kHz |
+| adaptive bias | none | tail and folding sinks grow with 1/457 of the pass current, 44 uA at 20 mA | slew current for the load edge and gm_in where supply rejection is specified, with the no-load loop unchanged |
+| transient path | the differentiator MF only | ldo_slew: rate detectors on VOUT, class-B pull-down and pull-up on GATE, load window, cross hold, hold-off after enable | the differentiator moves Cc times the VOUT swing into a gate that needs about eight times that, so alone it left 616 mV of undershoot |
+| lockout | not stated | VIN lockout with a switched tap, 110 to 160 mV of hysteresis | a slow, noisy battery near the threshold must not restart the regulator |
