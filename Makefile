@@ -4,6 +4,8 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# runs of make crossings at a time, one ngspice thread each
+CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
@@ -46,10 +48,10 @@ plots:
 	$(PYTHON) scripts/plot.py loadstep $(SIM).loadstep/spec/loadstep/tt doc/img/loadstep_vout.png
 	$(PYTHON) scripts/plot.py loop     $(SIM).loop/spec/loop/tt         doc/img/loop_gain.png
 
-# crossing corners, outside CI: each block's shortest bench, one run at a time
+# crossing corners, outside CI: each block's shortest bench, CROSSING_JOBS runs at a time
 # Misses and failed runs are recorded in the table, not returned as errors.
 crossings:
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
 
 pending:
 	@cat signoff/pending

@@ -26,7 +26,9 @@ Iload VOUT 0 pwl(0 0 40u 0 41u 20m 80u 20m 81u 0)
 set num_threads=1
 save v(vout) v(vin) v(xdut.xreg.xcore.xota.b1)
 save v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
-tran 5n 110u 0 20n uic
+* A 10 ns step limit: with 20 ns the step after the lockout edge at sf, 2.2 V,
+* -40 C failed to converge (timestep too small, failure notes section 13).
+tran 5n 110u 0 10n uic
 
 * gate of M5 while VOUT rises, so that a collapsing booster shows
 meas tran b1_min_v min v(xdut.xreg.xcore.xota.b1) from=80u to=90u

@@ -4,9 +4,10 @@
 * ---------------------------------------------------------------------------
 
 * The regulator is assembled from its blocks, with the coupling capacitors
-* of ldo_slew (1.5 pF each, as in the cell) placed here, so that their
-* VOUT plate is a net of this deck. Tian's probe opens the loop there: VOUT
-* drives it, SENSE returns into the detectors. The main loop stays closed.
+* of ldo_slew (1.5 pF to the pull-down, 2 pF to the pull-up, as in the cell)
+* placed here, so that their VOUT plate is a net of this deck. Tian's probe
+* opens the loop there: VOUT drives it, SENSE returns into the detectors.
+* The main loop stays closed.
 
 Vsup  VSUP 0 {vdd}
 Rsup  VSUP VS1 0.5
@@ -29,7 +30,7 @@ Cw_vfb  VFB  0 20f
 Cw_reff REFF 0 20f
 
 XCD   SENSE A     cap_cmim w=31.6u l=31.6u
-XCU   SENSE C     cap_cmim w=31.6u l=31.6u
+XCU   SENSE C     cap_cmim w=36.5u l=36.5u
 Vslew VOUT SENSE  DC 0 AC 1
 Islew 0 VOUT      DC 0 AC 0
 

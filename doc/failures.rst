@@ -223,7 +223,23 @@ not a proof: the fold of the start-up remains.
 
 Biasing each driver to 5 uA for the linearised slew loop pulled VOUT to VIN
 in the operating point at no load, because the OTA can return only about its
-2.25 uA tail to GATE there. The bench now biases each driver to 1 uA.
+2.25 uA tail to GATE there. At 1 uA the same happened at some loads: a
+driver's current grows steeply with the current fed into its detector, and
+past what the OTA can return to GATE the only DC solution has VOUT at VIN.
+The bench now linearises the loop at the drivers' idle point, just below
+conduction, and the loadstep and toggle benches count how the drivers act
+above it. The bench's pull-up coupling capacitor was first left at 1.5 pF
+after the cell's had grown to 2 pF; it now matches the cell.
+
+13. Load-step bench at sf, -40 C
+================================
+
+At the sf, -40 C, 2.2 V crossing the load-step run stopped at 1.53 us with
+"timestep too small" at the supply node, in the step after the lockout
+output OK switched. With a 1 ns step limit the same start-up passed the
+edge without trouble, so the stop is numerical. The bench's step limit went
+from 20 ns to 10 ns; the run then completed (118.8 mV under, 126.9 mV over),
+and the undershoot and overshoot at tt moved by 0.6 and 2.0 mV.
 
 12. Enable toggle
 =================

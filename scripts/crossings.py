@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import dataclasses
 import re
 import shutil
@@ -247,7 +248,7 @@ def corner_words(corner):
     return ", ".join(words)
 
 
-def write(path, corners, runs, head, changed, complete):
+def write(path, corners, runs, head, changed, complete, jobs):
     names = [corner["name"] for corner in corners]
     benches = list(dict.fromkeys(run.bench for run in runs))
     by_key = {(run.crossing, run.bench): run for run in runs}
@@ -324,7 +325,7 @@ def write(path, corners, runs, head, changed, complete):
         + (" of the project." if not changed else
            f", with uncommitted changes to {', '.join(changed)}."),
         "Every run was one call of signoff sim with the crossings configuration,",
-        "one at a time on one core, and its folder is build/crossings/CROSSING/BENCH.",
+        f"on one core, {jobs} at a time, and its folder is build/crossings/CROSSING/BENCH.",
         ("Every crossing and every built bench of the map was run."
          if complete else "Only the crossings and benches listed were run."),
         "The calls are listed below.",
@@ -348,6 +349,7 @@ def main(argv):
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--crossing", action="append", help="only this crossing (repeatable)")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at a time, one core each")
     args = parser.parse_args(argv)
 
     try:
@@ -363,10 +365,17 @@ def main(argv):
         return 2
 
     chosen = [corner for corner in corners if not args.crossing or corner["name"] in args.crossing]
-    runs = [simulate(args.config, corner["name"], blocks, bench, conditions, benches, stretch)
-            for corner in chosen
-            for blocks, bench, conditions in BENCHES if not args.bench or bench in args.bench]
-    write(args.output, chosen, runs, head, changed, not args.crossing and not args.bench)
+    if args.jobs < 1:
+        print("crossings: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    calls = [(args.config, corner["name"], blocks, bench, conditions, benches, stretch)
+             for corner in chosen
+             for blocks, bench, conditions in BENCHES if not args.bench or bench in args.bench]
+    # Each run has its own folder and one ngspice thread; the table keeps the
+    # order of the calls, whatever order they end in.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = list(pool.map(lambda call: simulate(*call), calls))
+    write(args.output, chosen, runs, head, changed, not args.crossing and not args.bench, args.jobs)
     print(f"table written to {args.output}")
     return 0
 

@@ -153,7 +153,7 @@ def test_table_is_valid_rst(tmp_path):
                       crossings.Entry([], "not built: deck benches/x_*.sp does not exist"), ""),
     ]
     out = tmp_path / "crossings.rst"
-    crossings.write(out, corners, runs, "0123456789abcdef", [], True)
+    crossings.write(out, corners, runs, "0123456789abcdef", [], True, 1)
     text = out.read_text()
     assert "scripts/crossings.py" in "".join(text.splitlines()[:5])
     assert "0123456789ab" in text
