@@ -164,32 +164,35 @@ C`` at tt, slow_cold and fast_hot.
        the class-B path ldo_slew: rate detectors on VOUT through 1.5 and
        2 pF, a pull-down and a pull-up on GATE, both held off above a
        pass-current window (failure notes, sections 8 and 9).
-     - loadstep bench at every corner in the signoff run: worst 144.6 mV
-       under and 139.4 mV over, both at fast_hot (rows load_undershoot,
-       load_overshoot)
+     - loadstep bench by signoff sim at every corner on commit 4ce386f:
+       worst 144.9 mV under and 139.8 mV over, both at fast_hot (rows
+       load_undershoot, load_overshoot); make crossings on the same commit:
+       158.2 to 165.5 mV under at the five crossings at 125 C and 2.2 V,
+       missed and listed as pending (failure notes, section 14)
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
      - serious
      - The pull-down is sized for 150 uA at 15 uA into its diode, K M Cd of
        90 pF; it fires within about 20 ns of the edge.
      - loadstep bench at slow_cold and fast_hot (rows load_undershoot,
-       load_undershoot_stretch, the stretch row missed at 144.6 mV)
+       load_undershoot_stretch, the stretch row missed at 144.9 mV)
    * - R12
      - The pull-down and pull-up form a relay loop that rings.
      - serious
      - A firing driver holds the other off for about 300 ns, and both are
-       held off above the load window. The pull-down still fires three
-       times on the rising edge, a decaying cycle with itself and the Cc
+       held off above the load window. The pull-down still fires two to
+       three times on the rising edge, a decaying cycle with itself and the Cc
        path, and once after the release peak; the loop linearised at the
        drivers' idle point stays below 0 dB at every load. Biasing a driver
        into conduction has no regulated DC solution at light load, so the
        margin at the edge of conduction itself is not measured (failure
        notes, section 11).
-     - slew bench: peak loop gain at idle -24.8, -25.1 and -19.0 dB at tt,
-       slow_cold and fast_hot, no crossing; loadstep bench: the pull-down
-       fires 3, 2 and 3 times on the rising edge and 1, 1 and 0 times on
-       the falling one, the pull-up 0 times on the rising edge and once on
-       the falling one, at every corner
+     - slew bench on commit 4ce386f: peak loop gain at idle -24.5, -24.9
+       and -18.6 dB at tt, slow_cold and fast_hot, no crossing; loadstep
+       bench on the same commit: the pull-down fires 2, 2 and 3 times on
+       the rising edge and 1, 1 and 0 times on the falling one, the pull-up
+       0 times on the rising edge and once on the falling one, at every
+       corner
    * - R13
      - The soft-start ramp and enable toggles fire the detectors.
      - serious
@@ -236,7 +239,10 @@ C`` at tt, slow_cold and fast_hot.
        transient benches started from zero with the supply ramping in
        (failure notes, section 7).
      - signoff run: no transient-fallback note for any AC or DC bench; the
-       bias_start sweep from the all-off state keeps its note (R6)
+       bias_start sweep from the all-off state keeps its note (R6). At the
+       crossings fast_hot_2v2 and sf_hot the loop and slew benches still
+       reached 6 and 3 of 8 operating points only through the fallback
+       (make crossings on commit 4ce386f), listed as pending
    * - R18
      - The lockout has no hysteresis and ENA chatters.
      - serious

@@ -250,3 +250,48 @@ gone while its mirror still conducts, and its gate rises to 0.63 V (toggle
 bench at tt). The pass gate is then being pulled to VIN, and VOUT does not
 move. The toggle bench counts this as one firing while EN is low; after EN
 returns no driver fires. It is recorded, not mended.
+
+14. Load step at 125 C and 2.2 V
+================================
+
+The crossings (make crossings on commit 4ce386f) missed load_undershoot at
+all five 125 C corners at 2.2 V, by 8 to 16 mV (158.2 mV at ff, 165.5 mV at
+ss with wcs passives), while fast_hot at 3.6 V holds 144.9 mV. In the
+load-step run at ff, 125 C, 2.2 V VOUT falls 45 mV in the first 20 ns of the
+edge and reaches its lowest point 40 to 45 ns in, about what 100 pF alone
+gives for a 20 mA/us ramp over that time (k t^2 / 2C = 160 mV at 40 ns): the
+pull-down gate rises only from 20 ns on, and the pass gate then needs its
+whole swing from the idle level. At 2.2 V the pull-down sees 1.5 V of
+drain-source voltage instead of 2.9 V, so it carries less current for the
+same gate drive; the undershoot is 13 mV larger than at 3.6 V.
+
+Attempt 1 raised the gain of the pull-down path. Load-step runs on scratch
+copies at ff, 125 C, 2.2 V and at ss, 125 C, 2.2 V (undershoot, mV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Pull-down, coupling capacitor
+     - ff, 2.2 V
+     - ss, 2.2 V
+   * - 10 um, 1.5 pF (as built)
+     - 158.2
+     - 165.5
+   * - 14 um, 1.8 pF
+     - 146.8
+     - 155.0
+   * - 14 um, 2.0 pF
+     - 145.5
+     - 153.9
+   * - 16 um, 1.8 pF
+     - 144.6
+     - oscillated (VOUT 828 mV up)
+
+Each step gains less, and the driver loop loses its gain margin before
+slow_hot is met: at 1.9 times the built gain it oscillated. The circuit was
+left as built. What the first 40 ns need is pass current that does not wait
+for a rate signal that grows from zero, for example a larger idle current
+in the pass device or a gate pre-biased closer to conduction, each of which
+costs quiescent current or the no-load margin; none was tried.
+

@@ -32,7 +32,7 @@ The error amplifier, the compensation and the transient path form `ldo_core`, th
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). All figures come from the schematic, with estimated wire loads, in the run `signoff run signoff/ldo.toml` of commit 5f7a986, whose netlists are the committed ones. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). All figures come from the schematic, with estimated wire loads, in the run `signoff run signoff/ldo.toml` of commit 5f7a986, whose netlists are the committed ones, except the three load-step rows: they come from `signoff sim signoff/ldo.toml loadstep` at each corner on commit 4ce386f, which limited that bench's time step to 10 ns (failure notes, section 13) and changed no netlist. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,9 +42,9 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | bias_start | met |
 | startup_settle | at most 20 us | 7.9 us | 12.6 us at slow_cold | startup | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | startup | met |
-| load_undershoot | at most 150 mV | 123.2 mV | 144.6 mV at fast_hot | loadstep | met |
-| load_overshoot | at most 150 mV | 116.4 mV | 139.4 mV at fast_hot | loadstep | met |
-| load_undershoot_stretch | at most 80 mV | 123.2 mV | 144.6 mV at fast_hot | loadstep | missed (stretch) |
+| load_undershoot | at most 150 mV | 123.8 mV | 144.9 mV at fast_hot | loadstep | met |
+| load_overshoot | at most 150 mV | 118.4 mV | 139.8 mV at fast_hot | loadstep | met |
+| load_undershoot_stretch | at most 80 mV | 123.8 mV | 144.9 mV at fast_hot | loadstep | missed (stretch) |
 | psrr_dc | at least 50 dB | 79.5 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | psr | met |
 | psrr_100k | at least 26 dB | 46.8 dB (2.2 V) | 44.9 dB at fast_hot, 2.2 V | psr | met |
 | psrr_1m_stretch | at least 20 dB | 26.5 dB (2.2 V) | 24.5 dB at fast_hot, 2.2 V | psr | met (stretch) |
@@ -63,7 +63,7 @@ Recorded figures, from the same run unless named, all from the schematic:
 | lowest / highest VOUT after start-up | 1.101 / 1.310 V | 1.102 / 1.316 V | 1.094 / 1.332 V | mission |
 | VIN - V(GATE), lowest case | 0.50 V | 0.65 V | 0.28 V | dc |
 | idle pull-down / pull-up gate-source voltage, highest case | 0.12 / 0.02 V | 0.10 / 0.02 V | 0.15 / 0.03 V | dc |
-| peak loop gain of ldo_slew at idle, no 0 dB crossing | -24.8 dB | -25.1 dB | -19.0 dB | slew (1) |
+| peak loop gain of ldo_slew at idle, no 0 dB crossing | -24.5 dB | -24.9 dB | -18.6 dB | slew (2) |
 | lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
 | ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
 | output noise at 1 kHz, 20 mA (.noise result) | 260 nV/rtHz | 239 nV/rtHz | 290 nV/rtHz | noise (1) |
@@ -73,11 +73,13 @@ Recorded figures, from the same run unless named, all from the schematic:
 
 (1) `signoff sim signoff/ldo.toml BENCH` on the netlists of that commit, run between commits 56531b6 and 5f7a986, which change benches only, because no locked row uses these benches and the sign-off run skips them. The driver firings per load edge are printed by the loadstep bench and the enable toggle by the toggle bench; their figures are in the design review findings (R12, R13).
 
-The pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 4 to 7 % of margin at fast_hot, the undershoot stretch row is missed, and the load step at fast_hot with 2.2 V misses load_undershoot (crossings, below). The failure notes describe how the transient path came to this form.
+(2) `signoff sim signoff/ldo.toml slew` on commit 4ce386f, whose slew bench has the cell's 2 pF pull-up coupling capacitor (failure notes, section 11).
 
-Plots from typical-corner runs of the same commit are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`), through the load step (`loadstep_vout.png`) and the loop gain at the eight loads (`loop_gain.png`), all from the schematic. `make plots` remakes them.
+The pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot is missed at every crossing by 8 to 16 mV (crossings, below; failure notes, section 14). The failure notes describe how the transient path came to this form.
 
-The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. Every miss there is listed in `signoff/pending`.
+Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), through the load step (`loadstep_vout.png`, run of commit 4ce386f) and the loop gain at the eight loads (`loop_gain.png`, run of commit 5f7a986), all from the schematic. `make plots` remakes them.
+
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 4ce386f every bench ran at every crossing on the schematic. The misses are load_undershoot at the five crossings at 125 C (158.2 to 165.5 mV against at most 150 mV), and at fast_hot_2v2 and sf_hot the loop and slew benches reached 6 and 3 of their 8 operating points only through ngspice's transient fallback, with phase_margin met. Every miss is listed in `signoff/pending`.
 
 ## 3. Sign-off tool
 
