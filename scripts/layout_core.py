@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# layout_core.py   layout of ldo_core (ldo_ota, ldo_comp, ldo_slew)
+# ---------------------------------------------------------------------------
+"""Draw build/gds/ldo_core.gds.
+
+    $PYTHON_EXE scripts/layout_core.py [--png doc/img/ldo_core_layout.png]
+
+Devices come from the kit's PCells (klayout module, one at a time) with the
+sizes of the cells' netlists, so the layout cannot drift from them; gdstk
+places them and draws every wire. The plan is fixed and specific to this
+block:
+
+* Devices stand in rows, fingers vertical, NMOS rows over a ptap strip and
+  PMOS rows in an NWell over an ntap strip. Each gate gets a poly bar above
+  its fingers with a contact per finger.
+* Above each row lies its channel: one Metal3 track per net of the row.
+  Every source, drain and gate rises on its own Metal2 line to the track of
+  its net, so no two nets can touch.
+* At the right, one Metal4 line per net joins that net's tracks in all
+  channels, and the MIM capacitors beside it reach their lines on Metal5.
+* Matching: the input pair M1/M2 is a two-by-two common centroid with
+  dummies, in its own NWell (the TAIL well) inside an ntap guard ring; MF and
+  its twin, M3/M4 and M7/M8 are split in two and interdigitated (ABBA).
+
+Every port is labelled on its Metal4 line in the top cell.
+"""
+
+import argparse
+import math
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_KLAYOUT = Path("/opt/pdk/ihp-sg13g2/libs.tech/klayout")
+OUT = ROOT / "build" / "gds" / "ldo_core.gds"
+
+# GDS layers of SG13G2 (layer, datatype)
+ACTIV, GATPOLY, CONT, NSD, METAL1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0)
+METAL2, VIA1, METAL3, VIA2, NWELL, TGO = (10, 0), (19, 0), (30, 0), (29, 0), (31, 0), (44, 0)
+METAL4, VIA3, METAL5, VIA4, TOPVIA1, TOPMETAL1 = (50, 0), (49, 0), (67, 0), (66, 0), (125, 0), (126, 0)
+PIN4, TEXT4 = (50, 2), (50, 25)
+
+# Rules that the drawing leans on (kit DRC deck, um)
+CONT_W = 0.16        # Cnt.a
+VIA_W = 0.19         # V1.a, Vn.a
+TV1_W = 0.42         # TV1.a
+WIRE = 0.24          # Metal2..4 lines: Mn.a 0.20 plus margin
+PITCH = 0.50         # tracks and lines: WIRE + Mn.b 0.21 + margin
+SD_PITCH = 0.38      # PCell: stripe pitch is L + 0.38
+ROW_GAP = 1.2        # between devices in a row: Act.b, Gat.b, M1.b with margin
+TAP_W = 1.0          # tap strips 1 um wide (NBL.a on the ntap)
+
+# ---------------------------------------------------------------------------
+# Netlist: the cells' subcircuits, flattened to ldo_core
+# ---------------------------------------------------------------------------
+
+CELLS = ["ldo_core", "ldo_ota", "ldo_comp", "ldo_slew", "ldo_slew_drive"]
+PORTS = ["VIN", "REFF", "VFB", "GATE", "VOUT", "VBP", "VBN", "ENA", "VSS"]
+
+
+def read_subckts():
+    subckts = {}
+    for name in CELLS:
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S):
+            lines = [line.split() for line in match[3].splitlines() if line.strip() and not line.startswith("*")]
+            subckts[match[1]] = (match[2].split(), lines)
+    return subckts
+
+
+def flatten(subckts, cell, nets, prefix=""):
+    """Devices as (name, model, nets, params) with nets of the top level."""
+    ports, lines = subckts[cell]
+    mapping = dict(zip(ports, nets))
+    local = lambda net: mapping.get(net, prefix + net)
+    devices = []
+    for words in lines:
+        params = dict(word.split("=") for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1]
+        if model in subckts:
+            devices += flatten(subckts, model, [local(n) for n in plain[1:-1]], prefix + plain[0].lower() + ".")
+        else:
+            devices.append((prefix + plain[0].lower(), model, [local(n) for n in plain[1:-1]], params))
+    return devices
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+# ---------------------------------------------------------------------------
+# Kit PCells, made by the klayout module and read into gdstk
+# ---------------------------------------------------------------------------
+
+class Kit:
+    def __init__(self):
+        sys.path += [str(PDK_KLAYOUT / "python"), str(PDK_KLAYOUT / "python/pycell4klayout-api/source/python")]
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+        self.db = db
+        self.cache = {}
+        self.folder = tempfile.TemporaryDirectory()
+
+    def cell(self, pcell, **params):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.cache:
+            layout = self.db.Layout()
+            layout.dbu = 0.001
+            made = layout.create_cell(pcell, "SG13_dev", params)
+            name = f"{pcell}_{len(self.cache)}"
+            top = layout.create_cell(name)
+            top.insert(self.db.CellInstArray(made.cell_index(), self.db.Trans()))
+            top.flatten(True)
+            path = Path(self.folder.name) / f"{name}.gds"
+            layout.write(str(path), self.db.SaveLayoutOptions())
+            cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+            self.cache[key] = cells[name]
+        return self.cache[key]
+
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.risers = []            # (x, y_from, net) Metal2 lines that rise to a track
+        self.spine_points = {}      # net: [y] where a line of that net meets its spine
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        """Via1 with end caps of 0.05 um above and below (V1.c1, Vn.c1), so
+        that its Metal2 is no wider than a riser."""
+        self.square(VIA1, x, y, VIA_W)
+        self.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.rect(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+def fingers(width, most):
+    """Fewest fingers of at most `most` um, each a multiple of 10 nm."""
+    for count in range(max(1, math.ceil(width / most - 1e-9)), 200):
+        finger = width / count
+        if abs(finger * 100 - round(finger * 100)) < 1e-6 and finger >= 0.3:
+            return count
+    raise ValueError(f"no finger count for w = {width}")
+
+
+def draw_mos(kit, draw, x, y, model, nets, w, l, most):
+    """One MOS at (x, y), fingers vertical; returns its right edge."""
+    drain, gate, source, _ = nets
+    ng = fingers(w, most)
+    wf = w / ng
+    pcell = "nmosHV" if "nmos" in model else "pmosHV"
+    cell = kit.cell(pcell, w=f"{w:.4g}u", l=f"{l:.4g}u", ng=ng)
+    draw.top.add(gdstk.Reference(cell, (x, y)))
+    pitch = l + SD_PITCH
+    # poly bar over the fingers, contact per finger (Cnt.d 0.07, Cnt.e 0.14)
+    gx0, gx1 = x + 0.34, x + (ng - 1) * pitch + 0.34 + l
+    draw.rect(GATPOLY, gx0, y + wf + 0.10, gx1, y + wf + 0.51)
+    draw.rect(METAL1, gx0, y + wf + 0.20, gx1, y + wf + 0.49)
+    for k in range(ng):
+        cx = x + k * pitch + 0.34 + l / 2
+        draw.square(CONT, cx, y + wf + 0.345, CONT_W)
+    # risers: sources on even stripes, drains on odd ones, the gate over finger 0
+    for k in range(ng + 1):
+        sx = x + k * pitch + 0.15
+        sy = y + max(wf - 0.3, 0.2)
+        draw.via1(sx, sy)
+        draw.risers.append((sx, sy, source if k % 2 == 0 else drain))
+    gx = x + 0.34 + l / 2
+    draw.via1(gx, y + wf + 0.345)
+    draw.risers.append((gx, y + wf + 0.345, gate))
+    return x + ng * pitch + 0.3, wf
+
+
+def draw_res(kit, draw, x, y, model, nets, w, l):
+    """A resistor lying along x at (x, y); returns its right edge."""
+    pcell = "rppd" if model == "rppd" else "rhigh"
+    cell = kit.cell(pcell, w=f"{w:.4g}u", l=f"{l:.4g}u")
+    # rotated by 90 degrees: the PCell's bottom contact lands at the right
+    ox = x + l + 0.61
+    draw.top.add(gdstk.Reference(cell, (ox, y + 0.2), rotation=math.pi / 2))
+    # terminal centres after rotation: (x, y) -> (-y, x)
+    for net, ty in ((nets[0], -0.28), (nets[1], l + 0.28)):
+        tx = ox - ty
+        draw.via1(tx, y + 0.2 + w / 2)
+        draw.risers.append((tx, y + 0.2 + w / 2, net))
+    return ox + 0.61, w + 0.4
+
+
+def tap_strip(kit, draw, x0, x1, y, well_net):
+    """A ptap (VSS) or ntap strip along a row, 1 um wide; rises at its left end."""
+    pcell = "ntap1" if well_net != "VSS" else "ptap1"
+    cell = kit.cell(pcell, w=f"{x1 - x0:.3f}u", l=f"{TAP_W}u")
+    draw.top.add(gdstk.Reference(cell, (x0, y)))
+    rx = x0 - 0.6
+    draw.rect(METAL1, rx - 0.145, y + 0.2, x0 + 0.5, y + 0.8)
+    draw.via1(rx, y + 0.5)
+    draw.risers.append((rx, y + 0.5, well_net))
+
+
+# ---------------------------------------------------------------------------
+# Plan of rows
+# ---------------------------------------------------------------------------
+
+def split(devices, name, parts):
+    """Device `name` as `parts` equal units in parallel (merged by LVS)."""
+    dev = devices[name]
+    w = um(dev[3]["w"]) / parts
+    return [(f"{name}_{k}", dev[1], dev[2], {**dev[3], "w": f"{w:.4g}u"}) for k in range(parts)]
+
+
+def plan(devices):
+    take = lambda *names: [devices[n] for n in names]
+    m3a, m3b = split(devices, "xota.xm3", 2)
+    m4a, m4b = split(devices, "xota.xm4", 2)
+    m7a, m7b = split(devices, "xota.xm7", 2)
+    m8a, m8b = split(devices, "xota.xm8", 2)
+    mfa, mfb = split(devices, "xcomp.xmf", 2)
+    mta, mtb = split(devices, "xcomp.xmt", 2)
+    dummy = lambda: ("dummy", "sg13_hv_pmos", ["TAIL_D", "TAIL_D", "TAIL_D", "TAIL_D"], {"w": "10u", "l": "1u"})
+    slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")]
+    slew_n = [d for d in slew if "nmos" in d[1]]
+    slew_p = [d for d in slew if "pmos" in d[1]]
+    half = lambda items: (items[: len(items) // 2], items[len(items) // 2:])
+    n3, n4 = half(slew_n)
+    p2, p3 = half(slew_p)
+    resistors = take("xota.xr1", "xota.xr2", "xcomp.xrf", "xcomp.xrt")
+    # (well net, finger limit in um, devices), bottom to top
+    return [
+        ("RES", 0, resistors),
+        ("VSS", 8, [m3a, m4a, m4b, m3b, mfa, mta, mtb, mfb]),
+        ("VSS", 8, take("xota.xm5", "xota.xm6", "xota.xm11", "xota.xm12",
+                        "xota.xmad1", "xota.xmad2", "xota.xmad3", "xota.xmad4",
+                        "xota.xmaa1", "xota.xmaa2", "xota.xmaa3",
+                        "xota.xmab1", "xota.xmab2", "xota.xmab3")),
+        ("VSS", 4, n3),
+        ("VSS", 4, n4),
+        ("VIN", 10, [devices["xota.xm0"], m7a, m8a, m8b, m7b,
+                     *take("xota.xm13a", "xota.xm13b", "xota.xmrt", "xota.xmrs")]),
+        ("VIN", 4, p2),
+        ("VIN", 4, p3),
+        ("TAIL", 10, [dummy(), *take("xota.xm1", "xota.xm2"), dummy()]),
+        ("TAIL", 10, [dummy(), *take("xota.xm2b", "xota.xm1b"), dummy()]),
+    ]
+
+
+# ---------------------------------------------------------------------------
+# Assembly
+# ---------------------------------------------------------------------------
+
+def build():
+    subckts = read_subckts()
+    flat = flatten(subckts, "ldo_core", PORTS)
+    devices = {name: (name, model, nets, params) for name, model, nets, params in flat}
+    caps = [d for d in flat if d[1] == "cap_cmim"]
+    rows = plan(devices)
+
+    kit = Kit()
+    lib = gdstk.Library("ldo_core", unit=1e-6, precision=1e-9)
+    top = lib.new_cell("ldo_core")
+    draw = Drawing(top)
+    tail_net = "xota.TAIL"
+
+    x0, y = 2.0, 0.0
+    channels = []                   # (y_bottom, {net: y_track}, x_right)
+    wells = {"VIN": [], "TAIL": []}
+    ring = None                     # extent of the TAIL rows, for the guard ring
+    for well, most, row in rows:
+        if well == "TAIL" and ring is None:
+            y += 3.0                # room for the ring and the well spacing
+            ring = [y, y, x0]
+        first = len(draw.risers)
+        net_of_well = {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "RES": None}[well]
+        if well == "RES":
+            x, height = x0, 0.0
+            for _, model, nets, params in row:
+                x, h = draw_res(kit, draw, x, y, model, nets, um(params["w"]), um(params["l"]))
+                x += 2.0
+                height = max(height, h)
+            top_y = y + height
+        else:
+            tap_y = y
+            y_dev = y + TAP_W + 1.0
+            x, height = x0, 0.0
+            for _, model, nets, params in row:
+                nets = [tail_net if n == "TAIL_D" else n for n in nets]
+                x, h = draw_mos(kit, draw, x, y_dev, model, nets, um(params["w"]), um(params["l"]), most)
+                x += ROW_GAP
+                height = max(height, h)
+            tap_strip(kit, draw, x0, x, tap_y, net_of_well)
+            if well == "TAIL":
+                # the row's tap joins the ring on the left
+                draw.rect(METAL1, x0 - 2.2, tap_y + 0.2, x0 - 0.6, tap_y + 0.8)
+            top_y = y_dev + height + 0.6
+            if well != "VSS":
+                wells[well].append((x0 - 1.0, tap_y - 1.0, x + 1.0, top_y + 0.1))
+            draw.rect(TGO, x0 - 1.2, tap_y - 1.2, x + 1.2, top_y + 0.3)
+        # channel: one Metal3 track per net of this row
+        row_risers = draw.risers[first:]
+        nets = sorted({net for _, _, net in row_risers})
+        base = top_y + 0.6
+        tracks = {net: base + 0.3 + k * PITCH for k, net in enumerate(nets)}
+        for rx, ry, net in row_risers:
+            draw.rect(METAL2, rx - 0.1, ry - 0.145, rx + 0.1, tracks[net] + 0.145)
+            draw.square(VIA2, rx, tracks[net], VIA_W)
+        channels.append((tracks, min(r[0] for r in row_risers), x))
+        y = base + 0.3 + len(nets) * PITCH + 0.6
+        draw.risers = draw.risers[:first]
+        if well == "TAIL":
+            ring[1], ring[2] = y, max(ring[2], x)
+
+    # guard ring of ntap round the input pair, tied to TAIL through the row taps
+    y_lo, y_hi, x_hi = ring
+    left, right = x0 - 3.0, x_hi + 2.0
+    for rx0, ry0, rx1, ry1 in ((left, y_lo - 2.0, right + 1.0, y_lo - 1.0),
+                               (left, y_hi, right + 1.0, y_hi + 1.0),
+                               (left, y_lo - 1.0, left + 1.0, y_hi),
+                               (right, y_lo - 1.0, right + 1.0, y_hi)):
+        cell = kit.cell("ntap1", w=f"{rx1 - rx0:.3f}u", l=f"{ry1 - ry0:.3f}u")
+        draw.top.add(gdstk.Reference(cell, (rx0, ry0)))
+    # one Metal1 frame over the four taps, so that no notch is left at a corner
+    for rx0, ry0, rx1, ry1 in ((left, y_lo - 2.0, right + 1.0, y_lo - 1.0),
+                               (left, y_hi, right + 1.0, y_hi + 1.0),
+                               (left, y_lo - 2.0, left + 1.0, y_hi + 1.0),
+                               (right, y_lo - 2.0, right + 1.0, y_hi + 1.0)):
+        draw.rect(METAL1, rx0 + 0.05, ry0 + 0.05, rx1 - 0.05, ry1 - 0.05)
+    wells["TAIL"].append((left - 1.0, y_lo - 3.0, right + 2.0, y_hi + 2.0))
+
+    # NWells: one over the VIN rows, one over the TAIL rows, each with its ring
+    for well, boxes in wells.items():
+        bx0 = min(b[0] for b in boxes); by0 = min(b[1] for b in boxes)
+        bx1 = max(b[2] for b in boxes); by1 = max(b[3] for b in boxes)
+        draw.rect(NWELL, bx0, by0, bx1, by1)
+
+    # spine: one Metal4 line per net, right of the widest row
+    nets = sorted({net for tracks, _, _ in channels for net in tracks} | {n for c in caps for n in c[2]})
+    spine_x0 = max(c[2] for c in channels) + 3.0
+    spine = {net: spine_x0 + k * PITCH for k, net in enumerate(nets)}
+    points = {net: [] for net in nets}
+    for tracks, left, _ in channels:
+        for net, ty in tracks.items():
+            draw.rect(METAL3, left - 0.145, ty - WIRE / 2, spine[net] + 0.145, ty + WIRE / 2)
+            draw.square(VIA3, spine[net], ty, VIA_W)
+            points[net].append(ty)
+
+    # MIM capacitors in a column right of the spine; plates to their lines on Metal5
+    cx = spine_x0 + len(nets) * PITCH + 6.0
+    cy = 0.0
+    for name, _, (plate_top, plate_bottom), params in caps:
+        w, l = um(params["w"]), um(params["l"])
+        cell = kit.cell("cmim", w=f"{w:.4g}u", l=f"{l:.4g}u")
+        draw.top.add(gdstk.Reference(cell, (cx, cy + 2.0)))
+        # bottom plate: Metal5 strap from the plate's left edge
+        yb = cy + 2.0 + 1.0
+        draw.rect(METAL5, spine[plate_bottom] - 0.3, yb - 0.3, cx, yb + 0.3)
+        draw.square(VIA4, spine[plate_bottom], yb, VIA_W)
+        points[plate_bottom].append(yb)
+        # top plate: TopMetal1 out to a Metal5 landing clear of the bottom plate
+        yt = cy + 2.0 + l / 2
+        land = cx - 0.6 - 1.5
+        draw.rect(TOPMETAL1, land - 0.82, yt - 0.82, cx + w / 2, yt + 0.82)
+        draw.square(TOPVIA1, land, yt, TV1_W)
+        draw.rect(METAL5, spine[plate_top] - 0.3, yt - 0.31, land + 0.31, yt + 0.31)
+        draw.square(VIA4, spine[plate_top], yt, VIA_W)
+        points[plate_top].append(yt)
+        cy += l + 2.0 + 4.0
+    lib.add(*top.dependencies(True))
+
+    for net, ys in points.items():
+        y0, y1 = min(ys), max(ys)
+        y1 = max(y1, y0 + 1.0)
+        draw.rect(METAL4, spine[net] - WIRE / 2, y0 - 0.145, spine[net] + WIRE / 2, y1 + 0.145)
+        if net in PORTS:
+            draw.rect(PIN4, spine[net] - WIRE / 2, y1 - 0.6, spine[net] + WIRE / 2, y1 + 0.145)
+            top.add(gdstk.Label(net, (spine[net], y1 - 0.2), layer=TEXT4[0], texttype=TEXT4[1]))
+    return lib
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--png", help="also write a PNG of the layout")
+    args = parser.parse_args(argv)
+    lib = build()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    top = lib.top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
