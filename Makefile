@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
+# a Python with the klayout module (the kit's PCells) and gdstk
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 # runs of make crossings at a time, one ngspice thread each
 CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all tables guess mission test signoff plots crossings pending clean
+.PHONY: all tables layout guess mission test signoff plots crossings pending clean
 
 all: tables test
 
@@ -20,8 +22,10 @@ build/gmid/summary.txt: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py
 
 # operating-point guesses that the AC and DC benches include; remade by hand
-# after a netlist change, and committed
-guess:
+# after a netlist or layout change, and committed; the inner nodes of the
+# drawn core are named as in its extraction
+guess: layout
+	$(SIGNOFF) extract signoff/ldo_core.toml ldo_core
 	$(PYTHON) scripts/opguess.py
 
 # main job: mission profile at the typical corner, figures and a VOUT plot
@@ -36,11 +40,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every check of the sign-off configuration, all corners
-signoff: tables
+signoff: tables layout
+	$(SIGNOFF) run signoff/ldo_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# datasheet plots from typical-corner runs
+# layout of ldo_core (GDS only; the GDS is never committed)
+layout:
+	$(PYTHON_EXE) scripts/layout_core.py
+
+# datasheet plots from typical-corner runs, and the layout
 plots:
+	$(PYTHON_EXE) scripts/layout_core.py --png doc/img/ldo_core_layout.png
 	-$(SIGNOFF) sim $(CONFIG) mission --corner tt
 	-$(SIGNOFF) sim $(CONFIG) loadstep --corner tt
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -48,8 +48,10 @@ foreach load 0 20m
   destroy all
   dc Vsup 2.2 3.65 0.05
   let gate_margin = v(vin) - v(xdut.xreg.gate)
-  let down_gate = v(xdut.xreg.xcore.xslew.xdrv.b)
-  let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+* inner nets of the drawn core carry the flat names of its extraction
+* (xcore.xslew_xdrv_b for xcore.xslew.xdrv.b)
+  let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
+  let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
   foreach supply 2.2 3.6 $supply_corner
 * the sweep's points lie on the 50 mV grid, so each case is read by index
     let point = floor(($supply - 2.2) / 0.05 + 0.5)

@@ -24,15 +24,17 @@ Iload VOUT 0 pwl(0 0 40u 0 41u 20m 80u 20m 81u 0)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xreg.xcore.xota.b1)
-save v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
+* inner nets of the drawn core carry the flat names of its extraction
+* (xcore.xslew_xdrv_b for xcore.xslew.xdrv.b)
+save v(vout) v(vin) v(xdut.xreg.xcore.xota_b1)
+save v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d)
 * A 10 ns step limit: with 20 ns the step after the lockout edge at sf, 2.2 V,
 * -40 C failed to converge (timestep too small, failure notes section 13).
 tran 5n 110u 0 10n uic
 
 * gate of M5 while VOUT rises, so that a collapsing booster shows
-meas tran b1_min_v min v(xdut.xreg.xcore.xota.b1) from=80u to=90u
-meas tran b1_idle_v avg v(xdut.xreg.xcore.xota.b1) from=75u to=80u
+meas tran b1_min_v min v(xdut.xreg.xcore.xota_b1) from=80u to=90u
+meas tran b1_idle_v avg v(xdut.xreg.xcore.xota_b1) from=75u to=80u
 print b1_min_v b1_idle_v
 
 * ---------------------------------------------------------------------------
@@ -42,8 +44,8 @@ print b1_min_v b1_idle_v
 * A driver fires when its gate moves 0.3 V from its idle level towards
 * conduction, which is a few uA in the driver; each edge is counted over the
 * 20 us window that meas.step uses.
-let down_gate = v(xdut.xreg.xcore.xslew.xdrv.b)
-let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
+let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
 meas tran down_idle avg down_gate from=38u to=39.9u
 meas tran up_idle avg up_gate from=38u to=39.9u
 let down_on = down_gate gt (down_idle + 0.3)
@@ -60,6 +62,6 @@ let pulldown_fall = mean(down_starts and fall_window) * (count - 1)
 let pullup_fall = mean(up_starts and fall_window) * (count - 1)
 print pulldown_rise pullup_rise pulldown_fall pullup_fall
 
-write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
+write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d)
 .endc
 .end

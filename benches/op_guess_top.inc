@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * op_guess_top.inc   operating-point guesses, generated
 * ---------------------------------------------------------------------------
-* Written by scripts/opguess.py from power-up transients at slow_cold; do not
+* Written by scripts/opguess.py from power-up transients at slow_cold, with
+* the inner nodes of the drawn ldo_core named as in its flat extraction; do not
 * edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
 * sets the parameter iload and changes it with alterparam and reset.
 

@@ -22,7 +22,9 @@ Xdut  VIN VOUT VREF EN 0 ldo
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xreg.xcore.xslew.xdrv.b) v(xdut.xreg.xcore.xslew.xdrv.d)
+* inner nets of the drawn core carry the flat names of its extraction
+* (xcore.xslew_xdrv_b for xcore.xslew.xdrv.b)
+save v(vout) v(vin) v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d)
 tran 10n 100u 0 50n uic
 
 * every measure starts from -1, because a failed meas keeps its old value
@@ -37,8 +39,8 @@ meas tran final_v avg v(vout) from=95u to=100u
 
 * firings of each driver, counted as in the loadstep bench, while EN is low
 * (40 us to 41.2 us, the bias shutting down) and after EN returns
-let down_gate = v(xdut.xreg.xcore.xslew.xdrv.b)
-let up_gate = v(vin) - v(xdut.xreg.xcore.xslew.xdrv.d)
+let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
+let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
 let down_idle = -1
 let up_idle = -1
 meas tran down_idle avg down_gate from=38u to=39.9u

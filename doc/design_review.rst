@@ -140,8 +140,9 @@ the outcome of each.
 =====================================================
 
 The first circuit and the revised plan (adaptive bias, ldo_slew, lockout
-hysteresis) were read again and ten more cases came back. The table below
-records the fix taken in the second circuit and the run that covers each.
+hysteresis) were read again and eleven more cases came back. The table
+below records the fix taken in the second circuit and the run that covers
+each; R20 is covered since the core was drawn, on its extraction.
 "signoff run" is ``signoff run signoff/ldo.toml`` on the schematic; the
 recorded benches, which no locked row uses and which the sign-off run
 therefore skips, were run by ``signoff sim signoff/ldo.toml BENCH --corner
@@ -257,3 +258,16 @@ C`` at tt, slow_cold and fast_hot.
        1.4 V. It stays small (0.032 to 0.054 mV/V) because VOUT rises and
        then falls across the sweep, so the end points nearly meet.
      - line bench at every corner in the signoff run (row line_regulation)
+   * - R20
+     - The booster loops ring: a 1 uA step into XB moves the booster
+       output 1.5 times its final step (ota bench at tt).
+     - moderate
+     - None yet. The drawn core carries the row booster_stability, and the
+       core bench breaks each booster loop at its cascode gate in the whole
+       regulator. Capacitance on B1 and B2 trades one loop against the
+       other, and ten femtofarads of wiring on a booster node move the main
+       loop's margin at 20 mA by more than ten degrees (failure notes,
+       sections 15 and 16).
+     - core bench of the ldo_core configuration at every corner, extracted
+       (signoff run signoff/ldo_core.toml): worst 25.5 deg, B2 at 20 mA at
+       slow_cold, missed and listed as pending

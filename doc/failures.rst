@@ -295,3 +295,54 @@ for a rate signal that grows from zero, for example a larger idle current
 in the pass device or a gate pre-biased closer to conduction, each of which
 costs quiescent current or the no-load margin; none was tried.
 
+
+15. Wiring of the drawn core
+============================
+
+The first layout of ldo_core passed DRC and LVS but its extraction cost the
+regulator its phase margin at high load: 19.8 deg at 20 mA at slow_cold,
+against 57.5 deg on the schematic (loop bench, signoff sim on the working
+tree, not committed). Its tracks and spine lines lay in name order at
+0.5 um pitch over the whole block, which coupled XA to XB by 144 fF and the
+detector C to the pull-down gate B by 102 fF. VSS shields between the lines
+made it worse (10.5 deg): they put 150 to 400 fF from XA, XB, B1, B2, T1 and
+T2 to ground.
+
+The loop deck of that run was then rerun by ngspice alone with parts of the
+extracted wiring removed (scratch runs at slow_cold, 20 mA). Without any
+wiring capacitance the margin was 62.8 deg; without the wiring on the
+amplifier's inner nets (xota_*) it was 62.0 deg; removing only the wiring on
+XA and XB gave 19.8 deg from 10.5, and only that on B1 and B2 32.5 deg. The
+same 200 fF added to XA and XB in the schematic moved the margin by 2 deg
+only, so the cost lies in the booster nodes B1, B2, T1 and T2.
+
+The layout now keeps the amplifier's rows together and ends every row at the
+spine, runs each track from the first terminal of its net only, and leaves
+two empty places on each side of every signal line. The extraction then
+holds 8 to 19 fF on XA, XB, B1, B2, T1 and T2, and the margin at 20 mA at
+slow_cold is 38.1 deg. With that wiring removed again by ngspice alone, the
+margin rose by 13 deg for B2 alone (51.3 deg) and by 12 deg for T2 alone: ten
+femtofarads on a booster node move the main loop by more than ten degrees,
+which is the booster-loop finding of the design review (R20), not a wiring
+fault. It is not mended; the rows that it moves are listed as pending.
+
+16. Booster loops
+=================
+
+The core bench breaks each booster loop at its cascode gate in the whole
+regulator. On the schematic at tt the loop of B2 has 32.5 deg at 20 mA and
+that of B1 43.6 deg at no load; on the extraction the worst is 25.5 deg (B2
+at 20 mA, slow_cold). The loop of B2 closes through M6 and GATE as well as
+through XB, so at 20 mA, where the main loop crosses at 25 to 30 MHz, the
+two loops share their crossing region.
+
+Attempt 1 (schematic, scratch copies at tt) put a MIM capacitor from B1 and
+from B2 to VSS. At 100, 250 and 500 fF the loop of B1 went to 61, 73 and
+81 deg, but that of B2 at 20 mA fell to 13.3, 8.8 and 10.7 deg: slowing the
+booster moves its crossing into the main loop's. A capacitor on T1 and T2
+(300 fF to 3 pF, ngspice alone on the first extraction) raised the main
+loop at 20 mA from 10.9 to 31.2 deg, not to 45. Attempt 2 is the layout of
+section 15, which raised the worst booster margin from 22.5 to 25.5 deg. The
+row booster_stability stays pending with 25.5 deg; a third attempt needs the
+booster redesigned so that its crossing lies well above the main loop's at
+20 mA, or a lower gain at high frequency in the booster itself.

@@ -217,6 +217,29 @@ def tap_strip(kit, draw, x0, x1, y, well_net):
 
 
 # ---------------------------------------------------------------------------
+# Order of lines
+# ---------------------------------------------------------------------------
+
+# Nets that carry no signal in the regulator's loops: the rails and the logic
+# of ldo_slew. Every other net has two empty places on each side, so that no
+# line lies 0.26 um from a signal line. A first cut with the lines in name
+# order coupled XA to XB by 144 fF; VSS shields between the lines then put
+# 150 to 400 fF on XA, XB, B1 and B2 and cost 48 deg of phase margin at
+# 20 mA (failure notes).
+QUIET = {"VIN", "VSS", "ENA"} | {f"xslew.xdrv.{net}" for net in
+                                 ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL")}
+
+
+def spaced(nets):
+    """Lines in order, None for an empty place: quiet nets, then each signal
+    net after two empty places."""
+    order = sorted(net for net in nets if net in QUIET)
+    for net in sorted(net for net in nets if net not in QUIET):
+        order += [None, None, net]
+    return order
+
+
+# ---------------------------------------------------------------------------
 # Plan of rows
 # ---------------------------------------------------------------------------
 
@@ -237,29 +260,48 @@ def plan(devices):
     mta, mtb = split(devices, "xcomp.xmt", 2)
     dummy = lambda: ("dummy", "sg13_hv_pmos", ["TAIL_D", "TAIL_D", "TAIL_D", "TAIL_D"], {"w": "10u", "l": "1u"})
     slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")]
-    slew_n = [d for d in slew if "nmos" in d[1]]
-    slew_p = [d for d in slew if "pmos" in d[1]]
+    # the drivers' gates and detectors at the right, next to the spine: their
+    # nets are the ones whose capacitance the transient path feels
+    fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM")} | {"xslew.A", "xslew.C"}
+    late = lambda d: sum(net in fast for net in d[2][:3])
+    slew_n = sorted((d for d in slew if "nmos" in d[1]), key=late)
+    slew_p = sorted((d for d in slew if "pmos" in d[1]), key=late)
     half = lambda items: (items[: len(items) // 2], items[len(items) // 2:])
     n3, n4 = half(slew_n)
     p2, p3 = half(slew_p)
-    resistors = take("xota.xr1", "xota.xr2", "xcomp.xrf", "xcomp.xrt")
+    resistors = take("xcomp.xrt", "xcomp.xrf", "xota.xr1", "xota.xr2")
     # (well net, finger limit in um, devices), bottom to top
+    # Rows in groups, so that each high-impedance net has short lines: the
+    # rows of ldo_slew together (A, C, B, D), then the amplifier's PMOS row
+    # next to the resistors (T1, T2), the boosters and cascodes next to them
+    # (B1, B2), and the input pair on top (XA, XB). Rows end at the spine.
     return [
-        ("RES", 0, resistors),
-        ("VSS", 8, [m3a, m4a, m4b, m3b, mfa, mta, mtb, mfb]),
-        ("VSS", 8, take("xota.xm5", "xota.xm6", "xota.xm11", "xota.xm12",
-                        "xota.xmad1", "xota.xmad2", "xota.xmad3", "xota.xmad4",
-                        "xota.xmaa1", "xota.xmaa2", "xota.xmaa3",
-                        "xota.xmab1", "xota.xmab2", "xota.xmab3")),
         ("VSS", 4, n3),
         ("VSS", 4, n4),
-        ("VIN", 10, [devices["xota.xm0"], m7a, m8a, m8b, m7b,
-                     *take("xota.xm13a", "xota.xm13b", "xota.xmrt", "xota.xmrs")]),
         ("VIN", 4, p2),
         ("VIN", 4, p3),
+        ("VIN", 10, [devices["xota.xm0"], *take("xota.xmrt", "xota.xmrs"),
+                     m7a, m8a, m8b, m7b, *take("xota.xm13a", "xota.xm13b")]),
+        ("RES", 0, resistors),
+        ("VSS", 8, take("xota.xmad1", "xota.xmad2", "xota.xmad3", "xota.xmad4",
+                        "xota.xmaa1", "xota.xmaa2", "xota.xmaa3",
+                        "xota.xmab1", "xota.xmab2", "xota.xmab3",
+                        "xota.xm5", "xota.xm6", "xota.xm11", "xota.xm12")),
+        ("VSS", 8, [mfa, mta, mtb, mfb, m3a, m4a, m4b, m3b]),
         ("TAIL", 10, [dummy(), *take("xota.xm1", "xota.xm2"), dummy()]),
         ("TAIL", 10, [dummy(), *take("xota.xm2b", "xota.xm1b"), dummy()]),
     ]
+
+
+def row_width(well, most, row):
+    """Width of a row as draw_mos and draw_res advance along it."""
+    if well == "RES":
+        return sum(um(params["l"]) + 1.22 + 2.0 for _, _, _, params in row)
+    width = 0.0
+    for _, _, _, params in row:
+        w, l = um(params["w"]), um(params["l"])
+        width += fingers(w, most) * (l + SD_PITCH) + 0.3 + ROW_GAP
+    return width
 
 
 # ---------------------------------------------------------------------------
@@ -279,14 +321,18 @@ def build():
     draw = Drawing(top)
     tail_net = "xota.TAIL"
 
-    x0, y = 2.0, 0.0
-    channels = []                   # (y_bottom, {net: y_track}, x_right)
+    y = 0.0
+    x_right = 2.0 + max(row_width(*row) for row in rows)
+    channels = []                   # (tracks, x_right)
     wells = {"VIN": [], "TAIL": []}
     ring = None                     # extent of the TAIL rows, for the guard ring
     for well, most, row in rows:
+        x0 = x_right - row_width(well, most, row)
         if well == "TAIL" and ring is None:
             y += 3.0                # room for the ring and the well spacing
-            ring = [y, y, x0]
+            ring = [y, y, x0, x0]
+        if well == "VIN" and ring is not None and ring[1] == y:
+            y += 5.0                # past the ring, its well and the well spacing
         first = len(draw.risers)
         net_of_well = {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "RES": None}[well]
         if well == "RES":
@@ -313,27 +359,32 @@ def build():
             if well != "VSS":
                 wells[well].append((x0 - 1.0, tap_y - 1.0, x + 1.0, top_y + 0.1))
             draw.rect(TGO, x0 - 1.2, tap_y - 1.2, x + 1.2, top_y + 0.3)
-        # channel: one Metal3 track per net of this row
+        # channel: one Metal3 track per net of this row, each from its first
+        # riser to the spine
         row_risers = draw.risers[first:]
-        nets = sorted({net for _, _, net in row_risers})
+        nets = spaced({net for _, _, net in row_risers})
         base = top_y + 0.6
-        tracks = {net: base + 0.3 + k * PITCH for k, net in enumerate(nets)}
+        tracks = [(net, base + 0.3 + k * PITCH, min(rx for rx, _, n in row_risers if n == net))
+                  for k, net in enumerate(nets) if net is not None]
+        track_y = {net: ty for net, ty, _ in tracks}
         for rx, ry, net in row_risers:
-            draw.rect(METAL2, rx - 0.1, ry - 0.145, rx + 0.1, tracks[net] + 0.145)
-            draw.square(VIA2, rx, tracks[net], VIA_W)
-        channels.append((tracks, min(r[0] for r in row_risers), x))
+            draw.rect(METAL2, rx - 0.1, ry - 0.145, rx + 0.1, track_y[net] + 0.145)
+            draw.square(VIA2, rx, track_y[net], VIA_W)
+        channels.append((tracks, x))
         y = base + 0.3 + len(nets) * PITCH + 0.6
         draw.risers = draw.risers[:first]
         if well == "TAIL":
-            ring[1], ring[2] = y, max(ring[2], x)
+            ring[1], ring[2], ring[3] = y, max(ring[2], x), min(ring[3], x0)
 
     # guard ring of ntap round the input pair, tied to TAIL through the row taps
-    y_lo, y_hi, x_hi = ring
-    left, right = x0 - 3.0, x_hi + 2.0
+    y_lo, y_hi, x_hi, x_lo = ring
+    left, right = x_lo - 3.0, x_hi + 2.0
     for rx0, ry0, rx1, ry1 in ((left, y_lo - 2.0, right + 1.0, y_lo - 1.0),
                                (left, y_hi, right + 1.0, y_hi + 1.0),
-                               (left, y_lo - 1.0, left + 1.0, y_hi),
-                               (right, y_lo - 1.0, right + 1.0, y_hi)):
+                               (left, y_lo - 0.7, left + 1.0, y_hi - 0.3),
+                               (right, y_lo - 0.7, right + 1.0, y_hi - 0.3)):
+        # the sides stop 0.3 um short of the top and bottom, so that the
+        # contacts of two taps never meet at a corner (Cnt.b)
         cell = kit.cell("ntap1", w=f"{rx1 - rx0:.3f}u", l=f"{ry1 - ry0:.3f}u")
         draw.top.add(gdstk.Reference(cell, (rx0, ry0)))
     # one Metal1 frame over the four taps, so that no notch is left at a corner
@@ -350,13 +401,14 @@ def build():
         bx1 = max(b[2] for b in boxes); by1 = max(b[3] for b in boxes)
         draw.rect(NWELL, bx0, by0, bx1, by1)
 
-    # spine: one Metal4 line per net, right of the widest row
-    nets = sorted({net for tracks, _, _ in channels for net in tracks} | {n for c in caps for n in c[2]})
-    spine_x0 = max(c[2] for c in channels) + 3.0
-    spine = {net: spine_x0 + k * PITCH for k, net in enumerate(nets)}
-    points = {net: [] for net in nets}
-    for tracks, left, _ in channels:
-        for net, ty in tracks.items():
+    # spine: one Metal4 line per net right of the rows, spaced as the tracks
+    nets = spaced({net for tracks, _ in channels for net, _, _ in tracks} | {n for c in caps for n in c[2]})
+    spine_x0 = max(c[1] for c in channels) + 3.0
+    lines = [(net, spine_x0 + k * PITCH, []) for k, net in enumerate(nets) if net is not None]
+    spine = {net: x for net, x, _ in lines}
+    points = {net: p for net, _, p in lines}
+    for tracks, _ in channels:
+        for net, ty, left in tracks:
             draw.rect(METAL3, left - 0.145, ty - WIRE / 2, spine[net] + 0.145, ty + WIRE / 2)
             draw.square(VIA3, spine[net], ty, VIA_W)
             points[net].append(ty)
@@ -384,13 +436,13 @@ def build():
         cy += l + 2.0 + 4.0
     lib.add(*top.dependencies(True))
 
-    for net, ys in points.items():
+    for net, lx, ys in lines:
         y0, y1 = min(ys), max(ys)
         y1 = max(y1, y0 + 1.0)
-        draw.rect(METAL4, spine[net] - WIRE / 2, y0 - 0.145, spine[net] + WIRE / 2, y1 + 0.145)
+        draw.rect(METAL4, lx - WIRE / 2, y0 - 0.145, lx + WIRE / 2, y1 + 0.145)
         if net in PORTS:
-            draw.rect(PIN4, spine[net] - WIRE / 2, y1 - 0.6, spine[net] + WIRE / 2, y1 + 0.145)
-            top.add(gdstk.Label(net, (spine[net], y1 - 0.2), layer=TEXT4[0], texttype=TEXT4[1]))
+            draw.rect(PIN4, lx - WIRE / 2, y1 - 0.6, lx + WIRE / 2, y1 + 0.145)
+            top.add(gdstk.Label(net, (lx, y1 - 0.2), layer=TEXT4[0], texttype=TEXT4[1]))
     return lib
 
 
@@ -406,7 +458,22 @@ def main(argv):
     top = lib.top_level()[0]
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if args.png:
+        picture(out, Path(args.png))
     return 0
+
+
+def picture(gds, png):
+    """PNG of the layout in the kit's layer colours, by KLayout."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(PDK_KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), 900, 700)
+    print(f"plot written to {png}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,11 @@ node as bilinear in vdd and sqrt(iload / 20 mA), and written as .nodeset
 lines with those two parameters. Nodes that swing from rail to rail between
 the two loads get no guess. One file is written per hierarchy: the loop bench
 instantiates ldo_reg, most benches ldo, and the ota and slew benches build
-the regulator from its blocks at the top level.
+the regulator from its blocks at the top level. In the first two, ldo_core
+is the drawn core, which signoff simulates flat as Magic extracts it, so its
+inner nodes take the flat names (xcore.xota_tail for xcore.xota.tail) of
+build/extracted/ldo_core.spice (signoff extract), and a node that the
+extraction does not hold gets no guess.
 """
 
 import os
@@ -26,6 +30,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "opguess"
+EXTRACTED = ROOT / "build" / "extracted" / "ldo_core.spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -40,7 +45,8 @@ HEADER = """\
 * ---------------------------------------------------------------------------
 * {name}   operating-point guesses, generated
 * ---------------------------------------------------------------------------
-* Written by scripts/opguess.py from power-up transients at slow_cold; do not
+* Written by scripts/opguess.py from power-up transients at slow_cold, with
+* the inner nodes of the drawn ldo_core named as in its flat extraction; do not
 * edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
 * sets the parameter iload and changes it with alterparam and reset.
 """
@@ -134,8 +140,21 @@ def switching(values):
     return abs(v01 - v00) > SUPPLIES[0] / 2 or abs(v11 - v10) > SUPPLIES[1] / 2
 
 
+def extracted_nets():
+    """Net names of the flat extraction of ldo_core, lower case."""
+    if not EXTRACTED.exists():
+        raise SystemExit(f"{EXTRACTED} is missing: run signoff extract signoff/ldo_core.toml ldo_core")
+    nets = set()
+    for line in EXTRACTED.read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xcr":
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
 def write(results):
     low, high = SUPPLIES
+    core_nets = extracted_nets()
     names = [n for n in results[(low, 0.0)] if kept(n)]
     for path, prefix in FILES.items():
         lines = [HEADER.format(name=Path(path).name)]
@@ -153,6 +172,11 @@ def write(results):
             local = name[len("xdut.xreg."):]
             if not prefix:
                 local = local.replace("xcore.", "").replace("xslew.", "")
+            elif local.startswith("xcore."):
+                # the drawn core is simulated flat, as Magic extracts it
+                local = "xcore." + local[len("xcore."):].replace(".", "_")
+                if local[len("xcore."):] not in core_nets:
+                    continue
             local = prefix + local
             lines.append(f".nodeset v({local})={expression(*values)}")
         (ROOT / path).write_text("\n".join(lines) + "\n")

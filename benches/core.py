@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# core.py   margin of the gain-boost loops of ldo_core, in the regulator
+# ---------------------------------------------------------------------------
+"""Command bench `core` of the ldo_core configuration.
+
+    python3 benches/core.py        (run by signoff, once a corner)
+
+Each booster loop is broken at its cascode gate: the gate of M5 (or M6) is
+moved off the booster output B1 (B2) onto a node of its own, and Tian's
+probe joins the two, its voltage source with the positive terminal on the
+booster output and its current source into it. The netlist is the one that
+signoff gives in $SIGNOFF_NETLIST, extracted or schematic; the rest of the
+regulator comes from the cells' files. The loop gain is taken at no load and
+at 20 mA with the main loop closed, and meas.loop gives the margins.
+
+Prints booster_pm_min_deg, and the margin and unity-gain frequency of each
+loop at each load. Exits 1 if a cascode gate is not found, an operating
+point is not regulating or needed ngspice's transient fallback, or a
+simulation fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import figures, loop, rawfile  # noqa: E402
+from meas.figures import MeasurementError  # noqa: E402
+
+# booster output net as named in the schematic and in the flat extraction
+LOOPS = {"b1": ("b1", "xota_b1"), "b2": ("b2", "xota_b2")}
+LOADS = ("0", "20m")
+# path of the probe's subcircuit in the deck
+PATHS = {"ldo_core": "xcore.", "ldo_ota": "xcore.xota."}
+BLOCKS = ("ldo_bias", "ldo_softstart", "ldo_pass", "ldo_divider", "ldo_cout")
+# nets of the deck's top level, as ldo_reg names them
+TOP_NETS = {"vin", "en", "vbp", "vbn", "ena", "enb", "reff", "vfb", "gate", "vout"}
+GUESSES = ROOT / "benches" / "op_guess_reg.inc"
+
+
+def guesses(netlist):
+    """The generated operating-point guesses of ldo_reg, moved to this deck.
+
+    They name the regulator's nets under xdut, with the core's inner nets as
+    in its flat extraction; here the blocks stand at the top level. A guess
+    for a net that the netlist does not hold is left out, as are all inner
+    nets of a schematic core.
+    """
+    inner = {}
+    subckt = None
+    for words in (line.split() for line in netlist.splitlines()):
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1].lower()
+        elif words and subckt == "ldo_core" and words[0][0].lower() in "xmc":
+            inner.update((w.lower(), True) for w in words[1:] if "=" not in w)
+    flat = any(net.startswith("xota_") for net in inner)
+    lines = []
+    for match in re.finditer(r"^\.nodeset v\(xdut\.([^)]+)\)=(.*)$", GUESSES.read_text(), re.M):
+        path, value = match[1].lower(), match[2]
+        if path.startswith("xcore."):
+            net = path[len("xcore."):]
+            if not flat or net not in inner:
+                continue
+        elif "." not in path and path not in TOP_NETS:
+            continue
+        lines.append(f".nodeset v({path})={value}")
+    return "\n".join(lines)
+
+
+def break_loops(netlist):
+    """Netlist with each cascode gate moved to <net>_cg and a probe added,
+    and the probe's path in the deck for each loop."""
+    lines = netlist.splitlines()
+    subckt, found, probes = None, {}, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            subckt = words[1].lower()
+        elif head == ".ends":
+            for name in probes.pop(subckt, []):
+                lines[index] = "\n".join([*name, lines[index]])
+            subckt = None
+        elif head[0] in "xm" and any(w.startswith("sg13_hv_nmos") for w in words):
+            gate = words[2].lower()
+            for label, names in LOOPS.items():
+                if gate in names:
+                    if subckt not in PATHS:
+                        raise MeasurementError(f"cascode gate {words[2]} found in {subckt}")
+                    words[2] = f"{words[2]}_cg"
+                    lines[index] = " ".join(words)
+                    found.setdefault(label, []).append(words[0])
+                    net = gate
+                    probes.setdefault(subckt, []).append([
+                        f"Vtb_{label} {net} {net}_cg DC 0 AC {{tbv_{label}}}",
+                        f"Itb_{label} 0 {net} DC 0 AC {{tbi_{label}}}"])
+                    # the path, node and source names that the raw file holds
+                    found[label + "_path"] = (PATHS[subckt], net)
+    for label in LOOPS:
+        if len(found.get(label, [])) != 1:
+            raise MeasurementError(
+                f"expected one cascode device with its gate on {LOOPS[label][0]}, "
+                f"found {found.get(label, [])}")
+    return "\n".join(lines) + "\n", {label: found[label + "_path"] for label in LOOPS}
+
+
+DECK = """* core: gain-boost loops of ldo_core broken at their cascode gates
+.include {header}
+.include {netlist}
+{blocks}
+
+Vsup  VSUP 0 {{vdd}}
+Rsup  VSUP VS1 0.5
+Lsup  VS1  VIN 1n
+Ren   VIN EN 1k
+Vref  VREFS 0 0.6
+Rref  VREFS VREF 1k
+
+* the regulator of ldo_reg, with its estimated loads between blocks
+Xbias VIN EN VBP VBN ENA ENB 0                 ldo_bias
+Xsoft VREF REFF ENB 0                          ldo_softstart
+Xcore VIN REFF VFB GATE VOUT VBP VBN ENA 0     ldo_core
+Xpass VIN GATE VOUT ENA                        ldo_pass
+Xdiv  VOUT VFB 0                               ldo_divider
+Xcout VOUT 0                                   ldo_cout
+Cw_gate GATE 0 150f
+Cw_vout VOUT 0 200f
+Cw_vfb  VFB  0 20f
+Cw_reff REFF 0 20f
+
+* load sink: exact at the regulated output, collapsing below 0.3 V
+.param iload = 0
+.param tbv_b1 = 0 tbi_b1 = 0 tbv_b2 = 0 tbi_b2 = 0
+Iset  0 NSET {{iload}}
+Rset  NSET 0 1
+Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
+.nodeset v(VOUT)=1.2 v(VFB)=0.6 v(REFF)=0.6
+{guesses}
+.save v(vout) {saves}
+
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+RUN = """alterparam iload = {load}
+alterparam tbv_{label} = 1
+alterparam tbi_{label} = 0
+reset
+destroy all
+op
+if abs(v(vout) - 1.2) > 0.06
+  echo "core: load {load}: not in regulation at the operating point"
+  quit 1
+end
+ac dec 20 1k 10g
+set voltage_run = $curplot
+alterparam tbv_{label} = 0
+alterparam tbi_{label} = 1
+reset
+ac dec 20 1k 10g
+set current_run = $curplot
+write core_{label}_{load}.raw {{$voltage_run}}.all {{$current_run}}.all
+alterparam tbi_{label} = 0
+"""
+
+
+def main():
+    folder = figures.signoff_dir()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    broken, paths = break_loops(Path(netlist).read_text())
+    (folder / "core_netlist.spice").write_text(broken)
+    blocks = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in BLOCKS)
+    runs = "".join(RUN.format(load=load, label=label) for load in LOADS for label in LOOPS)
+    saves = " ".join(f"v({path}{net}) v({path}{net}_cg) i(v.{path}vtb_{label})"
+                     for label, (path, net) in paths.items())
+    (folder / "core.sp").write_text(DECK.format(header=header, netlist=folder / "core_netlist.spice",
+                                                blocks=blocks, runs=runs,
+                                                guesses=guesses(broken), saves=saves))
+
+    done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or "not in regulation" in log:
+        raise MeasurementError(f"ngspice exited {done.returncode}; see {folder / 'run.log'}")
+    if "Transient op" in log:
+        raise MeasurementError("an operating point needed ngspice's transient fallback; "
+                               f"see {folder / 'run.log'}")
+
+    results = []
+    for load in LOADS:
+        for label, (path, net) in paths.items():
+            plots = rawfile.read(folder / f"core_{label}_{load}.raw")
+            if len(plots) != 2:
+                raise MeasurementError(f"core_{label}_{load}.raw holds {len(plots)} plots, not 2")
+            freq, gain = loop.loop_gain(plots[0], plots[1], source=f"v.{path}vtb_{label}",
+                                        node=f"{path}{net}", other=f"{path}{net}_cg")
+            result = loop.margins(freq, gain)
+            results.append((label, load, result))
+    worst = min(result.phase_margin for _, _, result in results)
+    lines = [("booster_pm_min_deg", worst)]
+    for label, load, result in results:
+        lines.append((f"pm_{label}_{load}_deg", result.phase_margin))
+        lines.append((f"ugf_{label}_{load}_hz", result.unity_gain_frequency))
+    return lines
+
+
+if __name__ == "__main__":
+    figures.run(main, "core")
