@@ -54,7 +54,8 @@ XM13b T2 VBP VIN VIN    sg13_hv_pmos w=20u l=4u
 * 1/(2 pi R1 C) = 6.6 MHz the booster's load is R1 alone and its gain falls
 * to gm11 R1, about 3. Without it the loop of B2 had 27 deg at 20 mA on the
 * extraction (core bench), and ten femtofarads of wiring on B or T moved the
-* main loop by over ten degrees; with it, 68 deg (failure notes, section 16).
+* main loop by over ten degrees; with it, 68.8 deg at slow_cold (failure
+* notes, section 16).
 XCT1  T1 VSS             cap_cmim w=25.8u l=25.8u
 XCT2  T2 VSS             cap_cmim w=25.8u l=25.8u
 

@@ -169,7 +169,9 @@ C`` at tt, slow_cold and fast_hot.
        worst 144.9 mV under and 139.8 mV over, both at fast_hot (rows
        load_undershoot, load_overshoot); make crossings on the same commit:
        158.2 to 165.5 mV under at the five crossings at 125 C and 2.2 V,
-       missed and listed as pending (failure notes, section 14)
+       missed and listed as pending (failure notes, section 14). With the
+       extracted core (signoff run on commit 61fc12c) the load step rings
+       and both rows are missed and pending (failure notes, section 17)
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
      - serious
@@ -193,7 +195,10 @@ C`` at tt, slow_cold and fast_hot.
        bench on the same commit: the pull-down fires 2, 2 and 3 times on
        the rising edge and 1, 1 and 0 times on the falling one, the pull-up
        0 times on the rising edge and once on the falling one, at every
-       corner
+       corner. With the extracted core (commit 61fc12c) the pull-down fires
+       4, 4 and 5 times on the rising edge and the pull-up 1, 2 and 2
+       times: the relay is back, through about 60 fF of wiring on the
+       drivers' gates (failure notes, section 17)
    * - R13
      - The soft-start ramp and enable toggles fire the detectors.
      - serious
@@ -262,12 +267,11 @@ C`` at tt, slow_cold and fast_hot.
      - The booster loops ring: a 1 uA step into XB moves the booster
        output 1.5 times its final step (ota bench at tt).
      - moderate
-     - None yet. The drawn core carries the row booster_stability, and the
-       core bench breaks each booster loop at its cascode gate in the whole
-       regulator. Capacitance on B1 and B2 trades one loop against the
-       other, and ten femtofarads of wiring on a booster node move the main
-       loop's margin at 20 mA by more than ten degrees (failure notes,
-       sections 15 and 16).
+     - A lead-lag on each booster: 1 pF from its source node T to VSS, so
+       that above 6.6 MHz its load is R alone and its gain about 3. A
+       capacitor on B1 and B2 instead traded one loop against the other
+       (failure notes, section 16).
      - core bench of the ldo_core configuration at every corner, extracted
-       (signoff run signoff/ldo_core.toml): worst 25.5 deg, B2 at 20 mA at
-       slow_cold, missed and listed as pending
+       (signoff run signoff/ldo_core.toml on commit 61fc12c): 72.0, 68.8
+       and 74.5 deg at tt, slow_cold and fast_hot (row booster_stability,
+       met); before the lead-lag 25.5 to 27.0 deg

@@ -316,33 +316,78 @@ XA and XB gave 19.8 deg from 10.5, and only that on B1 and B2 32.5 deg. The
 same 200 fF added to XA and XB in the schematic moved the margin by 2 deg
 only, so the cost lies in the booster nodes B1, B2, T1 and T2.
 
-The layout now keeps the amplifier's rows together and ends every row at the
-spine, runs each track from the first terminal of its net only, and leaves
-two empty places on each side of every signal line. The extraction then
-holds 8 to 19 fF on XA, XB, B1, B2, T1 and T2, and the margin at 20 mA at
-slow_cold is 38.1 deg. With that wiring removed again by ngspice alone, the
-margin rose by 13 deg for B2 alone (51.3 deg) and by 12 deg for T2 alone: ten
-femtofarads on a booster node move the main loop by more than ten degrees,
-which is the booster-loop finding of the design review (R20), not a wiring
-fault. It is not mended; the rows that it moves are listed as pending.
+The layout now groups its rows: those of ldo_slew together, then the
+amplifier's PMOS row next to the resistors, the boosters and cascodes next to
+them and the input pair on top. Every row ends at the spine, each track runs
+from the first terminal of its net only, the drivers' gates and detectors
+stand at the right end of their rows, and every signal line has two empty
+places on each side. The extraction on commit 61fc12c holds 49 and 62 fF on
+XA and XB, 20 to 29 fF on B1, B2, T1 and T2, and 62 and 63 fF on the
+drivers' gates B and D. On the layout before the booster lead-lag (section
+16), ngspice alone with the wiring on B2 or T2 removed raised the margin at
+20 mA by 13 and 12 deg: ten femtofarads on a booster node moved the main
+loop by over ten degrees, which is the booster-loop finding of the design
+review (R20). With the lead-lag the sign-off run on commit 61fc12c gives
+47.4, 40.7 and 49.3 deg at tt, slow_cold and fast_hot (schematic: 49.1 deg
+worst), so phase_margin is missed at slow_cold, 20 mA, and listed as
+pending.
 
 16. Booster loops
 =================
 
 The core bench breaks each booster loop at its cascode gate in the whole
-regulator. On the schematic at tt the loop of B2 has 32.5 deg at 20 mA and
-that of B1 43.6 deg at no load; on the extraction the worst is 25.5 deg (B2
-at 20 mA, slow_cold). The loop of B2 closes through M6 and GATE as well as
-through XB, so at 20 mA, where the main loop crosses at 25 to 30 MHz, the
-two loops share their crossing region.
+regulator. On the schematic at tt the loop of B2 had 32.5 deg at 20 mA and
+that of B1 43.6 deg at no load; on the first extractions the worst was 22.5
+to 27.0 deg (B2 at 20 mA, slow_cold). The loop of B2 closes through M6 and
+GATE as well as through XB, so at 20 mA, where the main loop crosses at 20 to
+30 MHz, the two loops share their crossing region.
 
 Attempt 1 (schematic, scratch copies at tt) put a MIM capacitor from B1 and
 from B2 to VSS. At 100, 250 and 500 fF the loop of B1 went to 61, 73 and
 81 deg, but that of B2 at 20 mA fell to 13.3, 8.8 and 10.7 deg: slowing the
-booster moves its crossing into the main loop's. A capacitor on T1 and T2
-(300 fF to 3 pF, ngspice alone on the first extraction) raised the main
-loop at 20 mA from 10.9 to 31.2 deg, not to 45. Attempt 2 is the layout of
-section 15, which raised the worst booster margin from 22.5 to 25.5 deg. The
-row booster_stability stays pending with 25.5 deg; a third attempt needs the
-booster redesigned so that its crossing lies well above the main loop's at
-20 mA, or a lower gain at high frequency in the booster itself.
+booster's output moves its crossing into the main loop's. Attempt 2 was the
+layout of section 15, which raised the worst margin from 22.5 to 27.0 deg.
+
+Attempt 3 puts the capacitor on the booster's source node instead: 1 pF from
+T1 and from T2 to VSS (a lead-lag). Above 1/(2 pi R1 C), about 6.6 MHz, the
+booster's load is R1 alone and its gain falls to gm11 R1, about 3, while its
+DC gain stays. On scratch copies of the extraction at slow_cold, 0.3, 0.5, 1
+and 2 pF gave 52.5, 61.0, 67.8 and 73.2 deg for the boosters and 36.0, 38.3,
+40.7 and 42.3 deg for the main loop at 20 mA. With 1 pF drawn, the sign-off
+run of the core (signoff run signoff/ldo_core.toml on commit 61fc12c,
+extracted) gives 72.0, 68.8 and 74.5 deg at tt, slow_cold and fast_hot, and
+the row booster_stability is met.
+
+17. Transient path on the extracted core
+========================================
+
+With the extracted core the load step rings instead of settling. In the
+sign-off run on commit 61fc12c the pull-down fires 4 to 5 times on the rising
+edge, each firing drives the pass gate far past its 20 mA level, VOUT
+overshoots to 2.1 to 2.4 V with the load still a few mA, and its fall then
+fires the rate detector again. VOUT swings 0.64 to 2.40 V at tt and down to
+0.11 V at slow_cold, the step bench finds VOUT rising first at tt and
+fast_hot and gives no figure, and slow_cold reads 1086 mV of undershoot. The
+mission bench settles within 1 us after the 10 mA edge and meets regulation,
+with VOUT between 0.86 and 2.21 V on the way.
+
+Scratch runs of the mission deck at tt by ngspice alone, on the first
+extraction with parts of its wiring removed, found the cause in the drivers'
+gates: without the wiring on B, D and DM the mission was as clean as on the
+schematic (1.115 to 1.24 V), while removing the wiring on the detector
+inputs, on the hold nodes or on the window nodes, the coupling from C to B
+alone or the rail capacitance of B, D and DM alone did not help. About 60 fF
+of wiring on B and D, against roughly as much of the devices' own, keeps
+each driver on longer after its detector current falls.
+
+Grouping the rows of ldo_slew and moving the drivers next to the spine took
+B from 75 to 62 fF and did not mend it. Two scratch changes of the
+extracted netlist were run through the load-step deck: a 1 pF pull-down
+coupling capacitor with a 2 um driver diode (a third of the gain) stopped
+the ringing at tt, two pull-down firings, but left 168 mV of undershoot; a
+PMOS limiting the pull-down mirror to 20 or 40 uA let VOUT collapse by over
+2 V. The load-step rows stay pending. What the path needs is a driver whose
+firing ends with its detector current whatever its gate capacitance, for
+example a faster discharge of B that does not cut the gain, designed with
+the wiring of the drawn core in its benches.
+

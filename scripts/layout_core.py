@@ -469,6 +469,8 @@ def picture(gds, png):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(PDK_KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.set_config("text-visible", "false")     # the PCells' own labels
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
