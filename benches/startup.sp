@@ -44,7 +44,10 @@ Rload VOUT 0 {r_load}
 .control
 set num_threads=1
 save v(vout)
-tran 10n 1.5m 0 200n uic
+* A 100 ns step limit: with 200 ns the run at tt, 20 mA, 1 us ramp stopped
+* at the start of the ramp with the extracted core (timestep too small,
+* failure notes, section 18).
+tran 10n 1.5m 0 100n uic
 write startup.raw v(vout)
 .endc
 .end

@@ -391,3 +391,13 @@ firing ends with its detector current whatever its gate capacitance, for
 example a faster discharge of B that does not cut the gain, designed with
 the wiring of the drawn core in its benches.
 
+18. Start-up bench with the extracted core
+==========================================
+
+In the sign-off run on commit 61fc12c the start-up run at tt, 20 mA, with
+VIN and EN ramping in 1 us stopped at 1.10012 ms, just after the ramp began,
+with "timestep too small" at the supply node; the other 17 runs met both
+rows. The same deck with a step limit of 100 ns instead of 200 ns, run by
+ngspice alone, completed with 7.7 us of settling and a 1.193 V peak, so the
+stop is numerical. The bench's step limit is now 100 ns.
+
