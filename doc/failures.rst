@@ -386,7 +386,11 @@ extracted netlist were run through the load-step deck: a 1 pF pull-down
 coupling capacitor with a 2 um driver diode (a third of the gain) stopped
 the ringing at tt, two pull-down firings, but left 168 mV of undershoot; a
 PMOS limiting the pull-down mirror to 20 or 40 uA let VOUT collapse by over
-2 V. The load-step rows stay pending. What the path needs is a driver whose
+2 V. A further scratch sweep on the extraction of commit ec859ee, with the
+driver diode at 1, 1.5 and 2 um and the coupling capacitor at 1.2 and
+1.5 pF, rang at tt in every case (four pull-down firings) and where it did
+not ring at fast_hot left 177 to 185 mV of undershoot there: less gain
+cannot meet both. The load-step rows stay pending. What the path needs is a driver whose
 firing ends with its detector current whatever its gate capacitance, for
 example a faster discharge of B that does not cut the gain, designed with
 the wiring of the drawn core in its benches.
