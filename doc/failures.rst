@@ -332,6 +332,19 @@ review (R20). With the lead-lag the sign-off run on commit 61fc12c gives
 worst), so phase_margin is missed at slow_cold, 20 mA, and listed as
 pending.
 
+The loop deck of that corner (20 mA only) was then rerun by ngspice alone on
+the extraction of commit ec859ee with parts changed (scratch runs): as
+extracted 40.7 deg; without the booster capacitors 43.7 deg; without any
+wiring 43.0 deg; without both 62.8 deg; without both and with the model's
+default junction areas or pre_layout left to the model, 62.8 and 61.0 deg.
+The booster capacitors swept from 0.3 to 8 pF gave 36.0 to 43.5 deg. So the
+wiring and the lead-lag each cost the main loop about 20 deg at 20 mA, not
+added: both slow the booster near the main loop's crossing at 20 to 25 MHz,
+where the loop of B2 crosses too (section 16). Meeting both rows needs the
+boosters well above that crossing (more current in M11 and M12, less
+capacitance on B) or a main loop that crosses lower at 20 mA; neither was
+tried.
+
 16. Booster loops
 =================
 
