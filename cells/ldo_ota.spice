@@ -36,26 +36,29 @@ XM7   D5 D5 VIN VIN     sg13_hv_pmos w=40u l=4u
 XM8   GATE D5 VIN VIN   sg13_hv_pmos w=40u l=4u
 
 * gain boosters, deep weak inversion to keep XA and XB low
-* gm/ID 24 at L=0.5u: 0.17 uA/um, so 5 uA needs 30 um; VGS 0.61 V
-XM11  B1 XA VSS VSS     sg13_hv_nmos w=30u l=0.5u
-XM12  B2 XB VSS VSS     sg13_hv_nmos w=30u l=0.5u
+* gm/ID 24 at L=0.5u: 0.17 uA/um, so 10 uA needs 60 um; VGS 0.61 V
+* 10 uA rather than 5 puts the booster loops well above the main loop's
+* crossing at 20 mA (20 to 25 MHz); at 5 uA the two shared it, and on the
+* extraction either the boosters or the main loop lost their margin
+* (failure notes, sections 15 and 16).
+XM11  B1 XA VSS VSS     sg13_hv_nmos w=60u l=0.5u
+XM12  B2 XB VSS VSS     sg13_hv_nmos w=60u l=0.5u
 
-* booster loads, 0.12 V at 5 uA
-XR1   T1 B1 VSS         rppd w=0.5u l=45u
-XR2   T2 B2 VSS         rppd w=0.5u l=45u
+* booster loads, 0.12 V at 10 uA
+XR1   T1 B1 VSS         rppd w=0.5u l=22.5u
+XR2   T2 B2 VSS         rppd w=0.5u l=22.5u
 
-* booster sources, 5 units each
+* booster sources, 10 units each
 * One source per booster, so that an overdriven M12 cannot pull the gate of
 * M5 down with it and cut the fast path through XA.
-XM13a T1 VBP VIN VIN    sg13_hv_pmos w=20u l=4u
-XM13b T2 VBP VIN VIN    sg13_hv_pmos w=20u l=4u
+XM13a T1 VBP VIN VIN    sg13_hv_pmos w=40u l=4u
+XM13b T2 VBP VIN VIN    sg13_hv_pmos w=40u l=4u
 
 * booster lead-lag: 1 pF from each source node to VSS, so that above
-* 1/(2 pi R1 C) = 6.6 MHz the booster's load is R1 alone and its gain falls
+* 1/(2 pi R1 C) = 13 MHz the booster's load is R1 alone and its gain falls
 * to gm11 R1, about 3. Without it the loop of B2 had 27 deg at 20 mA on the
-* extraction (core bench), and ten femtofarads of wiring on B or T moved the
-* main loop by over ten degrees; with it, 68.8 deg at slow_cold (failure
-* notes, section 16).
+* extraction of the 5 uA boosters (core bench), and 45 deg with 10 uA
+* (scratch run at slow_cold); with both, 62 deg (failure notes, section 16).
 XCT1  T1 VSS             cap_cmim w=25.8u l=25.8u
 XCT2  T2 VSS             cap_cmim w=25.8u l=25.8u
 
