@@ -66,18 +66,18 @@
 .nodeset v(enb)={0.0000}
 .nodeset v(reff)={0.6000}
 .nodeset v(xota.tail)={1.3095+0.0017*(vdd-2.2)+sqrt(iload/20m)*(0.1485-0.0012*(vdd-2.2))}
-.nodeset v(xa)={0.7048+0.0018*(vdd-2.2)+sqrt(iload/20m)*(-0.0014+0.0001*(vdd-2.2))}
+.nodeset v(xa)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0015+0.0001*(vdd-2.2))}
 .nodeset v(vfb)={0.6003+sqrt(iload/20m)*(-0.0035-0.0000*(vdd-2.2))}
-.nodeset v(xb)={0.7049+0.0018*(vdd-2.2)+sqrt(iload/20m)*(-0.0015+0.0001*(vdd-2.2))}
-.nodeset v(xota.d5)={1.2416+0.9977*(vdd-2.2)+sqrt(iload/20m)*(-0.1321+0.0020*(vdd-2.2))}
-.nodeset v(xota.b1)={1.6916-0.0061*(vdd-2.2)+sqrt(iload/20m)*(0.0803-0.0028*(vdd-2.2))}
+.nodeset v(xb)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
+.nodeset v(xota.d5)={1.2389+0.9976*(vdd-2.2)+sqrt(iload/20m)*(-0.1311+0.0020*(vdd-2.2))}
+.nodeset v(xota.b1)={1.7126-0.0058*(vdd-2.2)+sqrt(iload/20m)*(0.0796-0.0028*(vdd-2.2))}
 .nodeset v(gate)={1.5463+1.0034*(vdd-2.2)+sqrt(iload/20m)*(-0.4624+0.0014*(vdd-2.2))}
-.nodeset v(xota.b2)={1.6880-0.0054*(vdd-2.2)+sqrt(iload/20m)*(0.0844-0.0037*(vdd-2.2))}
-.nodeset v(xota.t1)={1.7807-0.0012*(vdd-2.2)+sqrt(iload/20m)*(0.0801-0.0027*(vdd-2.2))}
-.nodeset v(xota.t2)={1.7771-0.0005*(vdd-2.2)+sqrt(iload/20m)*(0.0843-0.0037*(vdd-2.2))}
+.nodeset v(xota.b2)={1.7089-0.0051*(vdd-2.2)+sqrt(iload/20m)*(0.0838-0.0038*(vdd-2.2))}
+.nodeset v(xota.t1)={1.8895+0.0040*(vdd-2.2)+sqrt(iload/20m)*(0.0791-0.0026*(vdd-2.2))}
+.nodeset v(xota.t2)={1.8858+0.0048*(vdd-2.2)+sqrt(iload/20m)*(0.0833-0.0035*(vdd-2.2))}
 .nodeset v(xota.nad)={0.6017+sqrt(iload/20m)*(0.4391-0.0002*(vdd-2.2))}
-.nodeset v(xcomp.ncc)={0.7049+0.0018*(vdd-2.2)+sqrt(iload/20m)*(-0.0015+0.0001*(vdd-2.2))}
-.nodeset v(xcomp.gt)={0.7049+0.0018*(vdd-2.2)+sqrt(iload/20m)*(-0.0015+0.0001*(vdd-2.2))}
+.nodeset v(xcomp.ncc)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
+.nodeset v(xcomp.gt)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
 .nodeset v(a)={1.4065+0.9982*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(c)={0.7084+0.0024*(vdd-2.2)}
 .nodeset v(xdrv.b)={0.0894+0.0048*(vdd-2.2)+sqrt(iload/20m)*(-0.0857-0.0053*(vdd-2.2))}
@@ -86,13 +86,13 @@
 .nodeset v(xdrv.hb)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdrv.hd)={0.0000}
 .nodeset v(xdrv.enan)={0.0000}
-.nodeset v(xdrv.q)={2.2000+0.9808*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0017*(vdd-2.2))}
+.nodeset v(xdrv.q)={2.2000+0.9809*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0017*(vdd-2.2))}
 .nodeset v(xdrv.qn)={0.0000}
 .nodeset v(xdrv.ens)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdrv.ensn)={0.0000}
 .nodeset v(xdiv.n1)={1.0505+sqrt(iload/20m)*(-0.0062-0.0001*(vdd-2.2))}
 .nodeset v(xdiv.n2)={0.9004+sqrt(iload/20m)*(-0.0053-0.0000*(vdd-2.2))}
-.nodeset v(xdiv.n3)={0.7503+sqrt(iload/20m)*(-0.0044-0.0000*(vdd-2.2))}
-.nodeset v(xdiv.n4)={0.4502+sqrt(iload/20m)*(-0.0026-0.0000*(vdd-2.2))}
+.nodeset v(xdiv.n3)={0.7504+sqrt(iload/20m)*(-0.0044-0.0000*(vdd-2.2))}
+.nodeset v(xdiv.n4)={0.4502+sqrt(iload/20m)*(-0.0027-0.0000*(vdd-2.2))}
 .nodeset v(xdiv.n5)={0.3001+sqrt(iload/20m)*(-0.0018-0.0000*(vdd-2.2))}
 .nodeset v(xdiv.n6)={0.1501+sqrt(iload/20m)*(-0.0009-0.0000*(vdd-2.2))}

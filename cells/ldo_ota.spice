@@ -35,18 +35,23 @@ XM6   GATE B2 XB VSS    sg13_hv_nmos w=8u l=1u
 XM7   D5 D5 VIN VIN     sg13_hv_pmos w=40u l=4u
 XM8   GATE D5 VIN VIN   sg13_hv_pmos w=40u l=4u
 
-* gain boosters, deep weak inversion to keep XA and XB low
-* gm/ID 24 at L=0.5u: 0.17 uA/um, so 10 uA needs 60 um; VGS 0.61 V
-* 10 uA rather than 5 puts the booster loops well above the main loop's
-* crossing at 20 mA (20 to 25 MHz); at 5 uA the two shared it, and on the
-* extraction either the boosters or the main loop lost their margin
-* (failure notes, sections 15 and 16).
-XM11  B1 XA VSS VSS     sg13_hv_nmos w=60u l=0.5u
-XM12  B2 XB VSS VSS     sg13_hv_nmos w=60u l=0.5u
+* gain boosters, weak to moderate inversion to keep XA and XB low
+* gm/ID 21 at L=0.5u: 0.33 uA/um, so 10 uA in 30 um; VGS 0.64 V
+* 10 uA rather than 5 puts the booster loops above the main loop's crossing
+* at 20 mA (20 to 25 MHz); at 5 uA the two shared it, and on the extraction
+* either the boosters or the main loop lost their margin. The current grows,
+* not the width: 60 um doubled the drain capacitance on B1 and B2 and gave
+* the gain back (failure notes, sections 15 and 16).
+XM11  B1 XA VSS VSS     sg13_hv_nmos w=30u l=0.5u
+XM12  B2 XB VSS VSS     sg13_hv_nmos w=30u l=0.5u
 
-* booster loads, 0.12 V at 10 uA
-XR1   T1 B1 VSS         rppd w=0.5u l=22.5u
-XR2   T2 B2 VSS         rppd w=0.5u l=22.5u
+* booster loads, 24 kOhm, 0.24 V at 10 uA
+* Half the length (0.12 V) halved the booster's gain above the lead-lag's
+* zero and left the main loop 38.5 deg at 20 mA at slow_cold on the
+* extraction, against 48 deg at full length (scratch runs). M13 keeps its
+* source-drain voltage above Vdsat at slow_cold (ota bench).
+XR1   T1 B1 VSS         rppd w=0.5u l=45u
+XR2   T2 B2 VSS         rppd w=0.5u l=45u
 
 * booster sources, 10 units each
 * One source per booster, so that an overdriven M12 cannot pull the gate of
@@ -55,8 +60,8 @@ XM13a T1 VBP VIN VIN    sg13_hv_pmos w=40u l=4u
 XM13b T2 VBP VIN VIN    sg13_hv_pmos w=40u l=4u
 
 * booster lead-lag: 1 pF from each source node to VSS, so that above
-* 1/(2 pi R1 C) = 13 MHz the booster's load is R1 alone and its gain falls
-* to gm11 R1, about 3. Without it the loop of B2 had 27 deg at 20 mA on the
+* 1/(2 pi R1 C) = 6.6 MHz the booster's load is R1 alone and its gain falls
+* to gm11 R1, about 5. Without it the loop of B2 had 27 deg at 20 mA on the
 * extraction of the 5 uA boosters (core bench), and 45 deg with 10 uA
 * (scratch run at slow_cold); with both, 62 deg (failure notes, section 16).
 XCT1  T1 VSS             cap_cmim w=25.8u l=25.8u

@@ -369,7 +369,23 @@ and 2 pF gave 52.5, 61.0, 67.8 and 73.2 deg for the boosters and 36.0, 38.3,
 40.7 and 42.3 deg for the main loop at 20 mA. With 1 pF drawn, the sign-off
 run of the core (signoff run signoff/ldo_core.toml on commit 61fc12c,
 extracted) gives 72.0, 68.8 and 74.5 deg at tt, slow_cold and fast_hot, and
-the row booster_stability is met.
+the row booster_stability is met; but the main loop keeps 40.7 deg at
+20 mA at slow_cold (section 15).
+
+Attempt 4 makes the boosters faster, so that their loops sit above the main
+loop's crossing at 20 mA instead of beside it. Scratch runs on the
+extraction of commit ec859ee at slow_cold, with the booster sources M13a and
+M13b doubled to 10 uA: without the lead-lag 58.7 deg for the main loop at
+20 mA and 46.1 deg for the boosters, with it 48.0 and 65.1 deg (the
+boosters' resistors had been meant to halve in those runs but were left at
+45 um by a slip in the script, which the next runs found). Drawn with M11
+and M12 doubled to 60 um as well (commit da17d4b), the main loop fell to
+39.9 deg: the wider drains put their capacitance back on B1 and B2. With the
+resistors halved to keep the level shift at 0.12 V it was 38.5 deg, as the
+booster's gain above the lead-lag's zero halves with them. The boosters now
+carry 10 uA in 30 um with 24 kOhm loads and the 1 pF lead-lag; M13 keeps
+0.22 V of source-drain voltage at slow_cold (ota bench). The quiescent
+current rises by 10 uA.
 
 17. Transient path on the extracted core
 ========================================
