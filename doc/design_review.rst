@@ -170,7 +170,7 @@ C`` at tt, slow_cold and fast_hot.
        load_undershoot, load_overshoot); make crossings on the same commit:
        158.2 to 165.5 mV under at the five crossings at 125 C and 2.2 V,
        missed and listed as pending (failure notes, section 14). With the
-       extracted core (signoff run on commit 61fc12c) the load step rings
+       extracted core (signoff run on commit 31fff4f) the load step rings
        and both rows are missed and pending (failure notes, section 17)
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
@@ -195,8 +195,8 @@ C`` at tt, slow_cold and fast_hot.
        bench on the same commit: the pull-down fires 2, 2 and 3 times on
        the rising edge and 1, 1 and 0 times on the falling one, the pull-up
        0 times on the rising edge and once on the falling one, at every
-       corner. With the extracted core (commit 61fc12c) the pull-down fires
-       4, 4 and 5 times on the rising edge and the pull-up 1, 2 and 2
+       corner. With the extracted core (commit 31fff4f) the pull-down fires
+       4, 4 and 5 times on the rising edge and the pull-up 1, 2 and 3
        times: the relay is back, through about 60 fF of wiring on the
        drivers' gates (failure notes, section 17)
    * - R13
@@ -218,7 +218,8 @@ C`` at tt, slow_cold and fast_hot.
      - The tail stays at 2.25 uA at no load and grows by 44 uA at 20 mA
        through a replica of the pass device.
      - loop bench over eight loads at every corner in the signoff run
-       (row phase_margin, worst 49.1 deg at tt, no load)
+       (row phase_margin, worst 49.1 deg at tt, no load; on the extracted
+       core, commit 31fff4f, 48.1 deg at slow_cold, 20 mA)
    * - R15
      - The rejection estimate was wrong and gate capacitance to ground
        costs about 0.6 dB per 0.1 pF.
@@ -267,11 +268,12 @@ C`` at tt, slow_cold and fast_hot.
      - The booster loops ring: a 1 uA step into XB moves the booster
        output 1.5 times its final step (ota bench at tt).
      - moderate
-     - A lead-lag on each booster: 1 pF from its source node T to VSS, so
-       that above 6.6 MHz its load is R alone and its gain about 3. A
+     - Each booster carries 10 uA instead of 5, which puts its loop above
+       the main loop's crossing at 20 mA, and has a lead-lag: 1 pF from its
+       source node T to VSS, so that above 6.6 MHz its load is R alone. A
        capacitor on B1 and B2 instead traded one loop against the other
        (failure notes, section 16).
      - core bench of the ldo_core configuration at every corner, extracted
-       (signoff run signoff/ldo_core.toml on commit 61fc12c): 72.0, 68.8
-       and 74.5 deg at tt, slow_cold and fast_hot (row booster_stability,
-       met); before the lead-lag 25.5 to 27.0 deg
+       (signoff run signoff/ldo_core.toml on commit 31fff4f): 65.3, 65.0
+       and 67.8 deg at tt, slow_cold and fast_hot
+       (row booster_stability, met); before the lead-lag 25.5 to 27.0 deg

@@ -327,10 +327,9 @@ drivers' gates B and D. On the layout before the booster lead-lag (section
 16), ngspice alone with the wiring on B2 or T2 removed raised the margin at
 20 mA by 13 and 12 deg: ten femtofarads on a booster node moved the main
 loop by over ten degrees, which is the booster-loop finding of the design
-review (R20). With the lead-lag the sign-off run on commit 61fc12c gives
+review (R20). With the lead-lag the sign-off run on commit 61fc12c gave
 47.4, 40.7 and 49.3 deg at tt, slow_cold and fast_hot (schematic: 49.1 deg
-worst), so phase_margin is missed at slow_cold, 20 mA, and listed as
-pending.
+worst), so phase_margin was missed at slow_cold, 20 mA.
 
 The loop deck of that corner (20 mA only) was then rerun by ngspice alone on
 the extraction of commit ec859ee with parts changed (scratch runs): as
@@ -342,8 +341,10 @@ wiring and the lead-lag each cost the main loop about 20 deg at 20 mA, not
 added: both slow the booster near the main loop's crossing at 20 to 25 MHz,
 where the loop of B2 crosses too (section 16). Meeting both rows needs the
 boosters well above that crossing (more current in M11 and M12, less
-capacitance on B) or a main loop that crosses lower at 20 mA; neither was
-tried.
+capacitance on B) or a main loop that crosses lower at 20 mA. The first was
+taken (section 16, attempt 4): the sign-off run on commit 31fff4f gives
+49.1, 48.1 and 49.9 deg at tt, slow_cold and fast_hot, and phase_margin is
+met on the extraction.
 
 16. Booster loops
 =================
@@ -391,14 +392,15 @@ current rises by 10 uA.
 ========================================
 
 With the extracted core the load step rings instead of settling. In the
-sign-off run on commit 61fc12c the pull-down fires 4 to 5 times on the rising
-edge, each firing drives the pass gate far past its 20 mA level, VOUT
-overshoots to 2.1 to 2.4 V with the load still a few mA, and its fall then
-fires the rate detector again. VOUT swings 0.64 to 2.40 V at tt and down to
-0.11 V at slow_cold, the step bench finds VOUT rising first at tt and
-fast_hot and gives no figure, and slow_cold reads 1086 mV of undershoot. The
-mission bench settles within 1 us after the 10 mA edge and meets regulation,
-with VOUT between 0.86 and 2.21 V on the way.
+sign-off run on commit 61fc12c the pull-down fired 4 to 5 times on the
+rising edge, each firing drove the pass gate far past its 20 mA level, VOUT
+overshot to 2.1 to 2.4 V with the load still a few mA, and its fall then
+fired the rate detector again. VOUT swung 0.64 to 2.40 V at tt and down to
+0.11 V at slow_cold. With the faster boosters (commit 31fff4f) it is the
+same: 4 to 5 firings and VOUT between 0.80 and 2.41 V, and the step bench
+finds VOUT rising first at every corner and gives no figure. The mission
+bench settles within 1 us after the 10 mA edge and meets regulation, with
+VOUT between 0.91 and 2.23 V on the way.
 
 Scratch runs of the mission deck at tt by ngspice alone, on the first
 extraction with parts of its wiring removed, found the cause in the drivers'

@@ -32,45 +32,42 @@ The error amplifier, the compensation and the transient path form `ldo_core`, th
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Figures marked extraction come from `signoff run signoff/ldo.toml` on commit 61fc12c, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). Figures marked schematic come from the runs before the core was drawn, with the whole regulator from its schematics: `signoff run` on commit 5f7a986, and for the load step `signoff sim ... loadstep` at each corner on commit 4ce386f; they are given where the extraction misses or gives no figure. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in the run of 61fc12c; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Figures marked extraction come from `signoff run signoff/ldo.toml` on commit 31fff4f, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). Figures marked schematic come from the runs before the core was drawn, with the whole regulator from its schematics (`signoff sim ... loadstep` at each corner on commit 4ce386f); they are given where the extraction gives no figure. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in the run of 31fff4f; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
 | regulation_typical | at most 30 mV | 7.4 mV | (tt only) | extraction | met |
-| regulation | at most 30 mV | 7.4 mV | 11.5 mV at fast_hot | extraction | met |
-| phase_margin | at least 45 deg | 47.4 deg (20 mA) | 40.7 deg at slow_cold, 20 mA | extraction | missed, pending |
-| phase_margin | at least 45 deg | 49.1 deg (no load) | 49.1 deg at tt, no load | schematic | met |
+| regulation | at most 30 mV | 7.4 mV | 12.1 mV at fast_hot | extraction | met |
+| phase_margin | at least 45 deg | 49.1 deg (no load) | 48.1 deg at slow_cold, 20 mA | extraction | met |
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | extraction | met |
-| startup_settle | at most 20 us | 7.9 us | 12.6 us at slow_cold | extraction (2) | met |
-| startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | extraction (2) | met |
-| load_undershoot | at most 150 mV | no figure (VOUT rings, 0.64 to 2.40 V) | 1086 mV at slow_cold; no figure at fast_hot | extraction | missed, pending |
+| startup_settle | at most 20 us | 7.8 us | 12.7 us at slow_cold | extraction | met |
+| startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | extraction | met |
+| load_undershoot | at most 150 mV | no figure (VOUT rings, 0.83 to 2.41 V) | no figure at any corner | extraction | missed, pending |
 | load_undershoot | at most 150 mV | 123.8 mV | 144.9 mV at fast_hot | schematic | met |
-| load_overshoot | at most 150 mV | no figure | no figure at fast_hot | extraction | missed, pending |
+| load_overshoot | at most 150 mV | no figure | no figure at any corner | extraction | missed, pending |
 | load_overshoot | at most 150 mV | 118.4 mV | 139.8 mV at fast_hot | schematic | met |
 | load_undershoot_stretch | at most 80 mV | no figure | no figure | extraction | missed (stretch) |
-| psrr_dc | at least 50 dB | 79.6 dB (2.2 V) | 78.9 dB at slow_cold, 2.2 V | extraction | met |
+| psrr_dc | at least 50 dB | 79.6 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | extraction | met |
 | psrr_100k | at least 26 dB | 46.8 dB (2.2 V) | 44.9 dB at fast_hot, 2.2 V | extraction | met |
 | psrr_1m_stretch | at least 20 dB | 26.5 dB (2.2 V) | 24.5 dB at fast_hot, 2.2 V | extraction | met (stretch) |
 | line_regulation | at most 5 mV/V | 0.035 mV/V | 0.054 mV/V at fast_hot | extraction | met |
-| output_accuracy | at most 2.5 % | 0.61 % | 0.96 % at fast_hot | extraction | met |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.10 % | 1.92 % at fast_hot, sample 2 | extraction | met |
-| quiescent_current | at most 120 uA | 83.7 uA | (tt only) | extraction | met |
+| output_accuracy | at most 2.5 % | 0.61 % | 1.01 % at fast_hot | extraction | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.00 % | 1.61 % at fast_hot, sample 11 | extraction | met |
+| quiescent_current | at most 120 uA | 94.1 uA | (tt only) | extraction | met |
 | model_psr_agreement | at most 3 dB | no model yet | | | pending |
-| booster_stability (ldo_core) | at least 45 deg | 72.0 deg | 68.8 deg at slow_cold | extraction | met |
+| booster_stability (ldo_core) | at least 45 deg | 65.3 deg | 65.0 deg at slow_cold | extraction | met |
 
-(2) From the sign-off run of CI on a clean clone of commit ec859ee, after the start-up bench's step limit went from 200 to 100 ns: in the run of 61fc12c one of its 18 runs stopped with "timestep too small" (failure notes, section 18).
+The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` on commit 31fff4f, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed. The quiescent current rose from 83.7 to 94.1 uA because the boosters now carry 10 uA each (failure notes, section 16).
 
-The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` on commit 61fc12c, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed.
+With the extracted core the transient path rings on the rising load edge: the pull-down fires 4 to 5 times, and each firing drives the pass gate far past its 20 mA level (`doc/img/loadstep_vout_extracted.png`). About 60 fF of wiring on the drivers' gates lengthens each firing; the schematic, without it, settles after two to three firings. The failure notes (sections 15 to 17) give the runs that found this and the attempts made.
 
-With the extracted core the transient path rings on the rising load edge: the pull-down fires 4 to 5 times, and each firing drives the pass gate far past its 20 mA level (`doc/img/loadstep_vout_extracted.png`). About 60 fF of wiring on the drivers' gates lengthens each firing; the schematic, without it, settles after two to three firings. The same wiring, with that on the booster nodes, costs the main loop its margin at 20 mA at slow_cold. The failure notes (sections 15 to 17) give the runs that found this and the attempts made.
-
-Recorded figures, from the schematic run of commit 5f7a986 unless named; the first three rows come from the extraction run of commit 61fc12c:
+Recorded figures, from the schematic run of commit 5f7a986 unless named; the first three rows come from the extraction run of commit 31fff4f:
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| unity-gain frequency at no load / 20 mA, extraction | 0.86 / 21 MHz | 0.91 / 23 MHz | 0.79 / 19 MHz | loop |
-| phase margin at no load / 20 mA, extraction | 49.1 / 47.4 deg | 54.3 / 40.7 deg | 49.3 / 55.1 deg | loop |
-| lowest / highest VOUT after start-up, extraction | 0.92 / 2.21 V | 0.86 / 1.96 V | 0.92 / 2.06 V | mission |
+| unity-gain frequency at no load / 20 mA, extraction | 0.86 / 22 MHz | 0.91 / 23 MHz | 0.78 / 19 MHz | loop |
+| phase margin at no load / 20 mA, extraction | 49.1 / 54.8 deg | 54.4 / 48.1 deg | 49.9 / 62.6 deg | loop |
+| lowest / highest VOUT after start-up, extraction | 0.91 / 2.23 V | 0.91 / 2.04 V | 1.06 / 1.37 V | mission |
 | unity-gain frequency at no load / 20 mA | 0.86 / 25 MHz | 0.90 / 29 MHz | 0.78 / 20 MHz | loop |
 | phase margin at 20 mA | 69.3 deg | 58.0 deg | 78.5 deg | loop |
 | lowest / highest VOUT after start-up | 1.101 / 1.310 V | 1.102 / 1.316 V | 1.094 / 1.332 V | mission |
@@ -90,21 +87,21 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 
 On the schematic the pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot is missed at every crossing by 8 to 16 mV (crossings, below; failure notes, section 14). The failure notes describe how the transient path came to this form.
 
-Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), through the load step (`loadstep_vout.png`, run of commit 4ce386f) and the loop gain at the eight loads (`loop_gain.png`, run of commit 5f7a986), all from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 61fc12c); and the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 61fc12c). `make plots` remakes them from new runs.
+Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), through the load step (`loadstep_vout.png`, run of commit 4ce386f) and the loop gain at the eight loads (`loop_gain.png`, run of commit 5f7a986), all from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 31fff4f); and the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f). `make plots` remakes them from new runs.
 
 The crossings were run before the core was drawn and are not rerun yet with the extracted core. The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 4ce386f every bench ran at every crossing on the schematic. The misses are load_undershoot at the five crossings at 125 C (158.2 to 165.5 mV against at most 150 mV), and at fast_hot_2v2 and sf_hot the loop and slew benches reached 6 and 3 of their 8 operating points only through ngspice's transient fallback, with phase_margin met. Every miss is listed in `signoff/pending`.
 
 ### Layout of the core
 
-`scripts/layout_core.py` draws `ldo_core` from the kit's PCells and writes it with gdstk: devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, and the MIM capacitors beside them. The input pair is a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 are split in two and interdigitated. The drawn area is 66,956 um2 (`ldo_core.area_um2`, 270 x 248 um, signoff run of commit 61fc12c), of which 6,091 um2 are the MIM capacitors; the rest is mostly routing channels and the empty space beside the shorter rows; the rows are not packed.
+`scripts/layout_core.py` draws `ldo_core` from the kit's PCells and writes it with gdstk: devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, and the MIM capacitors beside them. The input pair is a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 are split in two and interdigitated. The drawn area is 66,956 um2 (`ldo_core.area_um2`, 270 x 248 um, signoff run of commit 31fff4f), of which 6,091 um2 are the MIM capacitors; the rest is mostly routing channels and the empty space beside the shorter rows; the rows are not packed.
 
-| View | Status (signoff run of commit 61fc12c) |
+| View | Status (signoff run of commit 31fff4f) |
 |---|---|
 | schematic | every block, hand-written SPICE |
 | layout | ldo_core drawn; the other blocks are not drawn |
 | DRC | ldo_core passes the kit's KLayout deck (density and antenna rules are not run by signoff for this cell) |
 | LVS | ldo_core matches its schematic (netgen, 89 devices on each side after merging) |
-| extracted simulation | every regulator bench runs on the extracted ldo_core; phase_margin, load_undershoot and load_overshoot are pending |
+| extracted simulation | every regulator bench runs on the extracted ldo_core; load_undershoot and load_overshoot are pending |
 
 ![layout of ldo_core](doc/img/ldo_core_layout.png)
 
@@ -156,4 +153,4 @@ The reference design regulates 1.8 V at up to 100 mA in a 0.18 um process. The t
 | adaptive bias | none | tail and folding sinks grow with 1/457 of the pass current, 44 uA at 20 mA | slew current for the load edge and gm_in where supply rejection is specified, with the no-load loop unchanged |
 | transient path | the differentiator MF only | ldo_slew: rate detectors on VOUT, class-B pull-down and pull-up on GATE, load window, cross hold, hold-off after enable | the differentiator moves Cc times the VOUT swing into a gate that needs about eight times that, so alone it left 616 mV of undershoot |
 | lockout | not stated | VIN lockout with a switched tap, 110 to 160 mV of hysteresis | a slow, noisy battery near the threshold must not restart the regulator |
-| booster load | resistor only | 1 pF from each booster's source node to VSS (lead-lag) | the booster loops had 25 to 27 deg on the extracted core; with it 68.8 deg worst |
+| boosters | one gain booster per cascode | 10 uA each, and 1 pF from each booster's source node to VSS (lead-lag) | on the extracted core the booster loops had 25 to 27 deg and shared the main loop's crossing at 20 mA (failure notes, section 16) |
