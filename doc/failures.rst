@@ -386,7 +386,9 @@ resistors halved to keep the level shift at 0.12 V it was 38.5 deg, as the
 booster's gain above the lead-lag's zero halves with them. The boosters now
 carry 10 uA in 30 um with 24 kOhm loads and the 1 pF lead-lag; M13 keeps
 0.22 V of source-drain voltage at slow_cold (ota bench). The quiescent
-current rises by 10 uA.
+current rises by 10 uA, to 94.1 uA. The sign-off runs on commit 31fff4f give
+65.3, 65.0 and 67.8 deg for the boosters at tt, slow_cold and fast_hot and
+48.1 deg worst for the main loop: both rows are met on the extraction.
 
 17. Transient path on the extracted core
 ========================================
