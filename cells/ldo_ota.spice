@@ -63,7 +63,8 @@ XM13b T2 VBP VIN VIN    sg13_hv_pmos w=40u l=4u
 * 1/(2 pi R1 C) = 6.6 MHz the booster's load is R1 alone and its gain falls
 * to gm11 R1, about 5. Without it the loop of B2 had 27 deg at 20 mA on the
 * extraction of the 5 uA boosters (core bench), and 45 deg with 10 uA
-* (scratch run at slow_cold); with both, 62 deg (failure notes, section 16).
+* (scratch run at slow_cold); with both, 65.0 deg (signoff run of the core
+* on commit 31fff4f, failure notes, section 16).
 XCT1  T1 VSS             cap_cmim w=25.8u l=25.8u
 XCT2  T2 VSS             cap_cmim w=25.8u l=25.8u
 

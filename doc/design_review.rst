@@ -210,7 +210,9 @@ C`` at tt, slow_cold and fast_hot.
        bench once at every corner: no driver fires after EN returns, the
        peak is 1.2125 V at fast_hot and VOUT settles 4.4 to 12.6 us after
        EN; the pull-down fires once for about 10 ns while the bias shuts
-       down (failure notes, section 12)
+       down (failure notes, section 12). On the extracted core (toggle
+       bench at tt on commit b5c8e93) the same: peak 1.2021 V, settled
+       7.8 us after EN, one firing while EN is low, none after
    * - R14
      - A fixed tail cannot carry the rest of the edge without losing the
        no-load margin.
