@@ -171,7 +171,9 @@ C`` at tt, slow_cold and fast_hot.
        158.2 to 165.5 mV under at the five crossings at 125 C and 2.2 V,
        missed and listed as pending (failure notes, section 14). With the
        extracted core (signoff run on commit 31fff4f) the load step rings
-       and both rows are missed and pending (failure notes, section 17)
+       and both rows are missed and pending (failure notes, section 17);
+       make crossings on commit 38b8037 (extracted core) gave no load-step
+       figure at any crossing for the same reason
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
      - serious
@@ -251,7 +253,8 @@ C`` at tt, slow_cold and fast_hot.
        bias_start sweep from the all-off state keeps its note (R6). At the
        crossings fast_hot_2v2 and sf_hot the loop and slew benches still
        reached 6 and 3 of 8 operating points only through the fallback
-       (make crossings on commit 4ce386f), listed as pending
+       (make crossings on commit 4ce386f, schematic core, and again on
+       commit 38b8037 with the extracted core), listed as pending
    * - R18
      - The lockout has no hysteresis and ENA chatters.
      - serious

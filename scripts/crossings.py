@@ -287,9 +287,10 @@ def write(path, corners, runs, head, changed, complete, jobs):
         "==========",
         "",
         "Each block is checked by its shortest bench, run once at each crossing",
-        "on the schematic, without mismatch samples. A bench that is not built",
-        "yet is listed with the reason. The benches and their conditions are",
-        "listed below.",
+        "without mismatch samples, on the netlists of the sign-off configuration",
+        "(the extracted ldo_core and the other blocks' schematics). A bench that",
+        "is not built yet is listed with the reason. The benches and their",
+        "conditions are listed below.",
         "",
         *list_table(["Blocks", "Bench", "Conditions"],
                     [[blocks, bench, ", ".join(f"{name} = {value}" for name, value in conditions.items())

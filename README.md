@@ -85,11 +85,11 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 
 (2) `signoff sim signoff/ldo.toml slew` on commit 4ce386f, whose slew bench has the cell's 2 pF pull-up coupling capacitor (failure notes, section 11).
 
-On the schematic the pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot is missed at every crossing by 8 to 16 mV (crossings, below; failure notes, section 14). The failure notes describe how the transient path came to this form.
+On the schematic the pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot was missed on the schematic at every crossing by 8 to 16 mV (commit 4ce386f; failure notes, section 14). The failure notes describe how the transient path came to this form.
 
 Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), through the load step (`loadstep_vout.png`, run of commit 4ce386f) and the loop gain at the eight loads (`loop_gain.png`, run of commit 5f7a986), all from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 31fff4f); and the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f). `make plots` remakes them from new runs.
 
-The crossings were run before the core was drawn and are not rerun yet with the extracted core. The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 4ce386f every bench ran at every crossing on the schematic. The misses are load_undershoot at the five crossings at 125 C (158.2 to 165.5 mV against at most 150 mV), and at fast_hot_2v2 and sf_hot the loop and slew benches reached 6 and 3 of their 8 operating points only through ngspice's transient fallback, with phase_margin met. Every miss is listed in `signoff/pending`.
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 38b8037, with the extracted core, every built bench was run at every crossing. The load-step bench gave no figure at any crossing, because the extracted core rings on the rising edge as at the CI corners (VOUT 289 to 409 mV down and 664 to 877 mV up). Every other row was met. At fast_hot_2v2 and sf_hot the loop bench reached 6 and 3 of its 8 operating points only through ngspice's transient fallback, with phase_margin met at 49.2 and 47.4 deg. Every miss is listed in `signoff/pending`.
 
 ### Layout of the core
 
