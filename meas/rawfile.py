@@ -10,18 +10,21 @@ two per value (real, imaginary) in a plot flagged complex. A vector shorter
 than the plot carries a ``dims=`` attribute. Its missing points are filled
 with zeros in a padded plot and left out of an ``unpadded`` one.
 
-The reader is strict because every figure of the benches rests on it. A
-file cut short, a header line that is missing, repeated or unreadable, an
-unknown flag or attribute, a variable list that disagrees with
-``No. Variables`` and a value that is not a finite number all raise
-RawFileError.
+The values are decoded by spicelib's RawRead. The reader is strict because
+every figure of the benches rests on it, and the headers are therefore
+walked and checked here as well. A file cut short, a header line that is
+missing, repeated or unreadable, an unknown flag or attribute, a variable
+list that disagrees with ``No. Variables`` and a value that is not a finite
+number all raise RawFileError, as does every error of spicelib.
 """
 
 import re
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -106,11 +109,42 @@ _REQUIRED_KEYS = ("title", "plotname", "flags", "no. variables", "no. points")
 _KNOWN_FLAGS   = {"real", "complex", "padded", "unpadded"}
 _KNOWN_ATTRS   = {"min", "max", "color", "grid", "plot", "dims", "scale"}
 
-_NUMBER        = re.compile(rb"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\Z")
-_NOT_FINITE    = re.compile(rb"[+-]?(?:nan|inf|infinity)\Z", re.IGNORECASE)
 _HEADER_LINE   = re.compile(rb"^[ \t]*[A-Za-z][A-Za-z. ]*:", re.MULTILINE)
 _VARIABLE_LINE = re.compile(r"\s*\d+\s+\S+\s+\S+")
-_COMMA_SPACE   = re.compile(rb",\s+")
+
+# RawRead raises SpiceReadException for most faults, but a header number or
+# an ASCII value that does not parse and a missing header line escape as
+# ValueError or KeyError, and a short trace as AssertionError.
+_SPICELIB_ERRORS = (SpiceReadException, ValueError, LookupError,
+                    AssertionError)
+
+
+@dataclass
+class _Header:
+    """Header of one plot and the byte range of its data section."""
+
+    fields:     dict
+    flags:      tuple
+    names:      list
+    spellings:  list
+    types:      list
+    lengths:    list
+    points:     int
+    dimensions: tuple
+    commands:   list
+    options:    list
+    section:    str
+    start:      int
+    data_start: int
+    data_end:   int = 0
+
+    @property
+    def is_complex(self):
+        return "complex" in self.flags
+
+    @property
+    def padded(self):
+        return "unpadded" not in self.flags
 
 
 def read(path):
@@ -120,20 +154,54 @@ def read(path):
         data = path.read_bytes()
     except OSError as error:
         raise RawFileError(f"{path}: cannot read ({error.strerror})") from None
-    return parse(data, str(path))
+    if not data.strip():
+        raise RawFileError(f"{path}: file is empty")
 
+    headers = _split(data, str(path))
+    tables = _decode(path, data, headers)
 
-def parse(data, source="<raw>"):
-    """Parse the bytes of a raw file into a list of plots."""
     plots = []
-    position = _skip_blank(data, 0)
-    if position == len(data):
-        raise RawFileError(f"{source}: file is empty")
-    while position < len(data):
-        plot, position = _parse_plot(data, position, source)
-        plots.append(plot)
-        position = _skip_blank(data, position)
+    for header, arrays in zip(headers, tables):
+        where = f"{path}: plot '{header.fields['plotname']}'"
+        arrays = [array[:length]
+                  for array, length in zip(arrays, header.lengths)]
+
+        # values that are not finite (RawRead passes them through)
+        for name, array in zip(header.names, arrays):
+            bad = np.flatnonzero(~np.isfinite(array))
+            if bad.size:
+                raise RawFileError(f"{where}: vector '{name}' is not a finite "
+                                   f"number at point {bad[0]}")
+
+        plots.append(Plot(title=header.fields["title"],
+                          plotname=header.fields["plotname"],
+                          flags=header.flags, names=header.names,
+                          types=header.types, arrays=arrays,
+                          date=header.fields.get("date", ""),
+                          points=header.points,
+                          dimensions=header.dimensions,
+                          commands=header.commands, options=header.options))
     return plots
+
+
+# ---------------------------------------------------------------------------
+# Headers and plot boundaries
+# ---------------------------------------------------------------------------
+
+def _split(data, source):
+    """Headers of every plot in file order, each with its data range."""
+    # RawRead ignores bytes after the last plot, drops a plot whose header is
+    # cut short and checks no variable count, index, flag or attribute. Every
+    # header is therefore walked and checked here before RawRead reads it.
+    headers = []
+    position = 0
+    while position < len(data):
+        header = _parse_header(data, position, source)
+        _locate_data(data, header, f"{source}: plot "
+                                   f"'{header.fields['plotname']}'")
+        headers.append(header)
+        position = _skip_blank(data, header.data_end)
+    return headers
 
 
 def _skip_blank(data, position):
@@ -149,7 +217,8 @@ def _read_line(data, position, where):
     return data[position:end].decode("latin-1").rstrip("\r"), end + 1
 
 
-def _parse_plot(data, position, source):
+def _parse_header(data, position, source):
+    start = position
     where = f"{source}: plot at byte {position}"
     fields = {}
     commands, options = [], []
@@ -233,27 +302,12 @@ def _parse_plot(data, position, source):
             raise RawFileError(f"{where}: vector '{name}' is longer "
                                f"({length}) than No. Points ({points})")
 
-    # data section
-    is_complex = "complex" in flags
-    padded = "unpadded" not in flags
-    if section == "binary":
-        arrays, position = _read_binary(data, position, points, lengths,
-                                        is_complex, padded, where)
-    else:
-        arrays, position = _read_ascii(data, position, points, lengths,
-                                       is_complex, padded, where)
-    for name, array in zip(names, arrays):
-        bad = np.flatnonzero(~np.isfinite(array))
-        if bad.size:
-            raise RawFileError(f"{where}: vector '{name}' is not a finite "
-                               f"number at point {bad[0]}")
-
-    plot = Plot(title=fields["title"], plotname=fields["plotname"],
-                flags=flags, names=names,
-                types=[variable[1] for variable in variables],
-                arrays=arrays, date=fields.get("date", ""), points=points,
-                dimensions=dimensions, commands=commands, options=options)
-    return plot, position
+    return _Header(fields=fields, flags=flags, names=names,
+                   spellings=[variable[3] for variable in variables],
+                   types=[variable[1] for variable in variables],
+                   lengths=lengths, points=points, dimensions=dimensions,
+                   commands=commands, options=options, section=section,
+                   start=start, data_start=position)
 
 
 def _header_int(fields, key, where):
@@ -306,7 +360,7 @@ def _parse_variable(line, index, count, where):
                                f"variable '{tokens[1]}'")
         if name.lower() == "dims":
             length = int(np.prod(_parse_dims(value, where)))
-    return tokens[1].lower(), tokens[2].lower(), length
+    return tokens[1].lower(), tokens[2].lower(), length, tokens[1]
 
 
 def _segments(points, lengths, padded):
@@ -322,96 +376,133 @@ def _segments(points, lengths, padded):
     return runs
 
 
-def _assemble(blocks, lengths):
-    """Join per-run value blocks into one array per vector."""
-    arrays = []
-    for index, length in enumerate(lengths):
-        parts = [block[:, active.index(index)]
-                 for start, stop, active, block in blocks
-                 if index in active]
-        arrays.append(np.concatenate(parts)[:length])
-    return arrays
-
-
-def _read_binary(data, position, points, lengths, is_complex, padded, where):
-    width = 2 if is_complex else 1
-    runs = _segments(points, lengths, padded)
+def _locate_data(data, header, where):
+    runs = _segments(header.points, header.lengths, header.padded)
     values = sum((stop - start) * len(active) for start, stop, active in runs)
-    needed = values * width * 8
-    available = len(data) - position
-    if available < needed:
-        raise RawFileError(f"{where}: file is cut short, {available} of "
-                           f"{needed} data bytes present")
-    flat = np.frombuffer(data, dtype="<f8", count=values * width,
-                         offset=position)
-    if is_complex:
-        flat = flat[0::2] + 1j * flat[1::2]
-    blocks, cursor = [], 0
-    for start, stop, active in runs:
-        size = (stop - start) * len(active)
-        block = flat[cursor:cursor + size].reshape(stop - start, len(active))
-        blocks.append((start, stop, active, block))
-        cursor += size
-    return _assemble(blocks, lengths), position + needed
 
+    # binary section
+    if header.section == "binary":
+        width = 2 if header.is_complex else 1
+        header.data_end = header.data_start + values * width * 8
+        if header.data_end > len(data):
+            raise RawFileError(f"{where}: file is cut short, "
+                               f"{len(data) - header.data_start} of "
+                               f"{values * width * 8} data bytes present")
+        return
 
-def _read_ascii(data, position, points, lengths, is_complex, padded, where):
-    match = _HEADER_LINE.search(data, position)
-    end = match.start() if match else len(data)
-    section = data[position:end]
-    if end == len(data) and not section.rstrip(b" \t").endswith(b"\n"):
+    # ASCII section
+    match = _HEADER_LINE.search(data, header.data_start)
+    header.data_end = match.start() if match else len(data)
+    section = data[header.data_start:header.data_end]
+
+    # A last value cut short and surplus rows are checked here, because
+    # RawRead parses each value with float() and stops after No. Points rows.
+    if (header.data_end == len(data)
+            and not section.rstrip(b" \t").endswith(b"\n")):
         raise RawFileError(f"{where}: file is cut short inside a value")
-    tokens = _COMMA_SPACE.sub(b",", section).split()
+    lines = sum(1 for line in section.splitlines() if line.strip())
+    if lines < values:
+        raise RawFileError(f"{where}: file is cut short, {lines} of "
+                           f"{values} values present")
+    if lines > values:
+        raise RawFileError(f"{where}: {lines - values} values more than "
+                           f"No. Points promises")
 
-    runs = _segments(points, lengths, padded)
-    needed = sum((stop - start) * (1 + len(active))
-                 for start, stop, active in runs)
-    if len(tokens) < needed:
-        raise RawFileError(f"{where}: file is cut short, {len(tokens)} of "
-                           f"{needed} values present")
-    if len(tokens) > needed:
-        raise RawFileError(f"{where}: {len(tokens) - needed} values more "
-                           f"than No. Points promises")
 
-    blocks, cursor = [], 0
-    for start, stop, active in runs:
-        size = (stop - start) * (1 + len(active))
-        rows = [tokens[row:row + 1 + len(active)]
-                for row in range(cursor, cursor + size, 1 + len(active))]
-        for point, row in zip(range(start, stop), rows):
-            if row[0] != str(point).encode():
-                raise RawFileError(f"{where}: point {point} is labelled "
-                                   f"{row[0].decode('latin-1')!r}")
-        block = np.array([[_ascii_value(token, is_complex, where)
-                           for token in row[1:]] for row in rows],
-                         dtype=complex if is_complex else float)
-        blocks.append((start, stop, active, block.reshape(stop - start,
-                                                          len(active))))
+# ---------------------------------------------------------------------------
+# Values through spicelib
+# ---------------------------------------------------------------------------
+
+def _decode(path, data, headers):
+    """Arrays of every plot, full length, as read by spicelib's RawRead."""
+    if all(header.padded for header in headers):
+        return _read_values(path, headers, str(path))
+
+    # Unpadded plots are padded with zeros in a temporary copy first,
+    # because RawRead expects a full row at every point.
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / path.name
+        copy.write_bytes(_padded_copy(data, headers))
+        return _read_values(copy, headers, str(path))
+
+
+def _read_values(path, headers, source):
+    # RawRead reads every plot of the file into raw.plots. Every name is
+    # listed, because "*" would select the names of the first plot in all.
+    wanted = sorted({name for header in headers for name in header.spellings})
+    try:
+        raw = RawRead(path, traces_to_read=wanted, dialect="ngspice",
+                      verbose=False)
+        # Take the stored data, because get_wave() returns the absolute
+        # value of a time axis (a workaround for LTspice).
+        tables = [[np.array(plot.get_trace(name).data)
+                   for name in plot.get_trace_names()]
+                  for plot in raw.plots]
+    except _SPICELIB_ERRORS as error:
+        raise RawFileError(f"{source}: {error}") from error
+
+    # agreement with the headers
+    if len(raw.plots) != len(headers):
+        raise RawFileError(f"{source}: spicelib read {len(raw.plots)} plots, "
+                           f"the headers describe {len(headers)}")
+    for plot, header, arrays in zip(raw.plots, headers, tables):
+        where = f"{source}: plot '{header.fields['plotname']}'"
+        if plot.get_trace_names() != header.spellings:
+            raise RawFileError(f"{where}: spicelib read the vectors "
+                               f"{', '.join(plot.get_trace_names())}")
+        dtype = np.dtype(complex if header.is_complex else float)
+        for name, array in zip(header.names, arrays):
+            if array.dtype != dtype or array.shape != (header.points,):
+                raise RawFileError(
+                    f"{where}: spicelib read vector '{name}' as "
+                    f"{array.size} {array.dtype} values, the header "
+                    f"promises {header.points} {dtype}")
+    return tables
+
+
+def _padded_copy(data, headers):
+    """The file again, with every unpadded plot padded with zeros."""
+    chunks = []
+    for header in headers:
+        section = data[header.data_start:header.data_end]
+
+        # header unchanged (RawRead ignores the unpadded flag)
+        chunks.append(data[header.start:header.data_start])
+        if header.padded:
+            chunks.append(section)
+        elif header.section == "binary":
+            chunks.append(_pad_binary(section, header))
+        else:
+            chunks.append(_pad_ascii(section, header))
+    return b"".join(chunks)
+
+
+def _pad_binary(section, header):
+    width = 2 if header.is_complex else 1
+    flat = np.frombuffer(section, dtype="<f8").reshape(-1, width)
+    table = np.zeros((header.points, len(header.lengths), width))
+    cursor = 0
+    for start, stop, active in _segments(header.points, header.lengths,
+                                         False):
+        size = (stop - start) * len(active)
+        table[start:stop, active] = flat[cursor:cursor + size].reshape(
+            stop - start, len(active), width)
         cursor += size
-    return _assemble(blocks, lengths), end
+    return table.astype("<f8").tobytes()
 
 
-def _ascii_number(text, where):
-    if _NUMBER.match(text):
-        return float(text)
-    if _NOT_FINITE.match(text):
-        raise RawFileError(f"{where}: value {text.decode('latin-1')!r} is "
-                           f"not a finite number")
-    raise RawFileError(f"{where}: unreadable value {text.decode('latin-1')!r}")
-
-
-def _ascii_value(token, is_complex, where):
-    parts = token.split(b",")
-    if is_complex:
-        if len(parts) != 2:
-            raise RawFileError(f"{where}: complex value "
-                               f"{token.decode('latin-1')!r} is unreadable")
-        return complex(_ascii_number(parts[0], where),
-                       _ascii_number(parts[1], where))
-    if len(parts) != 1:
-        raise RawFileError(f"{where}: real plot holds complex value "
-                           f"{token.decode('latin-1')!r}")
-    return _ascii_number(token, where)
+def _pad_ascii(section, header):
+    lines = [line for line in section.splitlines() if line.strip()]
+    zero = b"\t0.0,0.0" if header.is_complex else b"\t0.0"
+    rows, cursor = [], 0
+    for start, stop, active in _segments(header.points, header.lengths,
+                                         False):
+        for _ in range(start, stop):
+            values = lines[cursor:cursor + len(active)]
+            cursor += len(active)
+            rows += [values[active.index(index)] if index in active else zero
+                     for index in range(len(header.lengths))]
+    return b"\n".join(rows) + b"\n\n"
 
 
 # ---------------------------------------------------------------------------

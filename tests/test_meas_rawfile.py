@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from spicelib import SpiceReadException
 
 from meas import rawfile
 from meas.rawfile import RawFileError
@@ -173,6 +174,17 @@ def test_garbled_ascii_value_fails(run, tmp_path):
     path.write_bytes(data[:value] + b"x" + data[value + 1:])
     with pytest.raises(RawFileError):
         rawfile.read(path)
+
+
+def test_spicelib_error_becomes_raw_file_error(run, tmp_path):
+    # a point label out of sequence is found by spicelib only
+    data = (run / "multi_ascii.raw").read_bytes()
+    assert b"\n 7\t" in data
+    path = tmp_path / "labels.raw"
+    path.write_bytes(data.replace(b"\n 7\t", b"\n 8\t", 1))
+    with pytest.raises(RawFileError) as caught:
+        rawfile.read(path)
+    assert isinstance(caught.value.__cause__, SpiceReadException)
 
 
 def test_trailing_junk_fails(run, tmp_path):

@@ -4,8 +4,8 @@ The benches run an ngspice deck in its own run folder and then call one
 module of this package from the project root, with the environment variable
 SIGNOFF_DIR naming that folder. The module reads the raw files that the deck
 wrote there and prints its figures on standard output, one per line, as
-`name = value` with a plain number and no unit. Only numpy and the Python
-standard library are used.
+`name = value` with a plain number and no unit. The modules use numpy,
+spicelib and the Python standard library.
 
 A figure is printed only when every figure of the call has been measured. A
 missing or damaged raw file, a missing vector, a measurement that finds no
@@ -139,6 +139,27 @@ and complex plots give complex arrays, scale included. A file that is cut
 short, a header line that is missing, repeated or unreadable, an unknown flag
 or attribute, a variable list that disagrees with `No. Variables` and a value
 that is not finite raise `RawFileError`.
+
+The values are decoded by `RawRead` of spicelib 1.6.4, which is installed
+with `python3 -m pip install spicelib==1.6.4`. Every error that RawRead
+raises becomes a `RawFileError`, and so does a plot, vector or point count
+that differs from the headers. The module walks and checks every header
+before RawRead reads the file, because RawRead alone accepts the damaged
+files listed below.
+
+| Damage                                                | RawRead alone          |
+|-------------------------------------------------------|------------------------|
+| header of a later plot cut short                      | drops the plot         |
+| bytes after the last plot                             | ignores them           |
+| `No. Points` too large in a binary plot before others | misreads the next plot |
+| `No. Variables` that disagrees with the variable list | reads the list         |
+| unknown flag or attribute, wrong variable index       | reads the plot         |
+| last ASCII value cut short, surplus ASCII rows        | reads the plot         |
+| NaN or infinite value                                 | passes it through      |
+| empty file                                            | returns no plot        |
+
+RawRead expects a full row at every point. An unpadded plot is therefore
+padded with zeros in a temporary copy of the file, which RawRead then reads.
 
 ## 5. Tests
 
