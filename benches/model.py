@@ -445,6 +445,11 @@ def compare(folder, params, values, op, div_res, div_values):
             error = abs(model_value - transistor)
     lines.insert(0, ("psr_100k_error_db", error))
 
+    # both curves on the transistor grid, for the datasheet's plot
+    curve = regulator.supply_rejection_db(params, freq)
+    np.savetxt(folder / "model_psr.csv", np.column_stack([freq, curve, rejection.real]),
+               delimiter=",", header="frequency_hz,model_db,transistor_db", comments="", fmt="%.6g")
+
     # regulation: output impedance at 1 Hz, line regulation from the rejection
     z_model = regulator.output_impedance(params, [1.0])[0]
     lines.append(("load_reg_model_mv_per_ma", abs(z_model)))
