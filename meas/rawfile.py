@@ -15,7 +15,8 @@ every figure of the benches rests on it, and the headers are therefore
 walked and checked here as well. A file cut short, a header line that is
 missing, repeated or unreadable, an unknown flag or attribute, a variable
 list that disagrees with ``No. Variables`` and a value that is not a finite
-number all raise RawFileError, as does every error of spicelib.
+number all raise RawFileError, as does every error of spicelib. So does a
+name listed twice in a plot, unless the caller allows it.
 """
 
 import re
@@ -127,7 +128,9 @@ class _Header:
     flags:      tuple
     names:      list
     spellings:  list
+    labels:     list
     types:      list
+    tails:      list
     lengths:    list
     points:     int
     dimensions: tuple
@@ -135,6 +138,8 @@ class _Header:
     options:    list
     section:    str
     start:      int
+    list_start: int
+    list_end:   int
     data_start: int
     data_end:   int = 0
 
@@ -146,9 +151,18 @@ class _Header:
     def padded(self):
         return "unpadded" not in self.flags
 
+    @property
+    def renamed(self):
+        return self.labels != self.spellings
 
-def read(path):
-    """Read every plot of an ngspice raw file, in file order."""
+
+def read(path, unique_names=True):
+    """Read every plot of an ngspice raw file, in file order.
+
+    With unique_names false a name may be listed more than once, as in the
+    per-device summary of a noise analysis, and a lookup by name gives the
+    first of them.
+    """
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -157,7 +171,7 @@ def read(path):
     if not data.strip():
         raise RawFileError(f"{path}: file is empty")
 
-    headers = _split(data, str(path))
+    headers = _split(data, str(path), unique_names)
     tables = _decode(path, data, headers)
 
     plots = []
@@ -188,7 +202,7 @@ def read(path):
 # Headers and plot boundaries
 # ---------------------------------------------------------------------------
 
-def _split(data, source):
+def _split(data, source, unique_names):
     """Headers of every plot in file order, each with its data range."""
     # RawRead ignores bytes after the last plot, drops a plot whose header is
     # cut short and checks no variable count, index, flag or attribute. Every
@@ -196,7 +210,7 @@ def _split(data, source):
     headers = []
     position = 0
     while position < len(data):
-        header = _parse_header(data, position, source)
+        header = _parse_header(data, position, source, unique_names)
         _locate_data(data, header, f"{source}: plot "
                                    f"'{header.fields['plotname']}'")
         headers.append(header)
@@ -217,17 +231,19 @@ def _read_line(data, position, where):
     return data[position:end].decode("latin-1").rstrip("\r"), end + 1
 
 
-def _parse_header(data, position, source):
+def _parse_header(data, position, source, unique_names):
     start = position
     where = f"{source}: plot at byte {position}"
     fields = {}
     commands, options = [], []
     variables = None
+    list_start = list_end = position
 
     # header lines
     while True:
         if position >= len(data):
             raise RawFileError(f"{where}: header ends before its data section")
+        line_start = position
         line, position = _read_line(data, position, where)
         if not line.strip():
             continue
@@ -266,6 +282,7 @@ def _parse_header(data, position, source):
                 lines.append(line)
             variables = [_parse_variable(text, index, count, where)
                          for index, text in enumerate(lines)]
+            list_start, list_end = line_start, position
         elif key in _SINGLE_KEYS:
             if key in fields:
                 raise RawFileError(f"{where}: repeated '{key}:' line")
@@ -294,8 +311,16 @@ def _parse_header(data, position, source):
         raise RawFileError(f"{where}: {len(variables)} variables listed, "
                            f"No. Variables says {count}")
     names = [variable[0] for variable in variables]
+    spellings = [variable[3] for variable in variables]
+    labels = spellings
     if len(set(names)) != len(names):
-        raise RawFileError(f"{where}: a variable name is listed twice")
+        if unique_names:
+            raise RawFileError(f"{where}: a variable name is listed twice")
+
+        # RawRead keys its vectors by name, so a repeated name fails in a
+        # binary plot and gives the last column twice in an ASCII one. Such a
+        # plot is read under numbered names from a temporary copy.
+        labels = [f"vector_{index}" for index in range(count)]
     lengths = [variable[2] or points for variable in variables]
     for name, length in zip(names, lengths):
         if length > points:
@@ -303,11 +328,13 @@ def _parse_header(data, position, source):
                                f"({length}) than No. Points ({points})")
 
     return _Header(fields=fields, flags=flags, names=names,
-                   spellings=[variable[3] for variable in variables],
+                   spellings=spellings, labels=labels,
                    types=[variable[1] for variable in variables],
+                   tails=[variable[4] for variable in variables],
                    lengths=lengths, points=points, dimensions=dimensions,
                    commands=commands, options=options, section=section,
-                   start=start, data_start=position)
+                   start=start, list_start=list_start, list_end=list_end,
+                   data_start=position)
 
 
 def _header_int(fields, key, where):
@@ -344,23 +371,28 @@ def _parse_dims(text, where):
 
 
 def _parse_variable(line, index, count, where):
-    tokens = line.split()
-    if len(tokens) < 3 or not tokens[0].isdigit():
+    # Split at tabs, as ngspice and RawRead do, because the noise generators
+    # of OSDI devices have names with spaces in them.
+    fields = line.strip().split("\t")
+    tokens = fields[2].split() if len(fields) == 3 else []
+    if (not tokens or not fields[0].isdigit() or not fields[1]
+            or fields[1] != fields[1].strip()):
         raise RawFileError(
             f"{where}: variable {index} line {line!r} is unreadable "
             f"(No. Variables says {count})")
-    if int(tokens[0]) != index:
+    number, spelling, tail = fields
+    if int(number) != index:
         raise RawFileError(f"{where}: variable line {line!r} should carry "
                            f"index {index}")
     length = 0
-    for attribute in tokens[3:]:
+    for attribute in tokens[1:]:
         name, equals, value = attribute.partition("=")
         if not equals or name.lower() not in _KNOWN_ATTRS:
             raise RawFileError(f"{where}: unknown attribute {attribute!r} of "
-                               f"variable '{tokens[1]}'")
+                               f"variable '{spelling}'")
         if name.lower() == "dims":
             length = int(np.prod(_parse_dims(value, where)))
-    return tokens[1].lower(), tokens[2].lower(), length, tokens[1]
+    return spelling.lower(), tokens[0].lower(), length, spelling, tail
 
 
 def _segments(points, lengths, padded):
@@ -415,21 +447,22 @@ def _locate_data(data, header, where):
 
 def _decode(path, data, headers):
     """Arrays of every plot, full length, as read by spicelib's RawRead."""
-    if all(header.padded for header in headers):
+    if all(header.padded and not header.renamed for header in headers):
         return _read_values(path, headers, str(path))
 
     # Unpadded plots are padded with zeros in a temporary copy first,
-    # because RawRead expects a full row at every point.
+    # because RawRead expects a full row at every point. Repeated names are
+    # numbered in the same copy.
     with tempfile.TemporaryDirectory() as folder:
         copy = Path(folder) / path.name
-        copy.write_bytes(_padded_copy(data, headers))
+        copy.write_bytes(_readable_copy(data, headers))
         return _read_values(copy, headers, str(path))
 
 
 def _read_values(path, headers, source):
     # RawRead reads every plot of the file into raw.plots. Every name is
     # listed, because "*" would select the names of the first plot in all.
-    wanted = sorted({name for header in headers for name in header.spellings})
+    wanted = sorted({name for header in headers for name in header.labels})
     try:
         raw = RawRead(path, traces_to_read=wanted, dialect="ngspice",
                       verbose=False)
@@ -447,7 +480,7 @@ def _read_values(path, headers, source):
                            f"the headers describe {len(headers)}")
     for plot, header, arrays in zip(raw.plots, headers, tables):
         where = f"{source}: plot '{header.fields['plotname']}'"
-        if plot.get_trace_names() != header.spellings:
+        if plot.get_trace_names() != header.labels:
             raise RawFileError(f"{where}: spicelib read the vectors "
                                f"{', '.join(plot.get_trace_names())}")
         dtype = np.dtype(complex if header.is_complex else float)
@@ -460,14 +493,25 @@ def _read_values(path, headers, source):
     return tables
 
 
-def _padded_copy(data, headers):
-    """The file again, with every unpadded plot padded with zeros."""
+def _readable_copy(data, headers):
+    """The file again, padded with zeros and with repeated names numbered."""
     chunks = []
     for header in headers:
         section = data[header.data_start:header.data_end]
 
-        # header unchanged (RawRead ignores the unpadded flag)
-        chunks.append(data[header.start:header.data_start])
+        # header (RawRead ignores the unpadded flag)
+        if header.renamed:
+            lines = ["Variables:\n"] + [
+                f"\t{index}\t{label}\t{tail}\n"
+                for index, (label, tail)
+                in enumerate(zip(header.labels, header.tails))]
+            chunks += [data[header.start:header.list_start],
+                       "".join(lines).encode("latin-1"),
+                       data[header.list_end:header.data_start]]
+        else:
+            chunks.append(data[header.start:header.data_start])
+
+        # data section
         if header.padded:
             chunks.append(section)
         elif header.section == "binary":

@@ -7,6 +7,7 @@
     python3 scripts/plot.py mission RUN_DIR OUT.png    VOUT through the mission
     python3 scripts/plot.py loadstep RUN_DIR OUT.png   VOUT through the load step
     python3 scripts/plot.py loop RUN_DIR OUT.png       loop gain at every load
+    python3 scripts/plot.py noise RUN_DIR OUT.png      VOUT noise density
 """
 
 import sys
@@ -75,6 +76,20 @@ def loop_gain(run_dir, out):
     figure.savefig(out)
 
 
+def noise_density(run_dir, out):
+    plot = rawfile.read(Path(run_dir) / "noise.raw")[0]
+    # the bench sets sqrnoise, so the spectrum is in V^2/Hz
+    density = np.sqrt(plot["onoise_spectrum"]) * 1e9
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.loglog(plot["frequency"], density, linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT noise (nV/rtHz)")
+    axis.set_title("output noise density, 20 mA")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
@@ -85,6 +100,8 @@ def main(argv):
         load_edges(run_dir, out)
     elif kind == "loop":
         loop_gain(run_dir, out)
+    elif kind == "noise":
+        noise_density(run_dir, out)
     else:
         raise SystemExit(__doc__)
     print(f"plot written to {out}")

@@ -100,6 +100,34 @@ def test_writer_round_trip(tmp_path):
         assert np.array_equal(back[1]["v(out)"], cplx["v(out)"])
 
 
+def test_repeated_names_keep_their_columns(tmp_path):
+    # RawRead alone fails on the binary file and misreads the ASCII one
+    flicker = "onoise_n.xm.nsg13_hv_nmos_flicker"
+    body = "onoise_n.xr.nr1_body thermal noise"
+    names = ["frequency", flicker, flicker, body]
+    arrays = [np.logspace(1, 5, 5)] + [np.full(5, value)
+                                       for value in (1e-18, 2e-18, 3e-18)]
+    noise = rawfile.Plot(title="generated", plotname="Noise Spectral Density",
+                         flags=("real",), names=names,
+                         types=["frequency"] + ["notype"] * 3,
+                         arrays=arrays, points=5)
+    tran = rawfile.make_plot("Transient Analysis",
+                             {"time": np.linspace(0.0, 1e-6, 3),
+                              "v(vout)": np.full(3, 1.2)})
+    for ascii in (False, True):
+        path = tmp_path / f"repeated_{ascii}.raw"
+        rawfile.write(path, [tran, noise, tran], ascii=ascii)
+        with pytest.raises(RawFileError, match="listed twice"):
+            rawfile.read(path)
+        plots = rawfile.read(path, unique_names=False)
+        assert [plot.names for plot in plots] == [tran.names, names,
+                                                  tran.names]
+        for array, expected in zip(plots[1].arrays, arrays):
+            assert np.array_equal(array, expected)
+        assert plots[1][flicker][0] == 1e-18
+        assert np.array_equal(plots[2]["v(vout)"], tran["v(vout)"])
+
+
 # ---------------------------------------------------------------------------
 # Damaged files
 # ---------------------------------------------------------------------------
@@ -138,6 +166,7 @@ def test_truncated_ascii_fails(run, tmp_path):
     (b"Plotname: Transient Analysis\n", b""),
     (b"Variables:\n\t0\ttime", b"Variables:\n\t1\ttime"),
     (b"\tv(out)\tvoltage", b"\tv(out)\tvoltage color"),
+    (b"\t0\ttime\t", b"\t0 time\t"),
     (b"Binary:", b"Binary: yes"),
 ])
 def test_garbled_header_fails(run, tmp_path, old, new):

@@ -130,7 +130,26 @@ still outside the band at the end of the record.
 | `settle_us`   | us   | settling time from the start time          |
 | `vout_peak_v` | V    | highest VOUT of the whole record           |
 
-## 4. Raw files
+## 4. Noise contributions (`python3 -m meas.noise`)
+
+The module reads `noise_sources.raw`, the spectral plot of a noise analysis
+run with a points-per-summary argument (`noise v(vout) Vref dec 20 10 100k 1`),
+which holds the contribution of every noise generator of every device at
+every frequency. The deck must set `sqrnoise` before the analysis. In squared
+units a negative contribution keeps its sign, whereas the root that ngspice
+takes otherwise turns it into nan. A model that returns negative thermal
+noise would make the output noise read low without any warning.
+
+The check fails when any contribution is negative or not finite, and lists
+the generators concerned on standard error. It also fails on a plot in root
+units or one without device contributions. The option `--file` names another
+raw file in SIGNOFF_DIR.
+
+| Figure                  | Unit | Meaning                                       |
+|-------------------------|------|-----------------------------------------------|
+| `noise_sources_checked` |      | number of generator contributions checked     |
+
+## 5. Raw files
 
 `meas.rawfile.read()` returns the plots of an ngspice raw file in file order.
 Binary and ASCII files, real and complex plots, padded and unpadded plots and
@@ -139,6 +158,14 @@ and complex plots give complex arrays, scale included. A file that is cut
 short, a header line that is missing, repeated or unreadable, an unknown flag
 or attribute, a variable list that disagrees with `No. Variables` and a value
 that is not finite raise `RawFileError`.
+
+The fields of a variable line are split at tabs, as ngspice writes them,
+because the noise generators of OSDI devices have names with spaces
+(`onoise_n.xr.nr1_body thermal noise`). A variable line without tabs is
+unreadable. A name listed twice raises `RawFileError` unless
+`unique_names=False` is given, which the per-device summary of a noise
+analysis needs, because PSP lists two flicker generators under one name. A
+lookup by such a name gives the first of its vectors.
 
 The values are decoded by `RawRead` of spicelib 1.6.4, which is installed
 with `python3 -m pip install spicelib==1.6.4`. Every error that RawRead
@@ -158,10 +185,14 @@ files listed below.
 | NaN or infinite value                                 | passes it through      |
 | empty file                                            | returns no plot        |
 
-RawRead expects a full row at every point. An unpadded plot is therefore
-padded with zeros in a temporary copy of the file, which RawRead then reads.
+RawRead expects a full row at every point, and it keys the vectors of a
+plot by name. A repeated name therefore fails in a binary plot and gives the
+last of its vectors twice in an ASCII one. An unpadded plot is padded with
+zeros, and the vectors of a plot with a repeated name are numbered, in a
+temporary copy of the file, which RawRead then reads. The names of the
+original header are kept in the plot.
 
-## 5. Tests
+## 6. Tests
 
 The checks are run with `python3 -m pytest -q tests/test_meas_*.py`. The
 decks in `tests/cases/meas_*.cir` are run by ngspice in a temporary folder
