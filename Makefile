@@ -55,10 +55,14 @@ plots:
 	-$(SIGNOFF) sim $(CONFIG) loadstep --corner tt
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	-$(SIGNOFF) sim $(CONFIG) noise --corner tt
+	-$(SIGNOFF) sim $(CONFIG) startup --corner tt
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) scripts/plot.py mission  $(SIM).mission/spec/mission/tt   doc/img/mission_vout.png
 	$(PYTHON) scripts/plot.py loadstep $(SIM).loadstep/spec/loadstep/tt doc/img/loadstep_vout.png
 	$(PYTHON) scripts/plot.py loop     $(SIM).loop/spec/loop/tt         doc/img/loop_gain.png
 	$(PYTHON) scripts/plot.py noise    $(SIM).noise/spec/noise/tt       doc/img/noise_density.png
+	$(PYTHON) scripts/plot.py startup  $(SIM).startup/spec/startup      doc/img/startup_vout.png
+	$(PYTHON) scripts/plot.py psr      $(SIM).model/spec/model/tt       doc/img/psr_model.png
 
 # crossing corners, outside CI: each block's shortest bench, CROSSING_JOBS runs at a time
 # Misses and failed runs are recorded in the table, not returned as errors.

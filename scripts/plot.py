@@ -7,6 +7,12 @@
     python3 scripts/plot.py mission RUN_DIR OUT.png    VOUT through the mission
     python3 scripts/plot.py loadstep RUN_DIR OUT.png   VOUT through the load step
     python3 scripts/plot.py loop RUN_DIR OUT.png       loop gain at every load
+    python3 scripts/plot.py noise RUN_DIR OUT.png      output noise density
+    python3 scripts/plot.py startup RUN_DIR OUT.png    VOUT after enable, 0 and 20 mA
+    python3 scripts/plot.py psr RUN_DIR OUT.png        rejection, model and transistors
+
+RUN_DIR is the corner's folder of a bench run; for startup, the folder that
+holds the corner's runs of each load and ramp.
     python3 scripts/plot.py noise RUN_DIR OUT.png      VOUT noise density
 """
 
@@ -90,6 +96,40 @@ def noise_density(run_dir, out):
     figure.savefig(out)
 
 
+def startup(run_dir, out):
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    for load in ("0", "20m"):
+        runs = sorted(Path(run_dir).glob(f"*_iload_{load}_ramp_us_0"))
+        if len(runs) != 1:
+            raise SystemExit(f"expected one run at iload {load}, ramp 0 in {run_dir}")
+        plot = rawfile.read(runs[0] / "startup.raw")[0]
+        time = (plot["time"] - 1.1e-3) * 1e6
+        window = (time >= -2) & (time <= 20)
+        axis.plot(time[window], plot["v(vout)"][window], linewidth=1, label=f"{load}A")
+    axis.axvline(0, color="grey", linewidth=0.6)
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("start-up from enable")
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def rejection(run_dir, out):
+    data = np.loadtxt(Path(run_dir) / "model_psr.csv", delimiter=",", skiprows=1)
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.semilogx(data[:, 0], data[:, 2], linewidth=1.5, label="transistors")
+    axis.semilogx(data[:, 0], data[:, 1], linewidth=1, linestyle="--", label="model")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title("supply rejection at 20 mA, 2.2 V")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
@@ -102,6 +142,10 @@ def main(argv):
         loop_gain(run_dir, out)
     elif kind == "noise":
         noise_density(run_dir, out)
+    elif kind == "startup":
+        startup(run_dir, out)
+    elif kind == "psr":
+        rejection(run_dir, out)
     else:
         raise SystemExit(__doc__)
     print(f"plot written to {out}")
