@@ -438,3 +438,17 @@ rows. The same deck with a step limit of 100 ns instead of 200 ns, run by
 ngspice alone, completed with 7.7 us of settling and a 1.193 V peak, so the
 stop is numerical. The bench's step limit is now 100 ns.
 
+
+19. Model rejection 10 dB high
+==============================
+
+The first run of the model bench at tt (before commit 1c55010) gave a
+rejection of 57.3 dB at 100 kHz against the transistors' 46.8 dB, while the
+DC figures agreed to 0.01 dB. The gate capacitances read from the kit's
+models were the intrinsic ones only: PSP reports the gate overlaps apart
+(cgsol, cgdol), and without them the pass device's gate-drain capacitance,
+which carries VIN's ripple onto GATE, was mostly missing. With the overlaps
+added to cgs and cgd the difference is 0.38 dB at tt, 0.33 dB at slow_cold
+and 0.44 dB at fast_hot (model bench on commit c3cbdf4). The 1 kHz noise was
+2.5 dB high for the same kind of reason: the flicker noise of the HV PMOS
+falls as 1/f^1.15, not 1/f, and the model now reads each device's slope.

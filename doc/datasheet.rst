@@ -1,0 +1,652 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   datasheet of the 1.2 V core LDO
+.. ---------------------------------------------------------------------------
+
+=====================================================
+1.2 V core LDO for IHP SG13G2: datasheet
+=====================================================
+
+1. Description
+==============
+
+The macro is a capacitor-less low-dropout regulator for the 1.2 V digital
+core rail. It supplies 0 to 20 mA from a 2.2 to 3.6 V battery rail over
+-40 to 125 C, with 100 pF of on-die MIM capacitance as its only output
+capacitor. All devices are thick-oxide (sg13_hv_nmos, sg13_hv_pmos, rppd,
+rhigh, cap_cmim), and the 0.6 V reference comes from outside the macro.
+
+The loop uses current-buffer compensation after "An On-chip LDO Voltage
+Regulator with Improved Current Buffer Compensation" (Lv, Bian, Yue),
+sections II and III. Cc (1.5 pF) runs from VOUT through Rf (1 kOhm) into
+the source of the gain-boosted NMOS cascode of a folded-cascode error
+amplifier, so its current reaches the pass gate without a Miller
+feed-forward path. MF, with its gate on the Cc branch, forms the
+differentiator on the other folding node. Adaptive bias from two replicas
+of the pass device (1/457 of its current) raises the amplifier's tail from
+2.25 uA at no load to 46 uA at 20 mA. A class-B path (ldo_slew) senses
+VOUT through small MIM capacitors and drives the pass gate with a pull-down
+and a pull-up that are off at rest.
+
+The block diagram below shows the signal path.
+
+::
+
+  VREF --1k--> softstart --REFF--> (-) ota (+) <--VFB-- divider <------+
+  EN   --1k--> bias --VBP, VBN, ENA, ENB                                |
+                ota --GATE--> pass (4 mm sg13_hv PMOS) --> VOUT --------+--> cout 100 pF
+                 ^XA   ^XB   ^replicas                  |   |
+                 |     +--- Rf --NCC-- Cc --------------+   |
+                 +--- MF (gate NCC), twin of MF on XB       |
+                ldo_slew: pull-down and pull-up on GATE <---+
+
+The error amplifier with its boosters, the compensation and ldo_slew form
+ldo_core, which is drawn. The bias block, the soft-start, the pass device,
+the divider and the output capacitor are simulated from their schematics
+with estimated wire loads between the blocks.
+
+2. Pins
+=======
+
+The pins of the macro are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VIN
+     - supply
+     - battery rail, 2.2 to 3.6 V
+   * - VOUT
+     - output
+     - 1.2 V core rail, 0 to 20 mA, 100 pF on die
+   * - VREF
+     - input
+     - 0.6 V reference, seen through the 2 us soft-start filter
+   * - EN
+     - input
+     - enable, VIN domain, active high
+   * - VSS
+     - supply
+     - ground
+
+3. Electrical characteristics
+=============================
+
+3.1 Sources
+-----------
+
+Every figure names its source and run. Extraction means the regulator with
+the Magic extraction of the drawn ldo_core and the schematics of the other
+blocks. Schematic means the whole regulator from its schematics, before the
+core was drawn. Model means the Python model of section 4. Minimum, typical
+and maximum are taken over the three sign-off corners: tt (3.3 V, 27 C),
+slow_cold (ss, 2.2 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C,
+bcs passives). The runs are named in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - A
+     - ``signoff run signoff/ldo.toml`` and ``signoff run
+       signoff/ldo_core.toml`` on commit 31fff4f (extraction). The circuit
+       has not changed since that commit.
+   * - B
+     - ``signoff sim signoff/ldo.toml loadstep`` at each corner on commit
+       4ce386f (schematic)
+   * - C
+     - ``signoff sim signoff/ldo.toml model`` at each corner on commit
+       c3cbdf4 (extraction for the transistor figures, model for the
+       model's)
+   * - D
+     - ``signoff sim signoff/ldo.toml noise`` at each corner on commit
+       b54e53a (extraction, .noise)
+   * - E
+     - ``signoff sim signoff/ldo.toml lockout`` at each corner between
+       commits 56531b6 and 5f7a986 (schematic; the bias block is not drawn)
+
+3.2 Characteristics
+-------------------
+
+The electrical characteristics are listed in the table below. A limit is
+the specification's, and a row that misses it is marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 8 14 10 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - output error, mission profile
+     -
+     - 7.4
+     - 12.1
+     - mV
+     - at most 30
+     - extraction
+     - A
+   * - output accuracy, untrimmed
+     -
+     - 0.61
+     - 1.01
+     - %
+     - at most 2.5
+     - extraction
+     - A
+   * - output accuracy, 30 mismatch seeds
+     -
+     - 1.00
+     - 1.61
+     - %
+     - at most 2.5
+     - extraction
+     - A
+   * - line regulation, 2.2 to 3.6 V, 20 mA
+     -
+     - 0.035
+     - 0.054
+     - mV/V
+     - at most 5
+     - extraction
+     - A
+   * - load regulation, small signal at 20 mA, 2.2 V
+     - 0.128
+     - 0.142
+     - 0.165
+     - mV/mA
+     -
+     - extraction
+     - C
+   * - supply rejection at DC, 20 mA, 2.2 V
+     - 78.8
+     - 79.6
+     -
+     - dB
+     - at least 50
+     - extraction
+     - A
+   * - supply rejection at 100 kHz, 20 mA, 2.2 V
+     - 44.9
+     - 46.8
+     -
+     - dB
+     - at least 26
+     - extraction
+     - A
+   * - supply rejection at 1 MHz (stretch)
+     - 24.5
+     - 26.5
+     -
+     - dB
+     - at least 20
+     - extraction
+     - A
+   * - phase margin, 0 to 20 mA
+     - 48.1
+     - 49.1
+     -
+     - deg
+     - at least 45
+     - extraction
+     - A
+   * - unity-gain frequency, no load
+     - 0.78
+     - 0.86
+     - 0.91
+     - MHz
+     -
+     - extraction
+     - A
+   * - unity-gain frequency, 20 mA
+     - 19
+     - 22
+     - 23
+     - MHz
+     -
+     - extraction
+     - A
+   * - booster loop margin (ldo_core)
+     - 65.0
+     - 65.3
+     -
+     - deg
+     - at least 45
+     - extraction
+     - A
+   * - quiescent current, no load (tt only)
+     -
+     - 94.1
+     -
+     - uA
+     - at most 120
+     - extraction
+     - A
+   * - start-up settling to 2 %
+     -
+     - 7.8
+     - 12.7
+     - us
+     - at most 20
+     - extraction
+     - A
+   * - start-up peak
+     -
+     - 1.202
+     - 1.212
+     - V
+     - at most 1.32
+     - extraction
+     - A
+   * - bias current at start-up, lowest
+     - 0.72
+     - 1.00
+     -
+     - uA
+     - at least 0.5
+     - extraction
+     - A
+   * - load-step undershoot, 0 to 20 mA in 1 us
+     -
+     - no figure
+     - no figure
+     - mV
+     - at most 150
+     - extraction
+     - A, missed
+   * - load-step overshoot, 20 to 0 mA in 1 us
+     -
+     - no figure
+     - no figure
+     - mV
+     - at most 150
+     - extraction
+     - A, missed
+   * - load-step undershoot
+     -
+     - 123.8
+     - 144.9
+     - mV
+     - at most 150
+     - schematic
+     - B
+   * - load-step overshoot
+     -
+     - 118.4
+     - 139.8
+     - mV
+     - at most 150
+     - schematic
+     - B
+   * - output noise at 1 kHz, 20 mA
+     - 238
+     - 260
+     - 291
+     - nV/rtHz
+     -
+     - extraction, .noise
+     - D
+   * - output noise at 100 kHz, 20 mA
+     - 71
+     - 90
+     - 105
+     - nV/rtHz
+     -
+     - extraction, .noise
+     - D
+   * - output noise, 10 Hz to 100 kHz, 20 mA
+     - 37.9
+     - 41.4
+     - 44.0
+     - uV rms
+     -
+     - extraction, .noise
+     - D
+   * - VIN lockout, rising threshold
+     - 1.847
+     - 1.912
+     - 2.010
+     - V
+     -
+     - schematic
+     - E
+   * - VIN lockout, falling threshold
+     - 1.689
+     - 1.791
+     - 1.900
+     - V
+     -
+     - schematic
+     - E
+   * - drawn area of ldo_core
+     -
+     - 66,956
+     -
+     - um2
+     -
+     - layout
+     - A
+
+With the extracted core the load step gives no figure: on the rising edge
+the pull-down fires four to five times and VOUT swings between 0.80 and
+2.41 V over the corners. The schematic, without the wiring of the drawn
+core, settles after two to three firings and meets both rows. Section 7
+gives the state of this item.
+
+The output noise is the .noise result of ngspice at 20 mA, at the corner's
+own supply. The bench first checks that the kit's rppd and rhigh models
+make 4kTR of thermal noise in .noise (ratio 1.000001 at every corner in
+run D), and that no device's contribution to the output is negative or not
+a number (5,045 generators checked). The largest single source is the
+200 kOhm rhigh of the soft-start filter, whose corner lies near 90 kHz.
+
+4. Model
+========
+
+4.1 Equations and parameters
+----------------------------
+
+The model (package ``model``) is a nodal small-signal solve of the
+regulator at its operating point. Each MOS device adds its drain current
+gm v_gs + gds v_ds + gmb v_bs, its gate, drain and source capacitances and
+its junction conductances, and each resistor and capacitor its admittance.
+The nodes are those of the schematic: the pass device between VIN, GATE
+and VOUT; the output with the MIM array, the wire loads, the divider and
+the load, which is an ideal sink; the input pair with its tail and the
+adaptive replicas; the folding nodes XA and XB with their sinks, cascodes,
+boosters and lead-lag capacitors; the mirror onto GATE; Cc, Rf, MF and its
+twin; and the devices of ldo_slew, which are off at rest. VBP, VBN and ENA
+follow VIN as the bias block's own simulation gives, and REFF is held by
+the soft-start capacitor. Supply rejection is the solve with VIN driven,
+the loop gain is the return ratio of the pass device's transconductance,
+and output noise sums every device's drain noise (thermal, and flicker
+falling as 1/f to the power of the model's slope), every resistor's 4kT/R,
+and the noise of VBP, VBN and REFF, through the adjoint transimpedance to
+VOUT.
+
+The parameters come from block simulations at the same corner, run by the
+``model`` bench at 20 mA and 2.2 V. The whole regulator is simulated once
+for its operating point and for the transistor figures. The drawn core and
+the pass device are then simulated alone with their ports held at that
+operating point, and every device's gm, gds, gmb, capacitances and noise
+densities are read from the kit's models. The divider and the MIM array
+give their values, the bias block its supply transfer and output noise
+with the core's gate capacitance as its load, and the soft-start the noise
+of REFF. Every finger of the extracted core must fit a place in the model,
+or the bench fails.
+
+4.2 Agreement with the transistors
+----------------------------------
+
+The model's figures and the transistors' are compared in the table below
+(run C, at 20 mA and 2.2 V). The row model_psr_agreement holds the
+difference at 100 kHz to at most 3 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (model / transistors)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rejection at 100 kHz (dB)
+     - 46.4 / 46.8
+     - 47.9 / 48.2
+     - 44.5 / 44.9
+   * - difference at 100 kHz (dB)
+     - 0.38
+     - 0.33
+     - 0.44
+   * - rejection at DC (dB)
+     - 79.6 / 79.6
+     - 78.9 / 78.8
+     - 75.1 / 78.9
+   * - rejection at 1 MHz (dB)
+     - 24.0 / 26.5
+     - 25.3 / 27.9
+     - 21.9 / 24.5
+   * - load regulation (mV/mA)
+     - 0.142 / 0.142
+     - 0.128 / 0.128
+     - 0.172 / 0.165
+   * - noise at 1 kHz (nV/rtHz)
+     - 259 / 260
+     - 237 / 238
+     - 290 / 291
+   * - noise at 100 kHz (nV/rtHz)
+     - 88.8 / 90.0
+     - 70.4 / 71.5
+     - 104.5 / 105.3
+   * - noise, 10 Hz to 100 kHz (uV rms)
+     - 41.2 / 41.4
+     - 37.6 / 37.9
+     - 43.8 / 44.0
+   * - loop margin at 20 mA, model only (deg)
+     - 48.0
+     - 42.8
+     - 53.4
+
+At fast_hot the model's rejection at DC and its load regulation are 3.7 dB
+and 5 % worse than the transistors'. The junction conductances are in the
+model, so the difference lies in a conductance that the device parameters
+read here do not carry; its source was not found. At 1 MHz the model is
+2.5 to 2.7 dB pessimistic at every corner; the resistors' body
+capacitance, which the kit's resistor model holds inside and does not
+report, is left out. The model's loop margin is the return ratio of the
+pass device, not the loop broken at the pass drain as in the loop bench,
+and is not compared with the locked phase-margin row.
+
+4.3 Output-error budget
+-----------------------
+
+The untrimmed output error is budgeted from the kit's local mismatch at
+the sizes of the blocks: 7.0 mV um and 0.5 % um for the HV NMOS threshold
+and current factor, 4.5 mV um and 0.4 % um for the HV PMOS, and 1.5 % um
+for the rppd sheet resistance, all read from the kit's mismatch libraries.
+A current error on a folding node is divided by the transconductance of one
+side of the input pair, and every input offset reaches VOUT doubled. The
+3-sigma terms at 20 mA are listed in the table below (run C, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Term (3 sigma, mV at VOUT)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - input pair M1/M2, 80 um2 each
+     - 4.28
+     - 4.28
+     - 4.29
+   * - folding sinks M3/M4
+     - 1.07
+     - 0.87
+     - 1.33
+   * - output mirror M7/M8
+     - 1.12
+     - 1.05
+     - 1.23
+   * - MF against its twin
+     - 0.17
+     - 0.14
+     - 0.21
+   * - added sinks MAA/MAB at 20 mA
+     - 4.30
+     - 4.15
+     - 4.32
+   * - divider, four rppd units over four
+     - 2.52
+     - 2.52
+     - 2.52
+   * - sum, linear
+     - 13.5
+     - 13.0
+     - 13.9
+   * - root-sum-square
+     - 6.8
+     - 6.6
+     - 6.8
+
+The linear sum is 45 % of the specification's 30 mV. The 30-seed
+mismatch run of the transistors (run A) stays within 1.61 %, or 19 mV,
+which includes the systematic error of 7 to 12 mV.
+
+5. Typical curves
+=================
+
+The plots below come from single runs at tt unless named.
+
+Load step with the extracted core (sign-off run of commit 31fff4f). The
+pull-down refires on the rising edge, so no figure is given.
+
+.. image:: img/loadstep_vout_extracted.png
+
+Load step on the schematic (run B).
+
+.. image:: img/loadstep_vout.png
+
+Supply rejection at 20 mA and 2.2 V, model and transistors (run C).
+
+.. image:: img/psr_model.png
+
+Loop gain at the eight loads of the loop bench, extraction
+(``signoff sim signoff/ldo.toml loop --corner tt`` on commit c3cbdf4).
+
+.. image:: img/loop_gain.png
+
+Start-up from enable at no load and 20 mA, extraction
+(``signoff sim signoff/ldo.toml startup --corner tt`` on commit c3cbdf4).
+
+.. image:: img/startup_vout.png
+
+Output noise density at 20 mA, .noise result (run D).
+
+.. image:: img/noise_density.png
+
+Layout of ldo_core, 270 x 248 um, drawn by the layout script.
+
+.. image:: img/ldo_core_layout.png
+
+6. Design review and changes from the original design
+=====================================================
+
+6.1 Design review findings
+--------------------------
+
+The plan was reviewed before circuit work, and the findings are kept with
+their fixes and the runs that cover them in the design review findings.
+The findings that shaped the circuit most are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - Failing case
+     - Fix
+   * - R1
+     - Rf and gmF Rf put two poles inside the loop
+     - Rf of 1 kOhm, MF at 0.5 uA
+   * - R10
+     - the differentiator alone left 616 mV of undershoot
+     - adaptive bias and the class-B path ldo_slew
+   * - R12
+     - the pull-down and pull-up form a relay loop
+     - cross hold and a load window; open on the extraction (section 7)
+   * - R15
+     - gate capacitance to ground costs rejection
+     - adaptive rise of gm_in at 20 mA; the model solves it
+   * - R17
+     - the operating point fails at 2.2 V and -40 C
+     - generated starting guesses for every node
+   * - R18
+     - the lockout chatters
+     - a switched tap with 110 to 160 mV of hysteresis
+   * - R20
+     - the booster loops ring
+     - 10 uA boosters with a lead-lag of 1 pF
+
+6.2 Changes from the original 0.18 um design
+--------------------------------------------
+
+The reference design regulates 1.8 V at up to 100 mA in a 0.18 um process.
+The changes of this macro and their reasons are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 32
+
+   * - Item
+     - Reference design
+     - This macro
+     - Reason
+   * - devices
+     - thin-oxide CMOS
+     - thick-oxide sg13_hv only
+     - the 3.6 V battery rail
+   * - output
+     - 1.8 V
+     - 1.2 V from 0.6 V, divider ratio 2
+     - the core rail
+   * - load
+     - 0 to 100 mA
+     - 0 to 20 mA, pass device 4 mm at L = 0.5 um
+     - the core's demand and the headroom at 2.2 V
+   * - resistors
+     - ideal values
+     - rppd divider (30 kOhm), rppd and rhigh elsewhere
+     - kit resistors only
+   * - Rf
+     - 100 kOhm
+     - 1 kOhm
+     - a large Rf puts the Cc branch pole inside the loop
+   * - Cc
+     - 3 pF
+     - 1.5 pF
+     - the local Cc loop peaks at 20 mA above about 2 pF
+   * - boosters
+     - one shared source
+     - one source per booster, 10 uA each, 1 pF lead-lag
+     - an overdriven booster could turn the other cascode off, and the
+       booster loops must stay above the main loop's crossing
+   * - adaptive bias
+     - none
+     - 1/457 of the pass current into the tail and the folding sinks
+     - slew current for the load edge and gm_in where rejection is
+       specified, with the no-load loop unchanged
+   * - transient path
+     - the differentiator MF only
+     - ldo_slew: rate detectors, class-B pull-down and pull-up, load
+       window, cross hold, hold-off after enable
+     - the differentiator moves Cc times the VOUT swing into a gate that
+       needs about eight times that
+   * - lockout
+     - not stated
+     - VIN lockout with a switched tap
+     - a slow, noisy battery near the threshold must not restart the
+       regulator
+
+7. Open items
+=============
+
+Two rows of the specification are not met with the extracted core:
+load_undershoot and load_overshoot. The schematic meets both with 3 to 7 %
+of margin, and the extraction rings because about 60 fF of wiring on the
+drivers' gates keeps each firing on longer (failure notes, sections 15 to
+17). At the crossings of the specification's ranges, outside the sign-off
+corners, the same load step gives no figure, and two crossings need
+ngspice's transient fallback to find some operating points of the loop
+bench. Every open item is listed in the project's pending list, which the
+sign-off run prints.

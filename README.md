@@ -54,7 +54,7 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | output_accuracy | at most 2.5 % | 0.61 % | 1.01 % at fast_hot | extraction | met |
 | output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.00 % | 1.61 % at fast_hot, sample 11 | extraction | met |
 | quiescent_current | at most 120 uA | 94.1 uA | (tt only) | extraction | met |
-| model_psr_agreement | at most 3 dB | no model yet | | | pending |
+| model_psr_agreement | at most 3 dB | 0.38 dB | 0.44 dB at fast_hot | model against extraction (4) | met |
 | booster_stability (ldo_core) | at least 45 deg | 65.3 deg | 65.0 deg at slow_cold | extraction | met |
 
 The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` on commit 31fff4f, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed. The quiescent current rose from 83.7 to 94.1 uA because the boosters now carry 10 uA each (failure notes, section 16).
@@ -76,8 +76,8 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 | peak loop gain of ldo_slew at idle, no 0 dB crossing | -24.5 dB | -24.9 dB | -18.6 dB | slew (2) |
 | lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
 | ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
-| output noise at 1 kHz, 20 mA (.noise result) | 260 nV/rtHz | 239 nV/rtHz | 290 nV/rtHz | noise (1) |
-| output noise 10 Hz to 100 kHz, 20 mA (.noise result) | 41 uV rms | 38 uV rms | 44 uV rms | noise (1) |
+| output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
+| output noise 10 Hz to 100 kHz, 20 mA (.noise result, extraction) | 41.4 uV rms | 37.9 uV rms | 44.0 uV rms | noise (3) |
 | M13 source-drain voltage | 1.61 V | 0.34 V | 2.11 V | ota (1) |
 | booster gain, bandwidth | 35.2 dB, 6.5 MHz | 35.1 dB, 6.3 MHz | 35.1 dB, 5.7 MHz | ota (1) |
 
@@ -85,9 +85,13 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 
 (2) `signoff sim signoff/ldo.toml slew` on commit 4ce386f, whose slew bench has the cell's 2 pF pull-up coupling capacitor (failure notes, section 11).
 
+(3) `signoff sim signoff/ldo.toml noise` at each corner on commit b54e53a, with the extracted core. The bench checks first that the kit's rppd and rhigh make 4kTR of thermal noise in .noise and that no device contribution is negative or not a number.
+
+(4) `signoff sim signoff/ldo.toml model` at each corner on commit c3cbdf4: the model's supply rejection at 100 kHz, 20 mA and 2.2 V against the whole regulator with the extracted core. The sign-off run of commit 31fff4f predates the model. The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
+
 On the schematic the pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot was missed on the schematic at every crossing by 8 to 16 mV (commit 4ce386f; failure notes, section 14). The failure notes describe how the transient path came to this form.
 
-Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), through the load step (`loadstep_vout.png`, run of commit 4ce386f) and the loop gain at the eight loads (`loop_gain.png`, run of commit 5f7a986), all from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 31fff4f); and the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f). `make plots` remakes them from new runs.
+Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), and through the load step (`loadstep_vout.png`, run of commit 4ce386f), both from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 31fff4f); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f); and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
 
 The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 38b8037, with the extracted core, every built bench was run at every crossing. The load-step bench gave no figure at any crossing, because the extracted core rings on the rising edge as at the CI corners (VOUT 289 to 409 mV down and 664 to 877 mV up). Every other row was met. At fast_hot_2v2 and sf_hot the loop bench reached 6 and 3 of its 8 operating points only through ngspice's transient fallback, with phase_margin met at 49.2 and 47.4 deg. Every miss is listed in `signoff/pending`.
 
@@ -118,7 +122,7 @@ make mission
 make test
 ```
 
-`make signoff` draws the core and runs both sign-off configurations, `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and the planted layout fault) and `signoff/ldo.toml` (the regulator around the extracted core), and `make tables` writes the gm/ID tables that the device sizes cite. `make layout` writes `build/gds/ldo_core.gds` with the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module; CI installs gdstk into it. The GDS is never committed. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold, with the core's inner nodes named as in its flat extraction); they are committed, and must be remade after a netlist or layout change. Because of those names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run on the schematic. `make crossings` runs the crossing corners. CI (`.ci/run`) installs what it uses (gdstk into the Python that has the klayout module), builds the tables and the layout, runs the tests, runs both sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 11012db, with an empty HOME, the whole of CI took 325 s on this machine (8 cores).
+`make signoff` draws the core and runs both sign-off configurations, `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and the planted layout fault) and `signoff/ldo.toml` (the regulator around the extracted core, the model bench and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch), and `make tables` writes the gm/ID tables that the device sizes cite. `make layout` writes `build/gds/ldo_core.gds` with the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module; CI installs gdstk into it. The GDS is never committed. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold, with the core's inner nodes named as in its flat extraction); they are committed, and must be remade after a netlist or layout change. Because of those names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run on the schematic. `make crossings` runs the crossing corners. CI (`.ci/run`) installs what it uses (gdstk into the Python that has the klayout module), builds the tables and the layout, runs the tests, runs both sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 11012db, with an empty HOME, the whole of CI took 325 s on this machine (8 cores).
 
 ## 5. Contents
 
@@ -126,15 +130,16 @@ make test
 |---|---|
 | `cells/` | one subcircuit per block, sizes with their reasons |
 | `benches/` | plain ngspice decks, one per bench of the locked limits, plus the ota, noise, slew, toggle and lockout benches, the command bench `core.py` of the booster loops, and the generated operating-point guesses |
-| `meas/` | raw-file reader, loop gain from Tian's probe, margin of the ldo_slew loop, load-step and start-up figures |
+| `meas/` | raw-file reader (spicelib's RawRead inside the project's header checks), loop gain from Tian's probe, margin of the ldo_slew loop, load-step and start-up figures, sign check of noise contributions |
+| `model/`, `benches/model.py` | small-signal and error model of the regulator, and its bench against the transistors |
 | `scripts/gmid.py` | gm/ID tables of the thick-oxide devices, swept in ngspice |
 | `scripts/opguess.py` | operating-point guesses from power-up transients |
 | `scripts/crossings.py`, `crossings/` | crossing-corner runs and their table |
 | `scripts/layout_core.py` | layout of ldo_core from the kit's PCells, written with gdstk, and its PNG |
 | `scripts/plot.py` | PNG plots from bench raw files |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review findings, failure notes, the crossings table and plots |
-| `tests/` | tests of the measurement code and of the core bench; their inputs are in `tests/cases/`, the planted layout fault in `tests/faults/` |
+| `doc/` | datasheet, design review findings, failure notes, the crossings table and plots |
+| `tests/` | tests of the measurement code, the model and the core bench; their inputs are in `tests/cases/`, the planted faults in `tests/faults/` |
 
 ## 6. Changes from the original 0.18 um design
 
