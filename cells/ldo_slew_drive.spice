@@ -40,12 +40,13 @@ XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB9 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 
-* driver diode and pull-down, M = 10
-* 15 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
+* driver diode and pull-down, M = 5
+* 30 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
 * the pull-down needs 8 um of channel at that current; its drain adds
-* 20 fF to GATE. K M Cd is 90 pF; 120 pF made the pass device overshoot
-* the load by 400 mV at fast_hot (failure notes).
-XMBD  B    B    VSS VSS sg13_hv_nmos w=1u l=0.5u
+* 20 fF to GATE. K M Cd is 45 pF. With M = 10 (90 pF) the drawn core rang:
+* the 60 fF of wiring on B kept each firing on longer and the pull-down
+* refired four to five times on the rising edge (failure notes).
+XMBD  B    B    VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
 
 * ---------------------------------------------------------------------------
@@ -99,12 +100,15 @@ XMUP  GATE D    VIN VIN sg13_hv_pmos w=40u l=0.5u
 * A firing driver holds the other one off for about 300 ns (74 fF charged
 * over 2 V by a half unit), so the pass device's own overshoot after a
 * fast correction cannot fire the opposite driver and start a relay cycle.
-XHB1  HB   B    VSS VSS sg13_hv_nmos w=1u l=0.5u
+* XHB1 and XHD1 are four times the first size: on the drawn core a short
+* firing took HB only to 2.4 V at tt, too little to hold D, and the
+* pull-up fired on the rebound (failure notes).
+XHB1  HB   B    VSS VSS sg13_hv_nmos w=4u l=0.5u
 XHB2  HB   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XHBC  HB   VSS          cap_cmim w=7u l=7u
 XHB3  D    HB   VIN VIN sg13_hv_pmos w=1u l=0.5u
 
-XHD1  HD   D    VIN VIN sg13_hv_pmos w=2u l=0.5u
+XHD1  HD   D    VIN VIN sg13_hv_pmos w=8u l=0.5u
 XHD2  HD   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XHDC  HD   VSS          cap_cmim w=7u l=7u
 XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
