@@ -78,9 +78,9 @@
 .nodeset v(xdut.xcore.xota_nad)={0.6017+sqrt(iload/20m)*(0.4391-0.0002*(vdd-2.2))}
 .nodeset v(xdut.xcore.xcomp_ncc)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
 .nodeset v(xdut.xcore.xcomp_gt)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_a)={1.4065+0.9982*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xcore.xslew_a)={1.4539+0.9986*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew_c)={0.7084+0.0024*(vdd-2.2)}
-.nodeset v(xdut.xcore.xslew_xdrv_b)={0.0894+0.0048*(vdd-2.2)+sqrt(iload/20m)*(-0.0857-0.0053*(vdd-2.2))}
+.nodeset v(xdut.xcore.xslew_xdrv_b)={0.0901+0.0053*(vdd-2.2)+sqrt(iload/20m)*(-0.0864-0.0058*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew_xdrv_dm)={0.1617+0.0061*(vdd-2.2)}
 .nodeset v(xdut.xcore.xslew_xdrv_d)={2.1838+1.0015*(vdd-2.2)+sqrt(iload/20m)*(-0.0093-0.0004*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew_xdrv_hb)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}

@@ -25,6 +25,10 @@
 Vsup  VSUP 0 pwl(0 0 {t_up0} 0 {t_up1} {vdd})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
+* pad capacitance of the supply feed; without any capacitance on VS1 the
+* gear integration of Lsup stopped at the EN edge or at the start of the
+* ramp in some cases (timestep too small at VS1, failure notes, section 18)
+Cpad  VS1  0   1p
 
 * EN follows the supply source for a ramp, steps at t_start otherwise
 .param t_en0 = {ramp_us > 0 ? t_ramp : t_start}

@@ -6,8 +6,8 @@
 
 * coupling capacitors at 1.5 fF/um2, 1.5 pF for the pull-down and 2 pF for
 * the pull-up, whose dead zone is the wider one
-* A and C follow VOUT through them at about 90 % of its swing against the
-* 0.15 to 0.3 pF of detector gates on each node.
+* A and C follow VOUT through them at about 80 to 90 % of its swing
+* against the 0.15 to 0.4 pF of detector gates and wiring on each node.
 XCD   VOUT A            cap_cmim w=31.6u l=31.6u
 XCU   VOUT C            cap_cmim w=36.5u l=36.5u
 

@@ -11,25 +11,28 @@
 * ---------------------------------------------------------------------------
 
 * detector diode on A, I0 from a half VBN unit
-* 0.5 uA in 4u/1u: gm/ID 16 at L=1u, VSG 0.69 V
+* 0.5 uA in 12u/1u: deep in weak inversion, so that the detector current
+* grows nearly exponentially with the fall of A. At 4u/1u (gm/ID 16) it had
+* grown only twofold after a 50 mV fall, and on the drawn core the pull-down
+* acted too late for the undershoot row (failure notes).
 * A is a high-impedance node, so it follows VOUT and the diode current
 * grows by exp(dA / n UT) on a fast fall; it settles back within about
 * 1 us through I0, so slow moves of VOUT are not seen.
-XMPA  A    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPA  A    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMNA  A    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 
 * mirror of 6 against sinks of 9 half units, so B idles low until the
 * detector current exceeds 1.5 I0 (dead zone x = 0.5)
-* 3 sigma of the ratio is 16 % (diode 4 um2 in weak inversion, sinks 8 um2
-* each), inside x less the 0.2 that DIBL of the short mirror takes at
+* 3 sigma of the ratio is under 16 % (diode 12 um2 in weak inversion, sinks
+* 8 um2 each), inside x less the 0.2 that DIBL of the short mirror takes at
 * 3.6 V. L = 1u is kept because L = 2u slowed the trigger by 40 mV of
 * undershoot at fast_hot (failure notes).
-XMPB1 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
-XMPB2 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
-XMPB3 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
-XMPB4 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
-XMPB5 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
-XMPB6 B    A    VIN VIN sg13_hv_pmos w=4u l=1u
+XMPB1 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
+XMPB2 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
+XMPB3 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
+XMPB4 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
+XMPB5 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
+XMPB6 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMNB1 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB2 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB3 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
@@ -40,13 +43,14 @@ XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XMNB9 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 
-* driver diode and pull-down, M = 5
-* 30 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
+* driver diode and pull-down, M = 3.3
+* 45 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
 * the pull-down needs 8 um of channel at that current; its drain adds
-* 20 fF to GATE. K M Cd is 45 pF. With M = 10 (90 pF) the drawn core rang:
-* the 60 fF of wiring on B kept each firing on longer and the pull-down
-* refired four to five times on the rising edge (failure notes).
-XMBD  B    B    VSS VSS sg13_hv_nmos w=2u l=0.5u
+* 20 fF to GATE. With M = 10 the drawn core rang: the 60 fF of wiring on B
+* kept each firing on longer and the pull-down refired four to five times
+* on the rising edge. With the wider detector, M = 5 still rang at
+* slow_cold and M = 3.3 leaves room to M = 4 (failure notes).
+XMBD  B    B    VSS VSS sg13_hv_nmos w=3u l=0.5u
 XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
 
 * ---------------------------------------------------------------------------
