@@ -96,9 +96,6 @@ bcs passives). The runs are named in the table below.
      - ``signoff run signoff/ldo.toml`` and ``signoff run
        signoff/ldo_core.toml`` on commit 31fff4f (extraction). The circuit
        has not changed since that commit.
-   * - B
-     - ``signoff sim signoff/ldo.toml loadstep`` at each corner on commit
-       4ce386f (schematic)
    * - C
      - ``signoff sim signoff/ldo.toml model`` at each corner on commit
        c3cbdf4 (extraction for the transistor figures, model for the
@@ -109,6 +106,9 @@ bcs passives). The runs are named in the table below.
    * - E
      - ``signoff sim signoff/ldo.toml lockout`` at each corner between
        commits 56531b6 and 5f7a986 (schematic; the bias block is not drawn)
+   * - F
+     - ``signoff sim signoff/ldo.toml loadstep`` at each corner on the cells
+       of commit b26a7a6 (extraction), which resize ldo_slew after run A
 
 3.2 Characteristics
 -------------------
@@ -258,36 +258,20 @@ the specification's, and a row that misses it is marked.
      - A
    * - load-step undershoot, 0 to 20 mA in 1 us
      -
-     - no figure
-     - no figure
+     - 149.5
+     - 177.4
      - mV
      - at most 150
      - extraction
-     - A, missed
+     - F, missed
    * - load-step overshoot, 20 to 0 mA in 1 us
      -
-     - no figure
-     - no figure
+     - 142.8
+     - 145.5
      - mV
      - at most 150
      - extraction
-     - A, missed
-   * - load-step undershoot
-     -
-     - 123.8
-     - 144.9
-     - mV
-     - at most 150
-     - schematic
-     - B
-   * - load-step overshoot
-     -
-     - 118.4
-     - 139.8
-     - mV
-     - at most 150
-     - schematic
-     - B
+     - F
    * - output noise at 1 kHz, 20 mA
      - 238
      - 260
@@ -337,11 +321,12 @@ the specification's, and a row that misses it is marked.
      - layout
      - A
 
-With the extracted core the load step gives no figure: on the rising edge
-the pull-down fires four to five times and VOUT swings between 0.80 and
-2.41 V over the corners. The schematic, without the wiring of the drawn
-core, settles after two to three firings and meets both rows. Section 7
-gives the state of this item.
+The load step was measured with the drawn core (run F). On the rising edge
+VOUT settles within about 200 ns after two pull-down firings, and the
+undershoot is 149.5, 140.5 and 177.4 mV at tt, slow_cold and fast_hot, so
+the row is missed at fast_hot. After the release edge, when the pass device
+is off and the divider discharges VOUT, VOUT falls to 1.051 V at slow_cold
+about 1 us later and recovers. Section 7 gives the state of this item.
 
 The output noise is the .noise result of ngspice at 20 mA, at the corner's
 own supply. The bench first checks that the kit's rppd and rhigh models
@@ -508,14 +493,9 @@ which includes the systematic error of 7 to 12 mV.
 
 The plots below come from single runs at tt unless named.
 
-Load step with the extracted core (sign-off run of commit 31fff4f). The
-pull-down refires on the rising edge, so no figure is given.
+Load step with the extracted core (run F, tt).
 
 .. image:: img/loadstep_vout_extracted.png
-
-Load step on the schematic (run B).
-
-.. image:: img/loadstep_vout.png
 
 Supply rejection at 20 mA and 2.2 V, model and transistors (run C).
 
@@ -564,7 +544,7 @@ The findings that shaped the circuit most are listed below.
      - adaptive bias and the class-B path ldo_slew
    * - R12
      - the pull-down and pull-up form a relay loop
-     - cross hold and a load window; open on the extraction (section 7)
+     - cross hold, four times stronger on the drawn core, and a load window
    * - R15
      - gate capacitance to ground costs rejection
      - adaptive rise of gm_in at 20 mA; the model solves it
@@ -641,12 +621,14 @@ The changes of this macro and their reasons are listed in the table below.
 7. Open items
 =============
 
-Two rows of the specification are not met with the extracted core:
-load_undershoot and load_overshoot. The schematic meets both with 3 to 7 %
-of margin, and the extraction rings because about 60 fF of wiring on the
-drivers' gates keeps each firing on longer (failure notes, sections 15 to
-17). At the crossings of the specification's ranges, outside the sign-off
-corners, the same load step gives no figure, and two crossings need
-ngspice's transient fallback to find some operating points of the loop
-bench. Every open item is listed in the project's pending list, which the
-sign-off run prints.
+One row of the specification is not met with the extracted core:
+load_undershoot, 177.4 mV at fast_hot against at most 150 mV. The first
+sizing of ldo_slew met it on the schematic and rang on the drawn core,
+because about 60 fF of wiring on the drivers' gates kept each firing on
+longer. The present sizing settles, and five recorded attempts found no
+setting that meets fast_hot without ringing at slow_cold (failure notes,
+sections 14, 17 and 20). At the crossings of the specification's ranges,
+outside the sign-off corners, the load-step rows are missed as well, and
+two crossings need ngspice's transient fallback to find some operating
+points of the loop bench. Every open item is listed in the project's
+pending list, which the sign-off run prints.

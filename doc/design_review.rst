@@ -173,12 +173,22 @@ C`` at tt, slow_cold and fast_hot.
        extracted core (signoff run on commit 31fff4f) the load step rings
        and both rows are missed and pending (failure notes, section 17);
        make crossings on commit 38b8037 (extracted core) gave no load-step
-       figure at any crossing for the same reason
+       figure at any crossing for the same reason. After the change of
+       ldo_slew in failure notes section 20, signoff sim loadstep on the
+       drawn core of commit b26a7a6 gives 149.5, 140.5 and 177.4 mV under
+       and 142.8, 145.5 and 145.1 mV over at tt, slow_cold and fast_hot:
+       load_overshoot is met, load_undershoot is missed at fast_hot and
+       stays pending. make crossings on commit b26a7a6 misses the load
+       step at seven of the eight crossings (195 to 207 mV under at the
+       five at 125 C), listed as pending
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
      - serious
-     - The pull-down is sized for 150 uA at 15 uA into its diode, K M Cd of
-       90 pF; it fires within about 20 ns of the edge.
+     - The pull-down is sized for 150 uA. On the drawn core its mirror
+       is M = 3.3 (45 uA into its diode) behind a fall detector in weak
+       inversion (12u/1u), because M = 10 rang with the wiring of the
+       drivers' gates (failure notes, section 20); it fires within about
+       35 ns of the edge.
      - loadstep bench at slow_cold and fast_hot (rows load_undershoot,
        load_undershoot_stretch, the stretch row missed at 144.9 mV)
    * - R12
@@ -200,7 +210,11 @@ C`` at tt, slow_cold and fast_hot.
        corner. With the extracted core (commit 31fff4f) the pull-down fires
        4, 4 and 5 times on the rising edge and the pull-up 1, 2 and 3
        times: the relay is back, through about 60 fF of wiring on the
-       drivers' gates (failure notes, section 17)
+       drivers' gates (failure notes, section 17). With the cross hold four
+       times stronger and the pull-down mirror at M = 3.3 (commit b26a7a6,
+       failure notes, section 20) the pull-down fires 2, 2 and 2 times on
+       the rising edge and the pull-up 0 times, and the slew bench gives
+       -28.3, -28.5 and -19.3 dB, no crossing
    * - R13
      - The soft-start ramp and enable toggles fire the detectors.
      - serious
@@ -254,7 +268,8 @@ C`` at tt, slow_cold and fast_hot.
        crossings fast_hot_2v2 and sf_hot the loop and slew benches still
        reached 6 and 3 of 8 operating points only through the fallback
        (make crossings on commit 4ce386f, schematic core, and again on
-       commit 38b8037 with the extracted core), listed as pending
+       commits 38b8037 and b26a7a6 with the extracted core), listed as
+       pending
    * - R18
      - The lockout has no hysteresis and ENA chatters.
      - serious

@@ -438,6 +438,14 @@ rows. The same deck with a step limit of 100 ns instead of 200 ns, run by
 ngspice alone, completed with 7.7 us of settling and a 1.193 V peak, so the
 stop is numerical. The bench's step limit is now 100 ns.
 
+After the change of ldo_slew in section 20 the same stop came back in
+other cases: at fast_hot with no load and an EN step (at the EN edge), and
+with a 50 ns limit at fast_hot with a 1 us ramp and at slow_cold with
+20 mA and a 1 ms ramp, each time at VS1, the node between the bench's
+0.5 Ohm and 1 nH supply feed, which had no capacitance. With 1 pF of pad
+capacitance on VS1 and the 100 ns limit all 18 runs completed and met both
+rows (signoff sim startup at the three corners, tree of commit b26a7a6).
+
 
 19. Model rejection 10 dB high
 ==============================
@@ -452,3 +460,53 @@ added to cgs and cgd the difference is 0.38 dB at tt, 0.33 dB at slow_cold
 and 0.44 dB at fast_hot (model bench on commit c3cbdf4). The 1 kHz noise was
 2.5 dB high for the same kind of reason: the flicker noise of the HV PMOS
 falls as 1/f^1.15, not 1/f, and the model now reads each device's slope.
+
+20. Load step on the drawn core, attempts 4 and 5
+=================================================
+
+Scratch load-step runs at tt on the extraction of commit 38b8037, with
+every inner node of ldo_slew saved, showed the relay of section 11 back in
+two forms. On the rising edge the first pull-down firing took HB, the
+cross-hold node, only to 2.4 V, too little to hold D, and the pull-up fired
+on the rebound and lifted the gate above its no-load level. With the
+cross hold stronger, the pull-down alone still refired each time the
+amplifier's Cc path brought VOUT back down, with a growing amplitude. Moving
+the coupling between B and the detector nodes A and C to ground did not
+help, while removing the wiring capacitance of B did (107 mV under).
+
+Attempt 4 made the cross-hold devices XHB1 and XHD1 four times wider and
+halved the pull-down mirror (driver diode 2 um, M = 5). The ringing
+stopped at every corner and load_overshoot was met (142.0, 146.2 and
+145.2 mV), but the first dip of the rising edge left 159.9, 166.5 and
+186.4 mV of undershoot at tt, slow_cold and fast_hot (signoff sim loadstep
+on commit edc5753). The dip was set by the detector: at 4u/1u and 0.5 uA
+the detector diode is in moderate inversion, and its current had only
+doubled after A fell 50 mV, so B rose too late. A larger coupling
+capacitor, a smaller dead zone, a stronger pull-down or twice the
+detector current each moved the dip by less than 10 mV, or rang at
+slow_cold.
+
+Attempt 5 widened the fall detector and its mirror to 12u/1u, deep in weak
+inversion, with the pull-down mirror at M = 3.3 (diode 3 um). Scratch runs
+of the extraction found M = 5 ringing at slow_cold and M = 4 not. On the
+drawn core (signoff sim loadstep on the cells of commit b26a7a6) the
+undershoot is 149.5, 140.5 and 177.4 mV and the overshoot 142.8, 145.5 and
+145.1 mV at tt, slow_cold and fast_hot. VOUT settles within about 200 ns
+of the rising edge after two pull-down firings. After the release edge,
+when the pass device is off and the divider discharges VOUT, it falls to
+1.051 V at slow_cold about 1 us later and recovers. load_undershoot is
+still missed at fast_hot by 27 mV: with bcs capacitors the output falls
+faster, and the pass device at 125 C needs a larger gate swing for the
+first milliampere. A further scratch sweep (coupling capacitor up to
+2.5 pF, pull-down up to 20 um, and a refractory hold that keeps the
+pull-down off for about 300 ns after a firing) reached 149 to 155 mV at
+fast_hot only where slow_cold rang, or where the dip after the release
+edge at slow_cold grew to 153 to 157 mV, so no setting met both ends.
+
+At the crossings (make crossings on commit b26a7a6) the load step misses
+at seven of the eight: 195 to 207 mV of undershoot at the five crossings at
+125 C and 2.2 V, and 152 to 182 mV of overshoot at sf and fs at -40 C and
+at the two crossings at 125 C with wcs passives. The present sizing is a
+compromise between the ringing at the cold end and the late first
+response at the hot end; closing both needs a pull-down whose first
+response does not depend on the detector's gain, which was not found.

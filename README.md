@@ -32,7 +32,7 @@ The error amplifier, the compensation and the transient path form `ldo_core`, th
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Figures marked extraction come from `signoff run signoff/ldo.toml` on commit 31fff4f, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). Figures marked schematic come from the runs before the core was drawn, with the whole regulator from its schematics (`signoff sim ... loadstep` at each corner on commit 4ce386f); they are given where the extraction gives no figure. A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in the run of 31fff4f; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Figures marked extraction come from `signoff run signoff/ldo.toml` on commit 31fff4f unless a note names another run; in that run every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in the run of 31fff4f; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
@@ -42,11 +42,9 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | extraction | met |
 | startup_settle | at most 20 us | 7.8 us | 12.7 us at slow_cold | extraction | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | extraction | met |
-| load_undershoot | at most 150 mV | no figure (VOUT rings, 0.83 to 2.41 V) | no figure at any corner | extraction | missed, pending |
-| load_undershoot | at most 150 mV | 123.8 mV | 144.9 mV at fast_hot | schematic | met |
-| load_overshoot | at most 150 mV | no figure | no figure at any corner | extraction | missed, pending |
-| load_overshoot | at most 150 mV | 118.4 mV | 139.8 mV at fast_hot | schematic | met |
-| load_undershoot_stretch | at most 80 mV | no figure | no figure | extraction | missed (stretch) |
+| load_undershoot | at most 150 mV | 149.5 mV | 177.4 mV at fast_hot | extraction (5) | missed at fast_hot, pending |
+| load_overshoot | at most 150 mV | 142.8 mV | 145.5 mV at slow_cold | extraction (5) | met |
+| load_undershoot_stretch | at most 80 mV | 149.5 mV | 177.4 mV at fast_hot | extraction (5) | missed (stretch) |
 | psrr_dc | at least 50 dB | 79.6 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | extraction | met |
 | psrr_100k | at least 26 dB | 46.8 dB (2.2 V) | 44.9 dB at fast_hot, 2.2 V | extraction | met |
 | psrr_1m_stretch | at least 20 dB | 26.5 dB (2.2 V) | 24.5 dB at fast_hot, 2.2 V | extraction | met (stretch) |
@@ -59,7 +57,7 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 
 The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` on commit 31fff4f, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed. The quiescent current rose from 83.7 to 94.1 uA because the boosters now carry 10 uA each (failure notes, section 16).
 
-With the extracted core the transient path rings on the rising load edge: the pull-down fires 4 to 5 times, and each firing drives the pass gate far past its 20 mA level (`doc/img/loadstep_vout_extracted.png`). About 60 fF of wiring on the drivers' gates lengthens each firing; the schematic, without it, settles after two to three firings. The failure notes (sections 15 to 17) give the runs that found this and the attempts made.
+With the wiring of the drawn core the first sizing of ldo_slew rang on the rising load edge: the pull-down fired 4 to 5 times and VOUT swung between 0.80 and 2.41 V (sign-off run of commit 31fff4f), because about 60 fF of wiring on the drivers' gates kept each firing on longer. The cross hold is now four times stronger, the fall detector runs in weak inversion (12u/1u) and the pull-down mirror is M = 3.3. On the drawn core VOUT now settles within about 200 ns of the rising edge after two pull-down firings (`doc/img/loadstep_vout_extracted.png`). load_overshoot is met at every corner, and load_undershoot is met at tt and slow_cold and missed at fast_hot by 27 mV, where the bcs capacitors let the output fall faster. After the release edge, when the pass device is off and the divider discharges VOUT, VOUT falls to 1.051 V at slow_cold about 1 us later and recovers. The failure notes (sections 15 to 17 and 20) give the runs that found this and the attempts made.
 
 Recorded figures, from the schematic run of commit 5f7a986 unless named; the first three rows come from the extraction run of commit 31fff4f:
 
@@ -67,7 +65,7 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 |---|---|---|---|---|
 | unity-gain frequency at no load / 20 mA, extraction | 0.86 / 22 MHz | 0.91 / 23 MHz | 0.78 / 19 MHz | loop |
 | phase margin at no load / 20 mA, extraction | 49.1 / 54.8 deg | 54.4 / 48.1 deg | 49.9 / 62.6 deg | loop |
-| lowest / highest VOUT after start-up, extraction | 0.91 / 2.23 V | 0.91 / 2.04 V | 1.06 / 1.37 V | mission |
+| lowest / highest VOUT after start-up, extraction (5) | 1.081 / 1.317 V | 1.074 / 1.336 V | 1.071 / 1.333 V | mission |
 | unity-gain frequency at no load / 20 mA | 0.86 / 25 MHz | 0.90 / 29 MHz | 0.78 / 20 MHz | loop |
 | phase margin at 20 mA | 69.3 deg | 58.0 deg | 78.5 deg | loop |
 | lowest / highest VOUT after start-up | 1.101 / 1.310 V | 1.102 / 1.316 V | 1.094 / 1.332 V | mission |
@@ -89,11 +87,13 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 
 (4) `signoff sim signoff/ldo.toml model` at each corner on commit c3cbdf4: the model's supply rejection at 100 kHz, 20 mA and 2.2 V against the whole regulator with the extracted core. The sign-off run of commit 31fff4f predates the model. The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
-On the schematic the pull-down fires two to three times on the rising load edge, a decaying cycle of about 80 ns with the Cc path that settles within 300 ns, and once more after the release peak, when the pass device is off and the divider discharges VOUT. Both load-step rows are met with 3 to 7 % of margin at fast_hot and the undershoot stretch row is missed. At 125 C and 2.2 V, outside the CI corners, load_undershoot was missed on the schematic at every crossing by 8 to 16 mV (commit 4ce386f; failure notes, section 14). The failure notes describe how the transient path came to this form.
+(5) `signoff sim signoff/ldo.toml loadstep` and `mission` at each corner on the cells of commit b26a7a6, which change ldo_slew after the sign-off run of commit 31fff4f (failure notes, section 20); the startup and dc benches were run on the same tree at each corner and met their rows, and the CI run named in section 4 runs every row again.
 
-Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), and through the load step (`loadstep_vout.png`, run of commit 4ce386f), both from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, sign-off run of commit 31fff4f); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f); and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
+With the first sizing of ldo_slew, on the schematic before the core was drawn, the pull-down fired two to three times on the rising load edge and both load-step rows were met with 3 to 7 % of margin at fast_hot (commit 4ce386f); at 125 C and 2.2 V, outside the CI corners, load_undershoot was missed at every crossing by 8 to 16 mV (failure notes, section 14). The failure notes describe how the transient path came to this form.
 
-The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 38b8037, with the extracted core, every built bench was run at every crossing. The load-step bench gave no figure at any crossing, because the extracted core rings on the rising edge as at the CI corners (VOUT 289 to 409 mV down and 664 to 877 mV up). Every other row was met. At fast_hot_2v2 and sf_hot the loop bench reached 6 and 3 of its 8 operating points only through ngspice's transient fallback, with phase_margin met at 49.2 and 47.4 deg. Every miss is listed in `signoff/pending`.
+Plots from typical-corner runs are in `doc/img/`: VOUT through the mission profile (`mission_vout.png`, run of commit 5f7a986), and through the load step (`loadstep_vout.png`, run of commit 4ce386f), both from the schematic; VOUT through the load step with the extracted core (`loadstep_vout_extracted.png`, `signoff sim signoff/ldo.toml loadstep` at tt on the cells of commit b26a7a6); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 31fff4f); and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
+
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit b26a7a6, with the extracted core, every built bench was run at every crossing and gave its figures. The load step misses at seven of the eight crossings: load_undershoot by 45 to 57 mV at the five crossings at 125 C and 2.2 V, and load_overshoot by 2 to 32 mV at sf and fs at -40 C and at the two crossings at 125 C with wcs passives; only ss with bcs passives at -40 C meets both rows. Every other row was met. At fast_hot_2v2 and sf_hot the loop bench reached 6 and 3 of its 8 operating points only through ngspice's transient fallback, with phase_margin met at 49.2 and 47.3 deg. Every miss is listed in `signoff/pending`.
 
 ### Layout of the core
 
@@ -105,7 +105,7 @@ The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf 
 | layout | ldo_core drawn; the other blocks are not drawn |
 | DRC | ldo_core passes the kit's KLayout deck (density and antenna rules are not run by signoff for this cell) |
 | LVS | ldo_core matches its schematic (netgen, 89 devices on each side after merging) |
-| extracted simulation | every regulator bench runs on the extracted ldo_core; load_undershoot and load_overshoot are pending |
+| extracted simulation | every regulator bench runs on the extracted ldo_core; load_undershoot is missed at fast_hot and pending |
 
 ![layout of ldo_core](doc/img/ldo_core_layout.png)
 
