@@ -94,8 +94,9 @@ bcs passives). The runs are named in the table below.
      - What was run
    * - A
      - ``signoff run signoff/ldo.toml`` and ``signoff run
-       signoff/ldo_core.toml`` on commit 31fff4f (extraction). The circuit
-       has not changed since that commit.
+       signoff/ldo_core.toml`` on commit 31fff4f (extraction). ldo_slew
+       was resized after that commit, and the rows of the benches that it
+       can move come from run F.
    * - C
      - ``signoff sim signoff/ldo.toml model`` at each corner on commit
        c3cbdf4 (extraction for the transistor figures, model for the
@@ -107,8 +108,9 @@ bcs passives). The runs are named in the table below.
      - ``signoff sim signoff/ldo.toml lockout`` at each corner between
        commits 56531b6 and 5f7a986 (schematic; the bias block is not drawn)
    * - F
-     - ``signoff sim signoff/ldo.toml loadstep`` at each corner on the cells
-       of commit b26a7a6 (extraction), which resize ldo_slew after run A
+     - ``signoff sim signoff/ldo.toml`` with the benches loadstep, mission,
+       startup and dc at each corner on the cells of commit b26a7a6
+       (extraction), which resize ldo_slew after run A
 
 3.2 Characteristics
 -------------------
@@ -135,7 +137,7 @@ the specification's, and a row that misses it is marked.
      - mV
      - at most 30
      - extraction
-     - A
+     - F
    * - output accuracy, untrimmed
      -
      - 0.61
@@ -143,15 +145,15 @@ the specification's, and a row that misses it is marked.
      - %
      - at most 2.5
      - extraction
-     - A
+     - F
    * - output accuracy, 30 mismatch seeds
      -
-     - 1.00
-     - 1.61
+     - 0.89
+     - 1.73
      - %
      - at most 2.5
      - extraction
-     - A
+     - F
    * - line regulation, 2.2 to 3.6 V, 20 mA
      -
      - 0.035
@@ -234,12 +236,12 @@ the specification's, and a row that misses it is marked.
      - A
    * - start-up settling to 2 %
      -
-     - 7.8
+     - 7.9
      - 12.7
      - us
      - at most 20
      - extraction
-     - A
+     - F
    * - start-up peak
      -
      - 1.202
@@ -247,7 +249,7 @@ the specification's, and a row that misses it is marked.
      - V
      - at most 1.32
      - extraction
-     - A
+     - F
    * - bias current at start-up, lowest
      - 0.72
      - 1.00
@@ -485,7 +487,7 @@ side of the input pair, and every input offset reaches VOUT doubled. The
      - 6.8
 
 The linear sum is 45 % of the specification's 30 mV. The 30-seed
-mismatch run of the transistors (run A) stays within 1.61 %, or 19 mV,
+mismatch run of the transistors (run F) stays within 1.73 %, or 21 mV,
 which includes the systematic error of 7 to 12 mV.
 
 5. Typical curves

@@ -40,7 +40,7 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | regulation | at most 30 mV | 7.4 mV | 12.1 mV at fast_hot | extraction | met |
 | phase_margin | at least 45 deg | 49.1 deg (no load) | 48.1 deg at slow_cold, 20 mA | extraction | met |
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | extraction | met |
-| startup_settle | at most 20 us | 7.8 us | 12.7 us at slow_cold | extraction | met |
+| startup_settle | at most 20 us | 7.9 us | 12.7 us at slow_cold | extraction (5) | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.212 V at fast_hot | extraction | met |
 | load_undershoot | at most 150 mV | 149.5 mV | 177.4 mV at fast_hot | extraction (5) | missed at fast_hot, pending |
 | load_overshoot | at most 150 mV | 142.8 mV | 145.5 mV at slow_cold | extraction (5) | met |
@@ -50,7 +50,7 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | psrr_1m_stretch | at least 20 dB | 26.5 dB (2.2 V) | 24.5 dB at fast_hot, 2.2 V | extraction | met (stretch) |
 | line_regulation | at most 5 mV/V | 0.035 mV/V | 0.054 mV/V at fast_hot | extraction | met |
 | output_accuracy | at most 2.5 % | 0.61 % | 1.01 % at fast_hot | extraction | met |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.00 % | 1.61 % at fast_hot, sample 11 | extraction | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 0.89 % | 1.73 % at fast_hot, sample 13 | extraction (5) | met |
 | quiescent_current | at most 120 uA | 94.1 uA | (tt only) | extraction | met |
 | model_psr_agreement | at most 3 dB | 0.38 dB | 0.44 dB at fast_hot | model against extraction (4) | met |
 | booster_stability (ldo_core) | at least 45 deg | 65.3 deg | 65.0 deg at slow_cold | extraction | met |
@@ -87,7 +87,7 @@ Recorded figures, from the schematic run of commit 5f7a986 unless named; the fir
 
 (4) `signoff sim signoff/ldo.toml model` at each corner on commit c3cbdf4: the model's supply rejection at 100 kHz, 20 mA and 2.2 V against the whole regulator with the extracted core. The sign-off run of commit 31fff4f predates the model. The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
-(5) `signoff sim signoff/ldo.toml loadstep` and `mission` at each corner on the cells of commit b26a7a6, which change ldo_slew after the sign-off run of commit 31fff4f (failure notes, section 20); the startup and dc benches were run on the same tree at each corner and met their rows, and the CI run named in section 4 runs every row again.
+(5) `signoff sim signoff/ldo.toml` with the benches loadstep, mission, startup and dc at each corner on the cells of commit b26a7a6, which change ldo_slew after the sign-off run of commit 31fff4f (failure notes, section 20). The CI run named in section 4 runs every row again.
 
 With the first sizing of ldo_slew, on the schematic before the core was drawn, the pull-down fired two to three times on the rising load edge and both load-step rows were met with 3 to 7 % of margin at fast_hot (commit 4ce386f); at 125 C and 2.2 V, outside the CI corners, load_undershoot was missed at every crossing by 8 to 16 mV (failure notes, section 14). The failure notes describe how the transient path came to this form.
 
