@@ -20,7 +20,6 @@ point is not regulating or needed ngspice's transient fallback, or a
 simulation fails.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -175,11 +174,7 @@ alterparam tbi_{label} = 0
 
 
 def main():
-    folder = figures.signoff_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = figures.command_inputs()
     broken, paths = break_loops(Path(netlist).read_text())
     (folder / "core_netlist.spice").write_text(broken)
     blocks = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in BLOCKS)

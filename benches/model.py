@@ -246,11 +246,7 @@ def ac_vector(plot, name):
 
 
 def main():
-    folder = figures.signoff_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = figures.command_inputs()
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     includes = "\n".join([f".include {netlist}"] +
                          [f".include {CELLS / (name + '.spice')}" for name in BLOCKS])

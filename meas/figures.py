@@ -28,6 +28,16 @@ def signoff_dir():
     return folder
 
 
+def command_inputs():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    folder = signoff_dir()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return folder, header, netlist
+
+
 def format_figures(figures):
     """Lines ``name = value``. Every value is checked before any is printed."""
     lines = []

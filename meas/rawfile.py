@@ -36,8 +36,20 @@ class RawFileError(ValueError):
 # Plot
 # ---------------------------------------------------------------------------
 
+class _Flags:
+    """Flags of a plot's header, as properties."""
+
+    @property
+    def is_complex(self):
+        return "complex" in self.flags
+
+    @property
+    def padded(self):
+        return "unpadded" not in self.flags
+
+
 @dataclass
-class Plot:
+class Plot(_Flags):
     """One plot of a raw file. Names are lower-case, arrays follow names."""
 
     title:      str
@@ -51,14 +63,6 @@ class Plot:
     dimensions: tuple = ()
     commands:   list = field(default_factory=list)
     options:    list = field(default_factory=list)
-
-    @property
-    def is_complex(self):
-        return "complex" in self.flags
-
-    @property
-    def padded(self):
-        return "unpadded" not in self.flags
 
     @property
     def scale(self):
@@ -121,7 +125,7 @@ _SPICELIB_ERRORS = (SpiceReadException, ValueError, LookupError,
 
 
 @dataclass
-class _Header:
+class _Header(_Flags):
     """Header of one plot and the byte range of its data section."""
 
     fields:     dict
@@ -143,13 +147,6 @@ class _Header:
     data_start: int
     data_end:   int = 0
 
-    @property
-    def is_complex(self):
-        return "complex" in self.flags
-
-    @property
-    def padded(self):
-        return "unpadded" not in self.flags
 
     @property
     def renamed(self):
