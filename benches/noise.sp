@@ -55,7 +55,7 @@ print rppd_noise_ratio
 let rppd_ok = abs(rppd_noise_ratio - 1) lt 0.1
 if rppd_ok = 0
   echo "rppd does not make 4kTR of thermal noise in .noise"
-  set resistor_fault
+  quit 1
 end
 
 * plot noise2
@@ -65,7 +65,7 @@ print rhigh_noise_ratio
 let rhigh_ok = abs(rhigh_noise_ratio - 1) lt 0.1
 if rhigh_ok = 0
   echo "rhigh does not make 4kTR of thermal noise in .noise"
-  set resistor_fault
+  quit 1
 end
 
 * ---------------------------------------------------------------------------
@@ -76,13 +76,12 @@ op
 let vout_op = v(vout)
 print vout_op
 
+* a failed check ends the run with an error, so that no figure is missing
+* silently
 let output_ok = abs(vout_op - 1.2) lt 0.06
 if output_ok = 0
   echo "regulator not in regulation at the operating point"
-end
-if $?resistor_fault
-  echo "output noise not run: a kit resistor fails the thermal-noise check"
-  let output_ok = 0
+  quit 1
 end
 
 if output_ok
@@ -105,18 +104,21 @@ if output_ok
       print noise_1k_nv_rthz
     else
       echo "no density at 1 kHz"
+      quit 1
     end
     if abs(frequency[60] / 10k - 1) lt 1e-6 and onoise_spectrum[60] gt 0
       let noise_10k_nv_rthz = 1e9 * sqrt(onoise_spectrum[60])
       print noise_10k_nv_rthz
     else
       echo "no density at 10 kHz"
+      quit 1
     end
     if abs(frequency[80] / 100k - 1) lt 1e-6 and onoise_spectrum[80] gt 0
       let noise_100k_nv_rthz = 1e9 * sqrt(onoise_spectrum[80])
       print noise_100k_nv_rthz
     else
       echo "no density at 100 kHz"
+      quit 1
     end
 
     setplot noise4
@@ -125,9 +127,11 @@ if output_ok
       print noise_rms_uv
     else
       echo "integrated noise is not positive"
+      quit 1
     end
   else
     echo "noise sweep is not 81 points from 10 Hz to 100 kHz"
+    quit 1
   end
 end
 .endc
