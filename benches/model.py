@@ -51,6 +51,9 @@ MOS_PARAMS = ("gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", 
 AC_GRID = "dec 20 1 100meg"
 NOISE_GRID = "dec 20 10 100k"
 PORTS = ("vin", "gate", "vout", "vfb", "reff", "vbp", "vbn", "ena", "enb")
+# outputs of the bias and soft-start blocks whose noise enters the model,
+# each with the source that its .noise run refers to
+BIAS_NOISE = (("vbp", "Vsup"), ("vbn", "Vsup"), ("reff", "Vref"))
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -311,23 +314,8 @@ Xs    VREF REFF ENB 0 ldo_softstart
 Creff REFF 0 {loads.get('reff', 0) + 20e-15:.6e}
 {bias_guesses()}
 """
-    bias_body = f"""op
-print v(vbp) v(vbn) v(ena)
-alter @vsup[acmag] = 1
-noise v(vbp) Vsup {NOISE_GRID}
-setplot noise1
-let n_vbp = onoise_spectrum
-write model_noise_vbp.raw n_vbp
-noise v(vbn) Vsup {NOISE_GRID}
-setplot noise3
-let n_vbn = onoise_spectrum
-write model_noise_vbn.raw n_vbn
-alter @vsup[acmag] = 0
-alter @vref[acmag] = 1
-noise v(reff) Vref {NOISE_GRID}
-setplot noise5
-let n_reff = onoise_spectrum
-write model_noise_reff.raw n_reff
+    bias_body = "op\nprint v(vbp) v(vbn) v(ena)\n" + "".join(
+        noise_run(k, net, source) for k, (net, source) in enumerate(BIAS_NOISE)) + f"""\
 alter @vref[acmag] = 0
 alter @vsup[acmag] = 1
 ac {AC_GRID}
@@ -365,9 +353,8 @@ write model_bias.raw h_vbp h_vbn h_ena h_reff
         freq, gain = ac_vector(bias, f"h_{net}")
         followers[net] = (freq, gain)
     bias_noise = {}
-    for net, plotfile in (("vbp", "model_noise_vbp.raw"), ("vbn", "model_noise_vbn.raw"),
-                          ("reff", "model_noise_reff.raw")):
-        plot = rawfile.read(folder / plotfile)[0]
+    for net, _ in BIAS_NOISE:
+        plot = rawfile.read(folder / f"model_noise_{net}.raw")[0]
         freq, density = ac_vector(plot, f"n_{net}")
         bias_noise[net] = (freq, np.abs(density) ** 2)
 
@@ -375,6 +362,19 @@ write model_bias.raw h_vbp h_vbn h_ena h_reff
                         resistors=resistors, capacitors=capacitors,
                         followers=followers, bias_noise=bias_noise)
     return compare(folder, params, values, op, div_res, div_values)
+
+
+def noise_run(index, net, source):
+    """Control lines of one .noise run of the bias deck, driven from `source`.
+    Each run makes two plots, so its spectrum is plot noise(2 index + 1)."""
+    others = [name for _, name in BIAS_NOISE if name != source]
+    return "".join(f"alter @{name.lower()}[acmag] = 0\n" for name in dict.fromkeys(others)) + f"""\
+alter @{source.lower()}[acmag] = 1
+noise v({net}) {source} {NOISE_GRID}
+setplot noise{2 * index + 1}
+let n_{net} = onoise_spectrum
+write model_noise_{net}.raw n_{net}
+"""
 
 
 def bias_guesses():
