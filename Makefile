@@ -11,14 +11,25 @@ CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all tables layout guess mission test signoff plots crossings pending clean
+.PHONY: all setup tables layout guess mission test signoff plots crossings pending clean
 
 all: tables test
+
+# Python packages of the measurement code, and gdstk beside the klayout
+# module for the layout script; a new clone gets them from its first target
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON_EXE) -c "import klayout.db"
+	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check $$(grep '^gdstk' requirements.txt)
+	@mkdir -p build
+	touch $@
 
 # gm/ID tables that the cell sizes cite
 tables: build/gmid/summary.txt
 
-build/gmid/summary.txt: scripts/gmid.py
+build/gmid/summary.txt: scripts/gmid.py build/setup.stamp
 	$(PYTHON) scripts/gmid.py
 
 # operating-point guesses that the AC and DC benches include; remade by hand
@@ -30,13 +41,13 @@ guess: layout
 
 # main job: mission profile at the typical corner, figures and a VOUT plot
 # A missed row makes the simulation exit 1; the plot is drawn all the same.
-mission:
+mission: layout
 	-$(SIGNOFF) sim $(CONFIG) mission --corner tt
 	@mkdir -p build/plots
 	$(PYTHON) scripts/plot.py mission $(SIM).mission/spec/mission/tt build/plots/mission_vout.png
 
 # measurement-code tests
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every check of the sign-off configuration, all corners
@@ -45,7 +56,7 @@ signoff: tables layout
 	$(SIGNOFF) run $(CONFIG)
 
 # layout of ldo_core (GDS only; the GDS is never committed)
-layout:
+layout: setup
 	$(PYTHON_EXE) scripts/layout_core.py
 
 # datasheet plots from typical-corner runs, and the layout
