@@ -4,14 +4,21 @@
 """Load-step and start-up figures of a transient.
 
 Levels and final values are time-weighted means, because the time step of
-a transient is not uniform. The undershoot is the settled level before the
-rising load edge minus the lowest VOUT in the window after it, and the
-overshoot is the highest VOUT in the window after the falling load edge
-minus the settled level before it. Both are in mV and positive for a
-regulator. The load-step command refuses a record in which VOUT does not
-first fall after the rising edge and rise after the falling edge, because a
-load step that is wired backwards would otherwise pass both limits with
-figures near zero.
+a transient is not uniform. Each load edge is judged against the settled
+level before it, over a window that starts with the edge. The undershoot is
+the largest fall of VOUT below that level after either edge, and the
+overshoot is the largest rise above it after either edge. Both are in mV and
+positive for a regulator. The dip that follows the load release when the
+pass device is driven off and the divider discharges VOUT therefore counts
+as undershoot, and a rebound after the rising edge counts as overshoot.
+
+The load-step command refuses a record in which VOUT leaves its level
+upwards after the rising edge or downwards after the falling edge, because
+a load step that is wired backwards would otherwise give plausible figures.
+The direction is that of the first crossing of a band of a quarter of the
+largest excursion in the window. A ringing rebound after the rising edge or
+a dip after the release can therefore be up to four times the first move
+and still be read correctly.
 
 Settling time counts from a start time to the last moment VOUT is outside
 a band around its final value, the band being a fraction of the final
@@ -28,6 +35,7 @@ from . import figures, rawfile
 from .figures import MeasurementError
 
 TAIL_FRACTION = 0.02
+DEPARTURE_FRACTION = 0.25
 
 
 # ---------------------------------------------------------------------------
@@ -120,9 +128,23 @@ def overshoot_mv(time, value, edge_time, window, span, tolerance=None):
     return 1e3 * (high - level)
 
 
+def departure(time, value, level, start, stop):
+    """Sign of the first excursion past a share of the largest, or 0."""
+    time, value = _check_waveform(time, value)
+    _check_span(time, start, stop, "window")
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    offset = np.interp(knots, time, value) - level
+    largest = np.abs(offset).max()
+    if largest == 0.0:
+        return 0
+    first = np.argmax(np.abs(offset) > DEPARTURE_FRACTION * largest)
+    return int(np.sign(offset[first]))
+
+
 def load_step(time, value, rise, fall, edge, window, span=None,
               tolerance=1e-3):
-    """Undershoot after the rising and overshoot after the falling edge."""
+    """Worst dip and peak over both load edges, then the four parts, mV."""
     time, value = _check_waveform(time, value)
     span = edge if span is None else span
     if window < edge:
@@ -133,22 +155,39 @@ def load_step(time, value, rise, fall, edge, window, span=None,
         raise MeasurementError("the window after one edge runs into the "
                                "level span of the other")
 
-    dip_rise = undershoot_mv(time, value, rise, window, span, tolerance)
-    peak_rise = overshoot_mv(time, value, rise, window, span, tolerance)
-    dip_fall = undershoot_mv(time, value, fall, window, span, tolerance)
-    peak_fall = overshoot_mv(time, value, fall, window, span, tolerance)
+    parts = {}
+    edges = (("rise", "rising", rise, -1, "fall"),
+             ("fall", "falling", fall, 1, "rise"))
+    for name, label, edge_time, expected, move in edges:
+        level = settled_level(time, value, edge_time, span, tolerance)
+        _check_span(time, edge_time, edge_time + window, "window")
+        low, high = _extremes(time, value, edge_time, edge_time + window)
+        parts[f"undershoot_{name}_mv"] = 1e3 * (level - low)
+        parts[f"overshoot_{name}_mv"] = 1e3 * (high - level)
 
-    if not (dip_rise > 0.0 and dip_rise > peak_rise):
-        raise MeasurementError(
-            f"VOUT does not fall first after the rising load edge at "
-            f"{rise:.4g} s (down {dip_rise:.3g} mV, up {peak_rise:.3g} mV); "
-            f"the load step may be inverted")
-    if not (peak_fall > 0.0 and peak_fall > dip_fall):
-        raise MeasurementError(
-            f"VOUT does not rise first after the falling load edge at "
-            f"{fall:.4g} s (up {peak_fall:.3g} mV, down {dip_fall:.3g} mV); "
-            f"the load step may be inverted")
-    return {"undershoot_mv": dip_rise, "overshoot_mv": peak_fall}
+        sense = departure(time, value, level, edge_time, edge_time + window)
+        if sense == 0:
+            raise MeasurementError(
+                f"VOUT does not move after the {label} load edge at "
+                f"{edge_time:.4g} s; the load step may be missing or "
+                f"inverted")
+        if sense != expected:
+            raise MeasurementError(
+                f"VOUT does not {move} first after the {label} load edge at "
+                f"{edge_time:.4g} s (down {1e3 * (level - low):.3g} mV, up "
+                f"{1e3 * (high - level):.3g} mV); the load step may be "
+                f"inverted")
+
+    return {
+        "undershoot_mv": max(parts["undershoot_rise_mv"],
+                             parts["undershoot_fall_mv"]),
+        "overshoot_mv": max(parts["overshoot_rise_mv"],
+                            parts["overshoot_fall_mv"]),
+        "undershoot_rise_mv": parts["undershoot_rise_mv"],
+        "undershoot_fall_mv": parts["undershoot_fall_mv"],
+        "overshoot_rise_mv": parts["overshoot_rise_mv"],
+        "overshoot_fall_mv": parts["overshoot_fall_mv"],
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -219,7 +258,8 @@ def main(argv=None):
     parser.add_argument("--vector", default="v(vout)",
                         help="output vector (default v(vout))")
     if command == "loadstep":
-        parser.description = "Undershoot and overshoot of loadstep.raw."
+        parser.description = ("Undershoot and overshoot of loadstep.raw "
+                              "over both load edges.")
         parser.add_argument("--file", default="loadstep.raw",
                             help="raw file in SIGNOFF_DIR (default "
                                  "loadstep.raw)")

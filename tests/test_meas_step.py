@@ -12,11 +12,17 @@ from meas.figures import MeasurementError
 from meas_cli import parse_figures, run_case_deck, run_module
 
 
-# settled 1.2 V, dip and ring after the rising edge, peak and ring after the
-# falling edge, 1.19 V under load
-STEP_KNOTS = ([0.0, 20e-6, 21e-6, 23e-6, 26e-6, 60e-6, 61e-6, 63e-6, 66e-6,
-               100e-6],
-              [1.2, 1.2, 1.1, 1.23, 1.19, 1.19, 1.25, 1.17, 1.2, 1.2])
+def step_knots(dip_rise, peak_rise, peak_fall, dip_fall):
+    """Dip then rebound after the rising edge, peak then dip after the
+    falling edge, all in mV. Levels are 1.2 V at no load, 1.19 V under load."""
+    return ([0.0, 20e-6, 21e-6, 23e-6, 26e-6, 60e-6, 61e-6, 63e-6, 66e-6,
+             100e-6],
+            [1.2, 1.2, 1.2 - 1e-3 * dip_rise, 1.2 + 1e-3 * peak_rise, 1.19,
+             1.19, 1.19 + 1e-3 * peak_fall, 1.19 - 1e-3 * dip_fall, 1.2,
+             1.2])
+
+
+STEP_KNOTS = step_knots(dip_rise=100, peak_rise=30, peak_fall=60, dip_fall=20)
 STEP_TIMES = dict(rise=20e-6, fall=60e-6, edge=1e-6, window=20e-6)
 
 
@@ -35,10 +41,17 @@ def run_cli(folder, *args):
     return run_module("meas.step", folder, *args)
 
 
-
-
 LOADSTEP_ARGS = ("--rise", "20e-6", "--fall", "60e-6", "--edge", "1e-6",
                  "--window", "20e-6")
+LOADSTEP_FIGURES = ["undershoot_mv", "overshoot_mv", "undershoot_rise_mv",
+                    "undershoot_fall_mv", "overshoot_rise_mv",
+                    "overshoot_fall_mv"]
+
+
+def assert_figures(result, expected):
+    assert list(result) == LOADSTEP_FIGURES
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, abs=1e-6), name
 
 
 # ---------------------------------------------------------------------------
@@ -48,8 +61,51 @@ LOADSTEP_ARGS = ("--rise", "20e-6", "--fall", "60e-6", "--edge", "1e-6",
 def test_step_figures_are_exact():
     time, vout = waveform(STEP_KNOTS, 100e-6)
     result = step.load_step(time, vout, **STEP_TIMES)
-    assert result["undershoot_mv"] == pytest.approx(100.0, abs=1e-6)
-    assert result["overshoot_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert_figures(result, {
+        "undershoot_mv": 100.0, "overshoot_mv": 60.0,
+        "undershoot_rise_mv": 100.0, "undershoot_fall_mv": 20.0,
+        "overshoot_rise_mv": 30.0, "overshoot_fall_mv": 60.0})
+
+
+@pytest.mark.parametrize("dip_fall, undershoot", [(150, 150.0), (70, 100.0)])
+def test_dip_after_release_counts(dip_fall, undershoot):
+    # A dip of 150 mV is 2.5 times the peak of 60 mV before it, and the rise
+    # still crosses the quarter band first.
+    knots = step_knots(dip_rise=100, peak_rise=30, peak_fall=60,
+                       dip_fall=dip_fall)
+    time, vout = waveform(knots, 100e-6)
+    result = step.load_step(time, vout, **STEP_TIMES)
+    assert_figures(result, {
+        "undershoot_mv": undershoot, "overshoot_mv": 60.0,
+        "undershoot_rise_mv": 100.0, "undershoot_fall_mv": dip_fall})
+
+
+@pytest.mark.parametrize("peak_rise, overshoot", [(80, 80.0), (40, 60.0)])
+def test_rebound_after_load_counts(peak_rise, overshoot):
+    knots = step_knots(dip_rise=100, peak_rise=peak_rise, peak_fall=60,
+                       dip_fall=20)
+    time, vout = waveform(knots, 100e-6)
+    result = step.load_step(time, vout, **STEP_TIMES)
+    assert_figures(result, {
+        "undershoot_mv": 100.0, "overshoot_mv": overshoot,
+        "overshoot_rise_mv": peak_rise, "overshoot_fall_mv": 60.0})
+
+
+def test_rebound_larger_than_dip_is_not_inverted():
+    # The rebound of 180 mV is three times the first dip of 60 mV. The dip
+    # crosses a quarter of 180 mV first, so the step still reads as a fall.
+    knots = step_knots(dip_rise=60, peak_rise=180, peak_fall=60, dip_fall=20)
+    time, vout = waveform(knots, 100e-6)
+    result = step.load_step(time, vout, **STEP_TIMES)
+    assert_figures(result, {
+        "undershoot_mv": 60.0, "overshoot_mv": 180.0,
+        "undershoot_rise_mv": 60.0, "overshoot_rise_mv": 180.0})
+
+
+def test_missing_load_step_fails():
+    time = np.linspace(0.0, 100e-6, 10001)
+    with pytest.raises(MeasurementError, match="does not move"):
+        step.load_step(time, np.full_like(time, 1.2), **STEP_TIMES)
 
 
 def test_inverted_step_swaps_figures():
@@ -143,8 +199,27 @@ def test_loadstep_cli(tmp_path):
     result = run_cli(tmp_path, *LOADSTEP_ARGS)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["undershoot_mv", "overshoot_mv"]
+    assert list(figures) == LOADSTEP_FIGURES
     assert figures["undershoot_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["undershoot_rise_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["overshoot_fall_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["undershoot_fall_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["overshoot_rise_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("sink, dip_fall, undershoot",
+                         [("30m", 50.0, 100.0), ("50m", 150.0, 150.0)])
+def test_loadstep_cli_dip_after_release(tmp_path, sink, dip_fall, undershoot):
+    run_deck("meas_loadstep_release.cir", tmp_path,
+             [("62.1u 30m 64u 30m", f"62.1u {sink} 64u {sink}")])
+    result = run_cli(tmp_path, *LOADSTEP_ARGS)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == LOADSTEP_FIGURES
+    assert figures["undershoot_mv"] == pytest.approx(undershoot, rel=1e-3)
+    assert figures["undershoot_fall_mv"] == pytest.approx(dip_fall, rel=1e-3)
+    assert figures["undershoot_rise_mv"] == pytest.approx(100.0, rel=1e-3)
     assert figures["overshoot_mv"] == pytest.approx(100.0, rel=1e-3)
 
 

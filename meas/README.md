@@ -95,16 +95,31 @@ The module reads `loadstep.raw`, a single transient plot with the vectors
 | `--vector`      | `v(vout)`      | output vector                                   |
 
 The settled level is the time-weighted mean of VOUT over the level span
-before an edge. The undershoot is that level before the rising edge minus the
-lowest VOUT in its window. The overshoot is the highest VOUT in the window of
-the falling edge minus the level before it. VOUT must fall first after the
-rising edge and rise first after the falling edge, so an inverted load step
-or swapped edge times fail instead of giving figures near zero.
+before an edge. Each edge is judged against its own level, over its window.
+The undershoot is the largest fall of VOUT below the level after either edge,
+and the overshoot is the largest rise above it after either edge. A dip after
+the load release (the pass device driven off while the divider discharges
+VOUT) is therefore undershoot, and a rebound after the rising edge is
+overshoot. The four parts are printed after the two figures, so a bench
+record shows which edge set each of them.
 
-| Figure          | Unit | Meaning                                    |
-|-----------------|------|--------------------------------------------|
-| `undershoot_mv` | mV   | dip after the rising load edge             |
-| `overshoot_mv`  | mV   | peak after the falling load edge           |
+VOUT must leave its level downwards after the rising edge and upwards after
+the falling edge. The direction is taken at the first crossing of a band of a
+quarter of the largest excursion in the window, so a ringing rebound or a
+post-release dip of up to four times the first move is accepted. An inverted
+load step, swapped edge times or a record in which VOUT does not move fail
+instead of giving plausible figures.
+
+The figures are listed below, in the order in which they are printed.
+
+| Figure               | Unit | Meaning                                       |
+|----------------------|------|-----------------------------------------------|
+| `undershoot_mv`      | mV   | larger of the two undershoot parts            |
+| `overshoot_mv`       | mV   | larger of the two overshoot parts             |
+| `undershoot_rise_mv` | mV   | dip below the level after the rising edge     |
+| `undershoot_fall_mv` | mV   | dip below the level after the falling edge    |
+| `overshoot_rise_mv`  | mV   | peak above the level after the rising edge    |
+| `overshoot_fall_mv`  | mV   | peak above the level after the falling edge   |
 
 ## 3. Start-up (`python3 -m meas.step settle`)
 
