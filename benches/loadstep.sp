@@ -20,7 +20,9 @@ Ren   ENS EN 1k
 Xdut  VIN VOUT VREF EN 0 ldo
 
 * edges at 40 us and 80 us; meas.step is called with the same times
-Iload VOUT 0 pwl(0 0 40u 0 41u 20m 80u 20m 81u 0)
+* From 100 us the load goes to 10 mA, then steps 10 to 20 to 10 mA at 115 us
+* and 125 us, inside the load window, where no driver may fire.
+Iload VOUT 0 pwl(0 0 40u 0 41u 20m 80u 20m 81u 0 100u 0 101u 10m 115u 10m 116u 20m 125u 20m 126u 10m)
 
 .control
 set num_threads=1
@@ -28,9 +30,10 @@ set num_threads=1
 * (xcore.xslew_xdrv_b for xcore.xslew.xdrv.b)
 save v(vout) v(vin) v(xdut.xreg.xcore.xota_b1)
 save v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d)
+save v(xdut.xreg.gate) v(xdut.xreg.xcore.xslew_xdrv_k)
 * A 10 ns step limit: with 20 ns the step after the lockout edge at sf, 2.2 V,
 * -40 C failed to converge (timestep too small, failure notes section 13).
-tran 5n 110u 0 10n uic
+tran 5n 135u 0 10n uic
 
 * gate of M5 while VOUT rises, so that a collapsing booster shows
 meas tran b1_min_v min v(xdut.xreg.xcore.xota_b1) from=80u to=90u
@@ -61,7 +64,27 @@ let pullup_rise = mean(up_starts and rise_window) * (count - 1)
 let pulldown_fall = mean(down_starts and fall_window) * (count - 1)
 let pullup_fall = mean(up_starts and fall_window) * (count - 1)
 print pulldown_rise pullup_rise pulldown_fall pullup_fall
+let mid_window = (later ge 115u) and (later lt 135u)
+let pulldown_mid = mean(down_starts and mid_window) * (count - 1)
+let pullup_mid = mean(up_starts and mid_window) * (count - 1)
+print pulldown_mid pullup_mid
 
-write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d)
+* 10 to 20 to 10 mA step, recorded; each measure starts from -1, because a
+* failed meas keeps its old value
+let mid_level = -1
+let mid_low = -1
+let mid_high = -1
+meas tran mid_level avg v(vout) from=113u to=115u
+meas tran mid_low min v(vout) from=115u to=135u
+meas tran mid_high max v(vout) from=115u to=135u
+if mid_level > 0 & mid_low > 0 & mid_high > 0
+  let mid_undershoot_mv = 1000 * (mid_level - mid_low)
+  let mid_overshoot_mv = 1000 * (mid_high - mid_level)
+  print mid_undershoot_mv mid_overshoot_mv
+else
+  echo "loadstep: 10 to 20 mA step not measured"
+end
+
+write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d) v(xdut.xreg.gate) v(xdut.xreg.xcore.xslew_xdrv_k)
 .endc
 .end

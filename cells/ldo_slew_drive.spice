@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * ldo_slew_drive.spice   transient detectors and gate drivers
 * ---------------------------------------------------------------------------
-* Sizes from build/gmid/summary.txt (scripts/gmid.py), tt_27. I0 is half a
-* bias unit, 0.5 uA at tt_27 (0.36 uA at slow_cold, 0.72 uA at fast_hot).
+* Sizes from build/gmid/summary.txt (scripts/gmid.py), tt_27. A bias unit
+* is 1 uA at tt_27 (0.72 uA at slow_cold, 1.44 uA at fast_hot).
 
 .subckt ldo_slew_drive VIN A C GATE VBP VBN ENA VSS
 
@@ -10,48 +10,63 @@
 * Pull-down on a falling VOUT
 * ---------------------------------------------------------------------------
 
-* detector diode on A, I0 from a half VBN unit
-* 0.5 uA in 12u/1u: deep in weak inversion, so that the detector current
-* grows nearly exponentially with the fall of A. At 4u/1u (gm/ID 16) it had
-* grown only twofold after a 50 mV fall, and on the drawn core the pull-down
-* acted too late for the undershoot row (failure notes).
-* A is a high-impedance node, so it follows VOUT and the diode current
-* grows by exp(dA / n UT) on a fast fall; it settles back within about
-* 1 us through I0, so slow moves of VOUT are not seen.
+* detector diode on A, 1 uA from a VBN unit
+* 12u/1u at 1 uA sits deep in weak inversion, so its current grows as
+* exp(dA / n UT) when VOUT falls faster than the diode can follow (about
+* 200 ns with the 3 pF coupling) and slow moves of VOUT are not seen.
+* Twice the bias of a half unit doubles the current that the first tens of
+* mV of a fall deliver to B.
 XMPA  A    A    VIN VIN sg13_hv_pmos w=12u l=1u
-XMNA  A    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNA  A    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 
-* mirror of 6 against sinks of 9 half units, so B idles low until the
-* detector current exceeds 1.5 I0 (dead zone x = 0.5)
-* 3 sigma of the ratio is under 16 % (diode 12 um2 in weak inversion, sinks
-* 8 um2 each), inside x less the 0.2 that DIBL of the short mirror takes at
-* 3.6 V. L = 1u is kept because L = 2u slowed the trigger by 40 mV of
-* undershoot at fast_hot (failure notes).
+* mirror of 6 against sinks of 8 units, so B idles low until the detector
+* current exceeds 1.33 times its rest (dead zone x = 0.33)
+* With 30 mismatch seeds at fast_hot, where DIBL of the 1 um mirror at
+* 3.6 V eats most of x, B idled at 0.20 V at most, well under XMK's
+* threshold.
 XMPB1 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMPB2 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMPB3 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMPB4 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMPB5 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
 XMPB6 B    A    VIN VIN sg13_hv_pmos w=12u l=1u
-XMNB1 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB2 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB3 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB4 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB5 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB6 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMNB9 B    VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMNB1 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB2 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB3 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB4 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB5 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB6 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 
-* driver diode and pull-down, M = 3.3
-* 45 uA into the diode gives 150 uA: gm/ID 5 at L=0.5u, 18.8 uA/um, so
-* the pull-down needs 8 um of channel at that current; its drain adds
-* 20 fF to GATE. With M = 10 the drawn core rang: the 60 fF of wiring on B
-* kept each firing on longer and the pull-down refired four to five times
-* on the rising edge. With the wider detector, M = 5 still rang at
-* slow_cold and M = 3.3 leaves room to M = 4 (failure notes).
-XMBD  B    B    VSS VSS sg13_hv_nmos w=3u l=0.5u
-XMDN  GATE B    VSS VSS sg13_hv_nmos w=10u l=0.5u
+* kick: B empties K, which idles at VIN behind CK, so one firing draws at
+* most CK times VIN (0.55 to 0.9 pC) from the gate however long B stays up
+* or however much wiring B carries. The gate needs about 0.2 V, some 1 pC,
+* within 30 ns of the edge. At 0.6 pF the kick overdrove the gate and VOUT
+* rose to 2 V.
+XMK   K    B    VSS VSS sg13_hv_nmos w=8u l=0.5u
+* bottom plate on K, so that the plate's capacitance to the substrate does
+* not load the gate
+XCK   GATE K            cap_cmim w=12.9u l=12.9u
+
+* recharge of K, 1 uA from two VBP half units; the charge taken from the
+* gate returns over about 1 us, which the loop follows
+XMKR1 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XMKR2 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+
+* one-shot: KL rises once K is below about 0.9 V and holds B low until the
+* recharge brings K back over it, 0.25 pF over some 0.9 V at 1 uA, so the
+* detector is re-armed about 250 ns after a firing at every supply
+* weak long PMOS against a wide NMOS puts the threshold low
+XKLP  KL   K    VIN VIN sg13_hv_pmos w=0.5u l=4u
+XKLN  KL   K    VSS VSS sg13_hv_nmos w=4u l=0.5u
+XKB   B    KL   VSS VSS sg13_hv_nmos w=2u l=0.5u
+
+* follow-on sink, 3 uA on the gate while KL is high, for the part of the
+* edge where the adaptive tail still lags the gate (6 VBN half units).
+* Twice this current overdrove the gate at tt and fired the pull-down again.
+XFS   GATE KL   FS  VSS sg13_hv_nmos w=2u l=0.5u
+XFO   FS   VBN  VSS VSS sg13_hv_nmos w=6u l=8u
 
 * ---------------------------------------------------------------------------
 * Pull-up on a rising VOUT
@@ -184,6 +199,7 @@ XITN  ENSN ENS  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XRA   A    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRC   C    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XRB   B    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XRK   K    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRD   D    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRHB  HB   ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRHD  HD   ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u

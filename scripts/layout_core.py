@@ -227,7 +227,7 @@ def tap_strip(kit, draw, x0, x1, y, well_net):
 # 150 to 400 fF on XA, XB, B1 and B2 and cost 48 deg of phase margin at
 # 20 mA (failure notes).
 QUIET = {"VIN", "VSS", "ENA"} | {f"xslew.xdrv.{net}" for net in
-                                 ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL")}
+                                 ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL", "KL", "FS")}
 
 
 def spaced(nets):
@@ -262,7 +262,7 @@ def plan(devices):
     slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")]
     # the drivers' gates and detectors at the right, next to the spine: their
     # nets are the ones whose capacitance the transient path feels
-    fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM")} | {"xslew.A", "xslew.C"}
+    fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K")} | {"xslew.A", "xslew.C"}
     late = lambda d: sum(net in fast for net in d[2][:3])
     slew_n = sorted((d for d in slew if "nmos" in d[1]), key=late)
     slew_p = sorted((d for d in slew if "pmos" in d[1]), key=late)
