@@ -126,7 +126,7 @@ Rref  VREFS VREF 1k
 Xbias VIN EN VBP VBN ENA ENB 0                 ldo_bias
 Xsoft VREF REFF ENB 0                          ldo_softstart
 Xcore VIN REFF VFB GATE VOUT VBP VBN ENA 0     ldo_core
-Xpass VIN GATE VOUT ENA                        ldo_pass
+Xpass VIN GATE VOUT ENA 0                      ldo_pass
 Xdiv  VOUT VFB 0                               ldo_divider
 Xcout VOUT 0                                   ldo_cout
 Cw_gate GATE 0 150f

@@ -59,6 +59,15 @@ else
   echo "mission: VOUT range after start-up not measured"
 end
 
+* highest VOUT through the supply ramp, while EN is still low
+let vout_disabled_peak_v = -1
+meas tran vout_disabled_peak_v max v(vout) from=0 to=1u
+if vout_disabled_peak_v >= 0
+  print vout_disabled_peak_v
+else
+  echo "mission: VOUT while disabled not measured"
+end
+
 write mission.raw v(vout)
 .endc
 .end

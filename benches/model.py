@@ -277,7 +277,7 @@ def main():
 
     # pass device alone
     pass_mos, *_ = devices(subckt((CELLS / "ldo_pass.spice").read_text(), "ldo_pass"), "xp")
-    circuit = held(("vin", "gate", "vout", "ena"), op) + "\nXp VIN GATE VOUT ENA ldo_pass\n"
+    circuit = held(("vin", "gate", "vout", "ena"), op) + "\nXp VIN GATE VOUT ENA 0 ldo_pass\n"
     pass_values = run_deck(folder, "model_pass", deck(
         "pass device at the operating point", circuit,
         "op\n" + print_lines(saves(pass_mos, [], []))))

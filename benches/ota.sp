@@ -20,7 +20,7 @@ Xcomp VOUT XA XB 0                           ldo_comp
 Xdrv  VIN A C GATE VBP VBN ENA 0             ldo_slew_drive
 XCD   VOUT A      cap_cmim w=31.6u l=31.6u
 XCU   VOUT C      cap_cmim w=36.5u l=36.5u
-Xpass VIN GATE VOUT ENA                      ldo_pass
+Xpass VIN GATE VOUT ENA 0                    ldo_pass
 Xdiv  VOUT VFB 0                             ldo_divider
 Xcout VOUT 0                                 ldo_cout
 Cw_gate GATE 0 150f

@@ -21,7 +21,7 @@ Xsoft VREF REFF ENB 0                        ldo_softstart
 Xota  VIN VFB REFF GATE XA XB VBP VBN 0      ldo_ota
 Xcomp VOUT XA XB 0                           ldo_comp
 Xdrv  VIN A C GATE VBP VBN ENA 0             ldo_slew_drive
-Xpass VIN GATE VOUT ENA                      ldo_pass
+Xpass VIN GATE VOUT ENA 0                    ldo_pass
 Xdiv  VOUT VFB 0                             ldo_divider
 Xcout VOUT 0                                 ldo_cout
 Cw_gate GATE 0 150f

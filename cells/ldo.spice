@@ -9,7 +9,7 @@
 Xbias VIN EN VBP VBN ENA ENB VSS          ldo_bias
 Xsoft VREF REFF ENB VSS                   ldo_softstart
 Xcore VIN REFF VFB GATE VOUT VBP VBN ENA VSS ldo_core
-Xpass VIN GATE PD ENA                     ldo_pass
+Xpass VIN GATE PD ENA VSS                 ldo_pass
 Xdiv  VOUT VFB VSS                        ldo_divider
 Xcout VOUT VSS                            ldo_cout
 

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* ldo_pass.spice   pass device and disable pull-up
+* ldo_pass.spice   pass device, gate clamps and output discharge
 * ---------------------------------------------------------------------------
 
-.subckt ldo_pass VIN GATE VOUT ENA
+.subckt ldo_pass VIN GATE VOUT ENA VSS
 
 * pass device, 4 mm in four quadrants of 50 fingers
 * 20 mA in 4 mm is 5 uA/um: gm/ID 5 at L=0.5u, VSG near 1.05 V at tt_27
@@ -14,5 +14,42 @@ XMPd  VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.5u ng=50
 * gate pull-up while disabled, a few kOhm when on, so the 10 pF gate sits at
 * VIN long before the bias is ready; minimum length for the least area
 XMPU  GATE ENA VIN VIN  sg13_hv_pmos w=4u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Ramp clamp
+* ---------------------------------------------------------------------------
+
+* During a fast supply ramp with EN low, the gate of the ldo_slew pull-down
+* drifts up before the bias runs, and the pull-down sinks up to 0.2 mA from
+* GATE near VIN = 1.2 V, which XMPU cannot match. The clamp holds GATE at
+* VIN while HOLD lags the ramp, and XMCE opens it once ENA rises, so a supply
+* step in regulation never reaches the gate through it.
+
+* hold, 1.0 MOhm and 1 pF for about 1 us, so HOLD is still 1.7 V or more
+* below VIN at the end of a 0.5 us ramp; it settles to VIN with no current
+XRH   VIN   HOLD  VSS  rhigh w=0.5u l=340u
+XCH   HOLD  VSS   cap_cmim w=26u l=26u
+
+* 80u each keeps VIN - GATE under 0.25 V through a 0.5 us ramp at every
+* corner, well short of the pass threshold; 40u let 0.4 V through at tt
+XMCH  CLAMP HOLD  VIN   VIN  sg13_hv_pmos w=80u l=0.5u ng=4
+
+* XMCE is placed on the GATE side, so that its gate overlap goes to ENA,
+* which follows VIN, rather than to HOLD, which XCH ties to VSS.
+XMCE  GATE  ENA   CLAMP VIN  sg13_hv_pmos w=80u l=0.5u ng=4
+
+* ---------------------------------------------------------------------------
+* Output discharge
+* ---------------------------------------------------------------------------
+
+* VOUT is pulled to VSS while ENA is low. A supply ramping in 0.5 us still
+* couples about 10 pC into VOUT with the gate held at VIN (the 3 pF
+* detector capacitor of ldo_slew, whose far plate follows VIN, and the pass
+* device's own drain capacitance), some 25 uA on average; 10u/0.5u at a
+* gate of 1 V or more is under 1 kOhm, so VOUT stays within tens of mV.
+* The inverter runs from VIN alone and needs no bias.
+XIDP  ENAN  ENA   VIN   VIN  sg13_hv_pmos w=1u l=0.5u
+XIDN  ENAN  ENA   VSS   VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMDS  VOUT  ENAN  VSS   VSS  sg13_hv_nmos w=10u l=0.5u
 
 .ends ldo_pass

@@ -60,8 +60,13 @@ CORE_ROLES = {
 }
 
 PASS_ROLES = {
-    "pass":   ("pmos", "vout", "gate", "vin", "vin"),
-    "pullup": ("pmos", "gate", "ena",  "vin", "vin"),
+    "pass":         ("pmos", "vout",  "gate", "vin",   "vin"),
+    "pullup":       ("pmos", "gate",  "ena",  "vin",   "vin"),
+    "clamp_hold":   ("pmos", "clamp", "hold", "vin",   "vin"),
+    "clamp_enable": ("pmos", "gate",  "ena",  "clamp", "vin"),
+    "discharge":    ("nmos", "vout",  "enan", "vss",   "vss"),
+    "enan_up":      ("pmos", "enan",  "ena",  "vin",   "vin"),
+    "enan_down":    ("nmos", "enan",  "ena",  "vss",   "vss"),
 }
 
 # nets that the bias and reference blocks drive
@@ -161,8 +166,16 @@ def build(p, supply=1.0, pass_test=False):
         net.mos(d, g, s, b, Mos(**{**device.__dict__, "gm": 0.0}))
     else:
         net.mos(d, g, s, b, device, "pass")
-    kind, d, g, s, b = PASS_ROLES["pullup"]
-    net.mos(d, g, s, b, p.passes["pullup"], "pullup")
+    # disable devices, all off at rest. HOLD sits at VIN through its
+    # resistor, and CLAMP, between two off devices in the VIN well, is taken
+    # as following VIN; ENAN is at VSS while ENA is high.
+    net.drive("hold", "vin")
+    net.drive("clamp", "vin")
+    net.drive("enan", gain=0.0)
+    for role in PASS_ROLES:
+        if role != "pass":
+            kind, d, g, s, b = PASS_ROLES[role]
+            net.mos(d, g, s, b, p.passes[role], role)
 
     # error amplifier, compensation and adaptive bias
     for role, (kind, d, g, s, b) in CORE_ROLES.items():

@@ -5,14 +5,15 @@
 """Plot bench results.
 
     python3 scripts/plot.py mission RUN_DIR OUT.png    VOUT through the mission
-    python3 scripts/plot.py loadstep RUN_DIR OUT.png   VOUT through the load step
+    python3 scripts/plot.py loadstep RUN_DIR OUT.png   VOUT through the load steps
     python3 scripts/plot.py loop RUN_DIR OUT.png       loop gain at every load
     python3 scripts/plot.py noise RUN_DIR OUT.png      output noise density
     python3 scripts/plot.py startup RUN_DIR OUT.png    VOUT after enable, 0 and 20 mA
     python3 scripts/plot.py psr RUN_DIR OUT.png        rejection, model and transistors
 
 RUN_DIR is the corner's folder of a bench run; for startup, the folder that
-holds the corner's runs of each load and ramp.
+holds the corner's runs of each load and ramp; for loadstep, either a
+corner's folder or the bench's folder above its corners.
     python3 scripts/plot.py noise RUN_DIR OUT.png      VOUT noise density
 """
 
@@ -43,18 +44,39 @@ def transient(run_dir, name, out, title):
 
 
 def load_edges(run_dir, out):
-    plot = rawfile.read(Path(run_dir) / "loadstep.raw")[0]
-    time = plot["time"] * 1e6
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
-    for axis, (start, title) in zip(axes, ((40, "0 to 20 mA at 40 us"),
-                                           (80, "20 to 0 mA at 80 us"))):
-        window = (time >= start - 0.5) & (time <= start + 2.5)
-        axis.plot(time[window], plot["v(vout)"][window], linewidth=1)
+    """Both edges of the 0 to 20 mA step and the 10 to 20 mA step, for the
+    run folder of one corner or for every corner folder below run_dir."""
+    run_dir = Path(run_dir)
+    if (run_dir / "loadstep.raw").exists():
+        runs = [(run_dir.name, run_dir)]
+    else:
+        order = {"tt": 0, "slow_cold": 1, "fast_hot": 2}
+        runs = sorted(((p.name, p) for p in run_dir.iterdir()
+                       if (p / "loadstep.raw").exists()),
+                      key=lambda run: (order.get(run[0], 9), run[0]))
+    if not runs:
+        raise SystemExit(f"no loadstep.raw in or below {run_dir}")
+
+    edges = ((40, "0 to 20 mA at 40 us"), (80, "20 to 0 mA at 80 us"),
+             (115, "10 to 20 to 10 mA at 115 us"))
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), dpi=100, sharey=True)
+    for corner, folder in runs:
+        plot = rawfile.read(folder / "loadstep.raw")[0]
+        time = plot["time"] * 1e6
+        for axis, (start, _) in zip(axes, edges):
+            stop = start + (12 if start == 115 else 4)
+            window = (time >= start - 0.5) & (time <= stop)
+            axis.plot(time[window], plot["v(vout)"][window], linewidth=1,
+                      label=corner)
+    for axis, (start, title) in zip(axes, edges):
         axis.axvspan(start, start + 1, color="grey", alpha=0.15)
+        if start == 115:
+            axis.axvspan(start + 10, start + 11, color="grey", alpha=0.15)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (us)")
         axis.grid(True, alpha=0.4)
     axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
