@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 
 * The regulator is assembled from its blocks, with the coupling capacitors
-* of ldo_slew (3 pF to the pull-down, 2 pF to the pull-up, as in the cell)
+* of ldo_slew (3 pF to the pull-down, 8 pF to the pull-up, as in the cell)
 * placed here, so that their VOUT plate is a net of this deck. Tian's probe
 * opens the loop there: VOUT drives it, SENSE returns into the detectors.
 * The main loop stays closed.
@@ -30,7 +30,7 @@ Cw_vfb  VFB  0 20f
 Cw_reff REFF 0 20f
 
 XCD   A SENSE     cap_cmim w=44.7u l=44.7u
-XCU   SENSE C     cap_cmim w=36.5u l=36.5u
+XCU   SENSE C     cap_cmim w=73u l=73u
 Vslew VOUT SENSE  DC 0 AC 1
 Islew 0 VOUT      DC 0 AC 0
 

@@ -8,9 +8,10 @@
 * 3 pF to the pull-down detector, ten times the 0.3 pF of detector gates
 * and wiring on A, so that A follows VOUT almost fully; its bottom plate is
 * on VOUT, which the output capacitor already loads.
-* 2 pF to the pull-up detector, whose dead zone is the wider one
+* 8 pF to the pull-up detector, which sets how early in a release edge
+* the pull-up takes over from the amplifier
 XCD   A    VOUT         cap_cmim w=44.7u l=44.7u
-XCU   VOUT C            cap_cmim w=36.5u l=36.5u
+XCU   VOUT C            cap_cmim w=73u l=73u
 
 Xdrv  VIN A C GATE VBP VBN ENA VSS ldo_slew_drive
 

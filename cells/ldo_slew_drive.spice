@@ -104,13 +104,34 @@ XMPD8  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD9  D    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 XMPD10 D   VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* driver diode and pull-up, M = 10
-* 15 uA into the diode gives 150 uA (PMOS at gm/ID 5, 4.6 uA/um, needs
-* 33 um at that current); the pull-up drain faces VIN through its well,
-* so it adds no capacitance from GATE to ground. 60 um overdrove GATE past
-* its no-load level at the end of the release edge.
+* driver diode and pull-up, 5 times the diode current
+* At twice this width the pull-up and its detector rang near 20 MHz while
+* the pull-up conducted late in the release edge.
 XMDD  D    D    VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMUP  GATE D    VIN VIN sg13_hv_pmos w=40u l=0.5u
+XMUP  GATE D    UM  VIN sg13_hv_pmos w=20u l=0.5u
+
+* stop at the no-load gate level
+* XMUX, in series with the pull-up, carries 20 times the share of the
+* 4 uA tail that XMC2 takes beyond the 2 uA of XMUS1/2. The pair balances
+* when GATE reaches G0, so the pull-up current falls to zero there and the
+* pass device is never driven off while VOUT is high.
+XMUX  UM   UX   VIN VIN sg13_hv_pmos w=40u l=0.5u
+XMUD  UX   UX   VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMUS1 UX   VBP  VIN VIN sg13_hv_pmos w=4u l=4u
+XMUS2 UX   VBP  VIN VIN sg13_hv_pmos w=4u l=4u
+XMC1  VIN  GATE CS  VSS sg13_hv_nmos w=4u l=1u
+XMC2  UX   G0   CS  VSS sg13_hv_nmos w=4u l=1u
+XMCT1 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMCT2 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMCT3 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMCT4 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+
+* G0, the no-load gate level: a 48 um replica of the pass device at the
+* same L and current density (0.5 uA against 40 uA in 4 mm); 1 pF to VIN
+* makes it follow supply ripple as the gate does
+XMGD  G0   G0   VIN VIN sg13_hv_pmos w=48u l=0.5u
+XMGS  G0   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XCG0  VIN  G0           cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * Cross hold
@@ -138,7 +159,8 @@ XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * The pull-down is held off while the pass current is above about 3.7 mA
 * (2.6 mA at slow_cold, 5.3 mA at fast_hot), a one-finger replica of the
-* pass device against four half units, and the pull-up above twice that.
+* pass device against four half units, and the pull-up above about 14 mA
+* (seven units), so that it acts through most of a release edge.
 * At 20 mA the pass device's gm is 100 mS and the drivers' loop cycled with
 * a supply step (mission bench at slow_cold, failure notes); above the
 * window the OTA with its adaptive tail carries the gate. The pull-up's
@@ -152,14 +174,13 @@ XIHP  HEN  HE   VIN VIN sg13_hv_pmos w=1u l=0.5u
 XIHN  HEN  HE   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWB   B    HE   VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMHU  HU   GATE VIN VIN sg13_hv_pmos w=2u l=0.5u
-XMHT1 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT2 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT3 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT4 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT5 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT6 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT7 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
-XMHT8 HU   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
+XMHT1 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT2 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT3 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT4 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT5 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT6 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XMHT7 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XIUP  HUN  HU   VIN VIN sg13_hv_pmos w=1u l=0.5u
 XIUN  HUN  HU   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWD   D    HUN  VIN VIN sg13_hv_pmos w=1u l=0.5u
