@@ -297,3 +297,122 @@ C`` at tt, slow_cold and fast_hot.
        (signoff run signoff/ldo_core.toml on commit 31fff4f): 65.3, 65.0
        and 67.8 deg at tt, slow_cold and fast_hot
        (row booster_stability, met); before the lead-lag 25.5 to 27.0 deg
+
+4. Findings on the drawn core and the transient path
+====================================================
+
+The drawn core was read as netlists and load-step waveforms of its
+extraction, and the plan was revised (section 2 of the plan: five rules for
+ldo_slew, the load step judged over both edges, the disabled supply ramp).
+The table below records the fix taken and the run that covers each
+finding. "CI run" is the clean-clone run of .ci/run named in the README,
+section 4, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R21
+     - ldo_slew rings on the extracted core: the pull-down fires twice on
+       the rising edge and VOUT swings 1.05, 1.256 and 1.07 V within
+       200 ns at tt.
+     - serious
+     - The pull-down is a kick: B empties a node K that idles at VIN
+       behind 0.25 pF, so a firing moves a bounded charge whatever the
+       wiring on B; a one-shot holds B low for about 250 ns while K
+       recharges and a 3 uA follow-on sink acts (failure notes, section
+       21).
+     - loadstep bench at every corner in the CI run: one pull-down firing
+       on the rising edge and none elsewhere (figures pulldown_rise,
+       pulldown_fall, pulldown_mid)
+   * - R22
+     - The dip after the load release is counted by no row (1.050 V at
+       slow_cold, 143 mV under).
+     - serious
+     - meas.step takes both rows over both edges. The pull-up carries its
+       current through a series device that a pair comparing GATE with a
+       replica's no-load gate level turns off, so it ends at that level
+       (failure notes, section 22).
+     - tests/test_meas_step.py (a dip after the release and a rise after
+       the rising edge, each in both orders); loadstep bench figures
+       undershoot_fall_mv and overshoot_rise_mv in the CI run
+   * - R23
+     - The load step has no margin for the passives and the hot
+       low-supply corners.
+     - serious
+     - Aim of 120 mV at the three CI corners. It is met at tt and
+       slow_cold and missed at fast_hot, and the 125 C, 2.2 V crossings
+       miss the row, because the kick's charge follows VIN and not the
+       gate swing that temperature sets (failure notes, section 21).
+     - loadstep bench in the CI run (rows load_undershoot,
+       load_overshoot); make crossings (doc/crossings.rst), misses listed
+       in signoff/pending
+   * - R24
+     - A disabled regulator passes a fast supply ramp to VOUT (0.5 V at
+       tt).
+     - moderate
+     - A PMOS clamp from VIN to GATE held on by an RC from VIN and
+       released by ENA, and an output discharge while ENA is low, both in
+       ldo_pass (failure notes, section 23).
+     - mission bench, figure vout_disabled_peak_v, at every corner in the
+       CI run
+   * - R25
+     - The main job fails on a fresh clone for want of the layout and of
+       gdstk.
+     - moderate
+     - ``make mission`` builds the layout, and ``make setup`` (a
+       prerequisite of the layout and of the tests) installs the Python
+       packages and gdstk.
+     - .ci/run calls ``make mission`` and ``make test`` in its clean
+       clone
+   * - R26
+     - A small dead zone could fire the drivers on steps between non-zero
+       loads.
+     - serious
+     - The load window holds the pull-down off above about 3.7 mA and the
+       pull-up above about 14 mA of pass current.
+     - loadstep bench: a 10 to 20 to 10 mA step at every corner in the CI
+       run (figures pulldown_mid, pullup_mid, mid_undershoot_mv,
+       mid_overshoot_mv)
+   * - R27
+     - One firing per edge leaves the middle of the rising edge short of
+       gate current.
+     - serious
+     - The follow-on sink carries 3 uA for the 250 ns of the one-shot.
+       Twice that current overdrove the gate and fired the pull-down
+       again.
+     - loadstep bench: firing counts and undershoot at every corner
+   * - R28
+     - A 2 mm pass device was thought to lose headroom at slow_cold.
+     - moderate
+     - Checked: the 4 mm device stays, so the finding does not apply.
+     - dc bench (vin_gate_min_v) and loop bench at slow_cold in the CI
+       run
+   * - R29
+     - A capacitor from GATE to VIN large enough for the ramp inflates
+       every gate budget.
+     - serious
+     - No such capacitor; the clamp of R24 is off while ENA is high.
+     - psr bench at every corner in the CI run (rows psrr_dc, psrr_100k)
+   * - R30
+     - A capacitor switched onto XB at light load remembers VOUT.
+     - serious
+     - Not applicable: the switched capacitor was not built.
+     - none
+   * - R31
+     - The loop bench's loads miss the switch-over of a load-dependent
+       compensation.
+     - moderate
+     - Not applicable: the switched capacitor was not built.
+     - none
+   * - R32
+     - A whole drawn macro can break the CI time.
+     - moderate
+     - Not yet applicable: only ldo_core is drawn. The CI wall time is
+       recorded in the README.
+     - CI wall time in the README, section 4

@@ -510,3 +510,44 @@ at the two crossings at 125 C with wcs passives. The present sizing is a
 compromise between the ringing at the cold end and the late first
 response at the hot end; closing both needs a pull-down whose first
 response does not depend on the detector's gain, which was not found.
+
+21. Pull-down as a bounded kick
+===============================
+
+The pull-down of sections 14 to 20 was a current mirror from the detector
+into the pass gate, so the charge of a firing grew with the time that its
+gate B stayed up, and the wiring on B set that time. It was replaced by a
+kick: B switches a node K, which idles at VIN, to VSS, and K reaches the
+gate through a small MIM capacitor CK. A firing then moves at most CK
+times VIN out of the gate, whatever B does. K recharges through 1 uA, and
+while K is below about 0.9 V an inverter holds B low and switches a
+follow-on sink onto the gate, so the detector is re-armed only after
+about 250 ns. The runs below are `signoff sim loadstep` on the drawn core
+with the cells of commit 18963aa changed as stated (scratch copies of the
+tree, not committed), figures at tt and fast_hot unless named.
+
+Attempt 6 used CK = 0.6 pF, a 6 uA follow-on sink and the old detector
+(0.5 uA, dead zone 0.5) with a 3 pF coupling capacitor. The kick drew
+about 2 pC from the gate within 10 ns, the pass current rose to several
+mA with the load still under 1 mA, and VOUT rose to 2.0 V at tt. The gate
+needs about 0.2 V, some 1 pC, in the first 30 ns, and the pass current
+grows exponentially with the gate swing, so a kick must be sized close
+to that charge.
+
+Attempt 7 used CK = 0.3 pF and a 3 uA follow-on sink. The pull-down fired
+once at tt and slow_cold, with 125.5 and 119.1 mV of undershoot after the
+rising edge, and twice at fast_hot (141.2 mV). CK = 0.4 pF overdrove the
+gate at tt (VOUT 534 mV down after the rebound); a 6 uA follow-on sink
+fired the pull-down twice at tt and fast_hot. The dip was set by the
+detector's latency: B reached the kick switch's threshold 30 to 40 ns
+after the edge.
+
+Attempt 8 doubled the detector bias to 1 uA and set the dead zone to 0.33
+(eight sinks of a unit against a mirror of six), which doubles the
+current that the first tens of mV of the fall deliver to B, with
+CK = 0.25 pF. The pull-down fired once at every corner, with 104.1,
+100.3 and 123.8 mV after the rising edge at tt, slow_cold and fast_hot
+and no rebound above the level. This is the cell as committed. The
+release edge still rang in these runs, because the old pull-up drove the
+gate past its no-load level and the kick then caught the dip that
+followed (section 22).
