@@ -15,6 +15,10 @@
 Vsup  VSUP 0 pwl(0 0 0.5u {vdd} 70u {vdd} 71u {vother})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
+* pad capacitance of the supply feed, as in the startup bench; without it
+* the gear integration of Lsup stopped at VS1 just after the EN edge at
+* fast_hot (timestep too small, failure notes, section 18)
+Cpad  VS1  0   1p
 Vref  VREFS 0 0.6
 Rref  VREFS VREF 1k
 Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd} 70u {vdd} 71u {vother})

@@ -159,8 +159,10 @@ XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * The pull-down is held off while the pass current is above about 3.7 mA
 * (2.6 mA at slow_cold, 5.3 mA at fast_hot), a one-finger replica of the
-* pass device against four half units, and the pull-up above about 14 mA
-* (seven units), so that it acts through most of a release edge.
+* pass device against four half units, and the pull-up above about 12 mA
+* (six units), so that it acts through most of a release edge. With seven
+* units the pull-up crossed its threshold at fast_hot as the rising edge
+* ended at 20 mA.
 * At 20 mA the pass device's gm is 100 mS and the drivers' loop cycled with
 * a supply step (mission bench at slow_cold, failure notes); above the
 * window the OTA with its adaptive tail carries the gate. The pull-up's
@@ -180,7 +182,6 @@ XMHT3 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMHT4 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMHT5 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMHT6 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
-XMHT7 HU   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XIUP  HUN  HU   VIN VIN sg13_hv_pmos w=1u l=0.5u
 XIUN  HUN  HU   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWD   D    HUN  VIN VIN sg13_hv_pmos w=1u l=0.5u

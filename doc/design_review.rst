@@ -375,7 +375,7 @@ section 4, on the extracted core.
        loads.
      - serious
      - The load window holds the pull-down off above about 3.7 mA and the
-       pull-up above about 14 mA of pass current.
+       pull-up above about 12 mA of pass current.
      - loadstep bench: a 10 to 20 to 10 mA step at every corner in the CI
        run (figures pulldown_mid, pullup_mid, mid_undershoot_mv,
        mid_overshoot_mv)
@@ -390,9 +390,10 @@ section 4, on the extracted core.
    * - R28
      - A 2 mm pass device was thought to lose headroom at slow_cold.
      - moderate
-     - Checked: the 4 mm device stays, so the finding does not apply.
-     - dc bench (vin_gate_min_v) and loop bench at slow_cold in the CI
-       run
+     - None needed: the 4 mm pass device stays, so the headroom that the
+       finding doubted is that of the landed design.
+     - dc bench (figure vin_gate_min_v) and loop bench (row phase_margin)
+       at slow_cold in the CI run
    * - R29
      - A capacitor from GATE to VIN large enough for the ramp inflates
        every gate budget.

@@ -551,3 +551,64 @@ and no rebound above the level. This is the cell as committed. The
 release edge still rang in these runs, because the old pull-up drove the
 gate past its no-load level and the kick then caught the dip that
 followed (section 22).
+
+22. Pull-up that stops at the no-load gate level
+================================================
+
+The pull-up of sections 14 to 20 was a mirror from its detector into the
+gate, held off by a replica below about 60 uA of pass current. On the
+release it fired twice at tt and slow_cold, drove the gate past its
+no-load level and turned the pass device off, so the divider alone
+discharged VOUT, which fell 113 mV below its level at tt and 143 mV at
+slow_cold about 1 us after the edge (the landed cells of commit b26a7a6
+measured by the both-edge meas.step). With the kick pull-down of section
+21 that dip fired the kick, whose charge then overshot at no load, and the
+two drivers fell into a relay cycle of about 1 us (29 to 41 pull-down
+firings after the release in the runs of section 21).
+
+The pull-up now carries its current through a series device XMUX. A
+differential pair compares GATE with G0, the gate voltage of a 48 um
+replica of the pass device at the pass device's no-load current density,
+and XMUX carries 20 times the share of the pair's tail beyond a fixed
+current, so the pull-up current falls to zero as the gate reaches its
+no-load level. The pull-up's load window was widened to about 12 mA and
+its coupling capacitor to 8 pF, so that it acts through most of the
+release edge. Runs of ``signoff sim loadstep`` on scratch copies of the
+tree with the pull-down of section 21 (not committed) gave one pull-up
+firing per release at every corner and post-release dips of 4 to 27 mV.
+With the pull-up at 40 um, the pull-up and its detector rang near 20 MHz
+while the pull-up conducted late in the release edge (VOUT ripple of
+about 40 mV peak to peak at slow_cold). Halving the pull-up to 20 um
+halved that ripple and left the overshoot at 108.4 / 96.9 / 130.6 mV at
+tt / slow_cold / fast_hot. A 0.1 pF capacitor on the driver's gate D made
+the ripple larger, and halving the driver's gain again (diode 8 um as
+well) raised the overshoot to 133.9 / 120.9 mV at tt / slow_cold. The cell
+as committed has the 20 um pull-up. With a window of seven units (about
+14 mA) the pull-up's gate crossed the firing threshold at fast_hot as the
+rising edge ended at 20 mA (pull-up counted once on the rising edge, in a
+clean-clone CI run of commit 6097dbe); six units (about 12 mA) removed it
+at a cost of 1 to 3 mV on the load-step figures.
+
+23. Disabled regulator under a fast supply ramp
+===============================================
+
+With EN low, a supply ramping from 0 to VIN in 0.5 us carried VOUT to
+0.511, 0.402 and 0.582 V at tt, slow_cold and fast_hot (mission bench,
+VOUT from 0 to 1 us, cells of commit 18963aa). The pass gate lagged VIN
+because ENA, whose low level turns on the gate pull-up, is not defined
+before the bias runs, and the gate of the old pull-down in ldo_slew
+drifted up during the ramp and sank up to about 0.2 mA from GATE.
+
+A PMOS clamp from VIN to GATE was added to ldo_pass: two 80 um devices in
+series, one held on by HOLD, an RC from VIN (1 MOhm rhigh and 1 pF, about
+1 us), and one on ENA, so that the path opens once ENA rises. With the
+clamp alone the peak fell to 77, 51 and 90 mV. What remained came through
+capacitance, not conduction: the far plate of ldo_slew's detector
+capacitor follows VIN during the ramp (44 mV at tt through 1.5 pF, in a
+scratch run with the pass device removed), and the pass device's own
+drain capacitance gave about 34 mV. An output discharge, a 10u/0.5u NMOS
+from VOUT to VSS driven by an inverter of ENA that runs from VIN alone,
+now holds VOUT while ENA is low. With both, and the 3 pF detector
+capacitor of section 21, the peak is 14.3, 12.5 and 17.2 mV at tt,
+slow_cold and fast_hot (signoff sim mission on commit 1b61ba1), and the
+disabled level is 0 V.
