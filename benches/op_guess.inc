@@ -17,7 +17,7 @@
 .nodeset v(xdut.xreg.xbias.enn)={0.0000}
 .nodeset v(xdut.xreg.xbias.sk)={0.0000}
 .nodeset v(xdut.xreg.xbias.xsk.m1)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xbias.xsk.m2)={2.2764+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0099-0.0001*(vdd-2.2))}
+.nodeset v(xdut.xreg.xbias.xsk.m2)={2.2764+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0099-0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.enpd)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.rdyp)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.enp)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
@@ -78,11 +78,18 @@
 .nodeset v(xdut.xreg.xcore.xota_nad)={0.6017+sqrt(iload/20m)*(0.4391-0.0002*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xcomp_ncc)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xcomp_gt)={0.7203+0.0021*(vdd-2.2)+sqrt(iload/20m)*(-0.0016+0.0001*(vdd-2.2))}
-.nodeset v(xdut.xreg.xcore.xslew_a)={1.4539+0.9986*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_a)={1.4221+0.9984*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_c)={0.7084+0.0024*(vdd-2.2)}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_b)={0.0901+0.0053*(vdd-2.2)+sqrt(iload/20m)*(-0.0864-0.0058*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_b)={0.1082+0.0063*(vdd-2.2)+sqrt(iload/20m)*(-0.1007-0.0073*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_k)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_kl)={0.0000}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_fs)={0.0000}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_dm)={0.1617+0.0061*(vdd-2.2)}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_d)={2.1838+1.0015*(vdd-2.2)+sqrt(iload/20m)*(-0.0093-0.0004*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_um)={2.2000+1.0516*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0516*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_ux)={1.5272+1.3621*(vdd-2.2)+sqrt(iload/20m)*(-0.1950-0.3639*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_cs)={0.6350+0.8377*(vdd-2.2)+sqrt(iload/20m)*(-0.0427-0.0051*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_g0)={1.5527+0.9989*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_hb)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_hd)={0.0000}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_enan)={0.0000}
@@ -90,6 +97,9 @@
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_qn)={0.0000}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_ens)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_ensn)={0.0000}
+.nodeset v(xdut.xreg.xpass.hold)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xpass.clamp)={2.3007+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xpass.enan)={0.0000}
 .nodeset v(xdut.xreg.xdiv.n1)={1.0505+sqrt(iload/20m)*(-0.0062-0.0001*(vdd-2.2))}
 .nodeset v(xdut.xreg.xdiv.n2)={0.9004+sqrt(iload/20m)*(-0.0053-0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xdiv.n3)={0.7504+sqrt(iload/20m)*(-0.0044-0.0000*(vdd-2.2))}
