@@ -24,8 +24,12 @@ feed-forward path. MF, with its gate on the Cc branch, forms the
 differentiator on the other folding node. Adaptive bias from two replicas
 of the pass device (1/457 of its current) raises the amplifier's tail from
 2.25 uA at no load to 46 uA at 20 mA. A class-B path (ldo_slew) senses
-VOUT through small MIM capacitors and drives the pass gate with a pull-down
-and a pull-up that are off at rest.
+VOUT through MIM capacitors and drives the pass gate with a pull-down and a
+pull-up that are off at rest. The pull-down fires a kick of bounded charge
+through 0.25 pF, and the pull-up stops as the gate reaches the no-load
+level of a replica of the pass device. While the regulator is disabled, a
+clamp keeps the pass gate at VIN through a fast supply ramp and an output
+discharge holds VOUT at 0 V.
 
 The block diagram below shows the signal path.
 
@@ -93,24 +97,22 @@ bcs passives). The runs are named in the table below.
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/ldo.toml`` and ``signoff run
-       signoff/ldo_core.toml`` on commit 31fff4f (extraction). ldo_slew
-       was resized after that commit, and the rows of the benches that it
-       can move come from run F.
+     - the clean-clone CI run of commit 733c5d6: ``signoff run
+       signoff/ldo.toml`` and ``signoff run signoff/ldo_core.toml``
+       (extraction), with the loadstep and mission figures that those
+       benches print
    * - C
      - ``signoff sim signoff/ldo.toml model`` at each corner on commit
        c3cbdf4 (extraction for the transistor figures, model for the
-       model's)
+       model's), before ldo_slew was rebuilt; the row model_psr_agreement
+       is taken from run A
    * - D
      - ``signoff sim signoff/ldo.toml noise`` at each corner on commit
-       b54e53a (extraction, .noise)
+       b54e53a (extraction, .noise), before ldo_slew was rebuilt; the
+       noise bench was not run again
    * - E
      - ``signoff sim signoff/ldo.toml lockout`` at each corner between
        commits 56531b6 and 5f7a986 (schematic; the bias block is not drawn)
-   * - F
-     - ``signoff sim signoff/ldo.toml`` with the benches loadstep, mission,
-       startup and dc at each corner on the cells of commit b26a7a6
-       (extraction), which resize ldo_slew after run A
 
 3.2 Characteristics
 -------------------
@@ -133,31 +135,31 @@ the specification's, and a row that misses it is marked.
    * - output error, mission profile
      -
      - 7.4
-     - 12.1
+     - 11.1
      - mV
      - at most 30
      - extraction
-     - F
+     - A
    * - output accuracy, untrimmed
      -
      - 0.61
-     - 1.01
+     - 0.92
      - %
      - at most 2.5
      - extraction
-     - F
+     - A
    * - output accuracy, 30 mismatch seeds
      -
-     - 0.89
-     - 1.73
+     - 1.05
+     - 1.80
      - %
      - at most 2.5
      - extraction
-     - F
+     - A
    * - line regulation, 2.2 to 3.6 V, 20 mA
      -
      - 0.035
-     - 0.054
+     - 0.051
      - mV/V
      - at most 5
      - extraction
@@ -179,33 +181,33 @@ the specification's, and a row that misses it is marked.
      - extraction
      - A
    * - supply rejection at 100 kHz, 20 mA, 2.2 V
-     - 44.9
-     - 46.8
+     - 44.6
+     - 46.3
      -
      - dB
      - at least 26
      - extraction
      - A
    * - supply rejection at 1 MHz (stretch)
-     - 24.5
-     - 26.5
+     - 24.3
+     - 26.2
      -
      - dB
      - at least 20
      - extraction
      - A
    * - phase margin, 0 to 20 mA
-     - 48.1
-     - 49.1
+     - 48.2
+     - 49.9
      -
      - deg
      - at least 45
      - extraction
      - A
    * - unity-gain frequency, no load
-     - 0.78
-     - 0.86
-     - 0.91
+     - 0.74
+     - 0.82
+     - 0.87
      - MHz
      -
      - extraction
@@ -228,7 +230,7 @@ the specification's, and a row that misses it is marked.
      - A
    * - quiescent current, no load (tt only)
      -
-     - 94.1
+     - 102.5
      -
      - uA
      - at most 120
@@ -236,20 +238,20 @@ the specification's, and a row that misses it is marked.
      - A
    * - start-up settling to 2 %
      -
-     - 7.9
-     - 12.7
+     - 7.8
+     - 12.8
      - us
      - at most 20
      - extraction
-     - F
+     - A
    * - start-up peak
      -
      - 1.202
-     - 1.212
+     - 1.214
      - V
      - at most 1.32
      - extraction
-     - F
+     - A
    * - bias current at start-up, lowest
      - 0.72
      - 1.00
@@ -260,20 +262,20 @@ the specification's, and a row that misses it is marked.
      - A
    * - load-step undershoot, 0 to 20 mA in 1 us
      -
-     - 149.5
-     - 177.4
+     - 105.1
+     - 134.2
      - mV
      - at most 150
      - extraction
-     - F, missed
+     - A
    * - load-step overshoot, 20 to 0 mA in 1 us
      -
-     - 142.8
-     - 145.5
+     - 110.3
+     - 131.3
      - mV
      - at most 150
      - extraction
-     - F
+     - A
    * - output noise at 1 kHz, 20 mA
      - 238
      - 260
@@ -316,19 +318,25 @@ the specification's, and a row that misses it is marked.
      - E
    * - drawn area of ldo_core
      -
-     - 66,956
+     - 119,500
      -
      - um2
      -
      - layout
      - A
 
-The load step was measured with the drawn core (run F). On the rising edge
-VOUT settles within about 200 ns after two pull-down firings, and the
-undershoot is 149.5, 140.5 and 177.4 mV at tt, slow_cold and fast_hot, so
-the row is missed at fast_hot. After the release edge, when the pass device
-is off and the divider discharges VOUT, VOUT falls to 1.051 V at slow_cold
-about 1 us later and recovers. Section 7 gives the state of this item.
+The load step was measured with the drawn core (run A) and is judged
+over both edges: the undershoot is the largest fall of VOUT below the
+level settled before an edge, after either edge, and the overshoot the
+largest rise above it. At every corner the pull-down fires once on the
+rising edge and the pull-up once on the release, and neither fires on
+the 10 to 20 to 10 mA steps, which stay inside the load windows and move
+VOUT by 19 mV at most. The dip after the release is 7.5 to 27.4 mV. The
+design aims at 120 mV at the three corners, which fast_hot misses by 11
+to 14 mV. While the pull-up conducts late in the release edge, VOUT
+carries a ripple near 20 MHz, 16 and 32 mV peak to peak at tt and
+slow_cold and 2 mV at fast_hot, below the overshoot peak. With EN low, a supply ramping in 0.5 us lifts VOUT by 17.3 mV
+at most (mission bench, run A); the disabled level is 0 V.
 
 The output noise is the .noise result of ngspice at 20 mA, at the corner's
 own supply. The bench first checks that the kit's rppd and rhigh models
@@ -487,7 +495,7 @@ side of the input pair, and every input offset reaches VOUT doubled. The
      - 6.8
 
 The linear sum is 45 % of the specification's 30 mV. The 30-seed
-mismatch run of the transistors (run F) stays within 1.73 %, or 21 mV,
+mismatch run of the transistors (run A) stays within 1.80 %, or 22 mV,
 which includes the systematic error of 7 to 12 mV.
 
 5. Typical curves
@@ -495,7 +503,8 @@ which includes the systematic error of 7 to 12 mV.
 
 The plots below come from single runs at tt unless named.
 
-Load step with the extracted core (run F, tt).
+Load step with the extracted core at tt, slow_cold and fast_hot (run A):
+the 0 to 20 mA edge, the release, and the 10 to 20 to 10 mA steps.
 
 .. image:: img/loadstep_vout_extracted.png
 
@@ -517,7 +526,7 @@ Output noise density at 20 mA, .noise result (run D).
 
 .. image:: img/noise_density.png
 
-Layout of ldo_core, 270 x 248 um, drawn by the layout script.
+Layout of ldo_core, 349 x 342 um, drawn by the layout script (commit 733c5d6).
 
 .. image:: img/ldo_core_layout.png
 
@@ -610,10 +619,17 @@ The changes of this macro and their reasons are listed in the table below.
        specified, with the no-load loop unchanged
    * - transient path
      - the differentiator MF only
-     - ldo_slew: rate detectors, class-B pull-down and pull-up, load
-       window, cross hold, hold-off after enable
+     - ldo_slew: detectors coupled to VOUT, a pull-down that fires a
+       kick of bounded charge, a pull-up that stops at a replica's
+       no-load gate level, load windows, cross hold, hold-off after
+       enable
      - the differentiator moves Cc times the VOUT swing into a gate that
        needs about eight times that
+   * - disabled state
+     - not stated
+     - gate clamp held on by an RC from VIN, output discharge while ENA
+       is low
+     - a fast supply ramp with EN low carried VOUT to 0.5 V
    * - lockout
      - not stated
      - VIN lockout with a switched tap
@@ -623,14 +639,13 @@ The changes of this macro and their reasons are listed in the table below.
 7. Open items
 =============
 
-One row of the specification is not met with the extracted core:
-load_undershoot, 177.4 mV at fast_hot against at most 150 mV. The first
-sizing of ldo_slew met it on the schematic and rang on the drawn core,
-because about 60 fF of wiring on the drivers' gates kept each firing on
-longer. The present sizing settles, and five recorded attempts found no
-setting that meets fast_hot without ringing at slow_cold (failure notes,
-sections 14, 17 and 20). At the crossings of the specification's ranges,
-outside the sign-off corners, the load-step rows are missed as well, and
-two crossings need ngspice's transient fallback to find some operating
-points of the loop bench. Every open item is listed in the project's
-pending list, which the sign-off run prints.
+Every row of the specification is met with the extracted core at the
+three sign-off corners, except the stretch row load_undershoot_stretch
+(134.2 mV against 80 mV). At the crossings of the specification's ranges,
+outside the sign-off corners, load_undershoot is missed at the five
+crossings at 125 C and 2.2 V (267 to 281 mV), because the kick's charge
+follows VIN while the gate swing that the pass device needs grows with
+temperature. The loop bench at sf, 125 C and the startup bench at fs,
+-40 C failed to run there. Only ldo_core is drawn; the rest of the macro
+is simulated from its schematics. Every open item is listed in the
+project's pending list, which the sign-off run prints.

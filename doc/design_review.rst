@@ -180,7 +180,10 @@ C`` at tt, slow_cold and fast_hot.
        load_overshoot is met, load_undershoot is missed at fast_hot and
        stays pending. make crossings on commit b26a7a6 misses the load
        step at seven of the eight crossings (195 to 207 mV under at the
-       five at 125 C), listed as pending
+       five at 125 C), listed as pending. With the kick pull-down and
+       the pull-up that stops at the no-load gate level (section 4, R21
+       and R22) the CI run of commit 733c5d6 meets both rows at every
+       corner, 134.2 mV under and 131.3 mV over at worst (fast_hot)
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
      - serious
@@ -190,7 +193,10 @@ C`` at tt, slow_cold and fast_hot.
        drivers' gates (failure notes, section 20); it fires within about
        35 ns of the edge.
      - loadstep bench at slow_cold and fast_hot (rows load_undershoot,
-       load_undershoot_stretch, the stretch row missed at 144.9 mV)
+       load_undershoot_stretch, the stretch row missed at 144.9 mV). The
+       mirror was since replaced by the kick of R21, which fires 30 to
+       40 ns after the edge; the CI run of commit 733c5d6 gives 105.1,
+       101.4 and 134.2 mV under at tt, slow_cold and fast_hot
    * - R12
      - The pull-down and pull-up form a relay loop that rings.
      - serious
@@ -214,7 +220,11 @@ C`` at tt, slow_cold and fast_hot.
        times stronger and the pull-down mirror at M = 3.3 (commit b26a7a6,
        failure notes, section 20) the pull-down fires 2, 2 and 2 times on
        the rising edge and the pull-up 0 times, and the slew bench gives
-       -28.3, -28.5 and -19.3 dB, no crossing
+       -28.3, -28.5 and -19.3 dB, no crossing. With the kick and the
+       stopped pull-up (R21, R22) the CI run of commit 733c5d6 counts one
+       pull-down firing on the rising edge and one pull-up firing on the
+       release at every corner, and none elsewhere; the slew bench was not
+       run on these cells
    * - R13
      - The soft-start ramp and enable toggles fire the detectors.
      - serious
@@ -252,9 +262,12 @@ C`` at tt, slow_cold and fast_hot.
      - The dead zones drift and have no matched reference.
      - moderate
      - Each dead zone is a ratio of matched units fed from the same bias
-       (x = 0.5 for the pull-down, 0.25 for the cascoded pull-up, 3 sigma
-       of the ratio 14 to 16 %). A first pull-up mirror without the
-       cascode was left on by DIBL and mismatch in samples at slow_cold.
+       (x = 0.33 for the pull-down since the kick of R21, 0.25 for the
+       cascoded pull-up, 3 sigma of the ratio 14 to 16 %). A first pull-up
+       mirror without the cascode was left on by DIBL and mismatch in
+       samples at slow_cold. With x = 0.33 the pull-down gate B idled at
+       0.20 V at most over 30 seeds at fast_hot, where DIBL of its 1 um
+       mirror at 3.6 V is largest, well under the kick switch's threshold.
      - dc bench with 30 seeds at every corner (row output_accuracy_mismatch,
        figures pulldown_idle_max_v and pullup_idle_max_v)
    * - R17

@@ -577,17 +577,22 @@ release edge. Runs of ``signoff sim loadstep`` on scratch copies of the
 tree with the pull-down of section 21 (not committed) gave one pull-up
 firing per release at every corner and post-release dips of 4 to 27 mV.
 With the pull-up at 40 um, the pull-up and its detector rang near 20 MHz
-while the pull-up conducted late in the release edge (VOUT ripple of
-about 40 mV peak to peak at slow_cold). Halving the pull-up to 20 um
-halved that ripple and left the overshoot at 108.4 / 96.9 / 130.6 mV at
-tt / slow_cold / fast_hot. A 0.1 pF capacitor on the driver's gate D made
+while the pull-up conducted late in the release edge (VOUT ripple of 25
+and 49 mV peak to peak at tt and slow_cold, taken as VOUT less its 100 ns
+running mean from 80.56 to 80.92 us). Halving the pull-up to 20 um cut
+that ripple to 6 and 19 mV and left the overshoot at 108.4 / 96.9 /
+130.6 mV at tt / slow_cold / fast_hot. A 0.1 pF capacitor on the driver's gate D made
 the ripple larger, and halving the driver's gain again (diode 8 um as
 well) raised the overshoot to 133.9 / 120.9 mV at tt / slow_cold. The cell
 as committed has the 20 um pull-up. With a window of seven units (about
 14 mA) the pull-up's gate crossed the firing threshold at fast_hot as the
 rising edge ended at 20 mA (pull-up counted once on the rising edge, in a
 clean-clone CI run of commit 6097dbe); six units (about 12 mA) removed it
-at a cost of 1 to 3 mV on the load-step figures.
+at a cost of 1 to 3 mV on the load-step figures, but the ripple grew again
+to 16 and 32 mV at tt and slow_cold (CI run of commit 733c5d6); why the
+window moves it was not traced. The ripple stays below the overshoot
+peak and is left as the open weak point of this pull-up: its detector
+loop has too little margin while it conducts.
 
 23. Disabled regulator under a fast supply ramp
 ===============================================
@@ -612,3 +617,19 @@ now holds VOUT while ENA is low. With both, and the 3 pF detector
 capacitor of section 21, the peak is 14.3, 12.5 and 17.2 mV at tt,
 slow_cold and fast_hot (signoff sim mission on commit 1b61ba1), and the
 disabled level is 0 V.
+
+24. Operating-point guesses remade on the new cells
+===================================================
+
+``make guess`` on commit 157f1f4 remade the guesses from power-up
+transients at slow_cold with the new nodes of ldo_slew and ldo_pass. With
+them, the loop bench's operating point failed at tt and fast_hot in a
+clean-clone CI run of commit 6097dbe (Transient op failed, timestep too
+small), and phase_margin was not measured there. The guesses of commit
+157f1f4, which name none of the new nodes, reach every operating point of
+the loop bench at the three corners without the transient fallback
+(49.9, 48.2 and 50.5 deg, ``signoff sim loop`` on the cells of commit
+733c5d6), so they were restored. The cause in the remade guesses was not
+traced. The mission bench of that CI run also stopped at fast_hot
+(timestep too small at VS1 just after the EN edge); it now has the 1 pF
+supply pad capacitance of the startup bench (section 18).
