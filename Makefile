@@ -34,7 +34,9 @@ build/gmid/summary.txt: scripts/gmid.py build/setup.stamp
 
 # operating-point guesses that the AC and DC benches include; remade by hand
 # after a netlist or layout change, and committed; the inner nodes of the
-# drawn core are named as in its extraction
+# drawn core are named as in its extraction. The committed op_guess_reg.inc
+# is of an earlier generation than the other two (failure notes, section 24),
+# so check the loop bench before committing a new one.
 guess: layout
 	$(SIGNOFF) extract signoff/ldo_core.toml ldo_core
 	$(PYTHON) scripts/opguess.py

@@ -97,7 +97,7 @@ bcs passives). The runs are named in the table below.
    * - Run
      - What was run
    * - A
-     - the clean-clone CI run of commit 733c5d6: ``signoff run
+     - the clean-clone CI run of commit f1b9f33: ``signoff run
        signoff/ldo.toml`` and ``signoff run signoff/ldo_core.toml``
        (extraction), with the loadstep and mission figures that those
        benches print
@@ -150,8 +150,8 @@ the specification's, and a row that misses it is marked.
      - A
    * - output accuracy, 30 mismatch seeds
      -
-     - 1.05
-     - 1.80
+     - 1.02
+     - 1.61
      - %
      - at most 2.5
      - extraction
@@ -198,7 +198,7 @@ the specification's, and a row that misses it is marked.
      - A
    * - phase margin, 0 to 20 mA
      - 48.2
-     - 49.9
+     - 50.0
      -
      - deg
      - at least 45
@@ -495,7 +495,7 @@ side of the input pair, and every input offset reaches VOUT doubled. The
      - 6.8
 
 The linear sum is 45 % of the specification's 30 mV. The 30-seed
-mismatch run of the transistors (run A) stays within 1.80 %, or 22 mV,
+mismatch run of the transistors (run A) stays within 1.61 %, or 19 mV,
 which includes the systematic error of 7 to 12 mV.
 
 5. Typical curves
@@ -645,7 +645,9 @@ three sign-off corners, except the stretch row load_undershoot_stretch
 outside the sign-off corners, load_undershoot is missed at the five
 crossings at 125 C and 2.2 V (267 to 281 mV), because the kick's charge
 follows VIN while the gate swing that the pass device needs grows with
-temperature. The loop bench at sf, 125 C and the startup bench at fs,
--40 C failed to run there. Only ldo_core is drawn; the rest of the macro
+temperature. The loop bench at fs, -40 C failed to run there. The
+planted fault that returns Rf to XA is not caught in the sign-off run:
+the faulty loop finds no regulating operating point at 10 mA at tt, so
+phase_margin gives no value instead of failing. Only ldo_core is drawn; the rest of the macro
 is simulated from its schematics. Every open item is listed in the
 project's pending list, which the sign-off run prints.

@@ -182,7 +182,7 @@ C`` at tt, slow_cold and fast_hot.
        step at seven of the eight crossings (195 to 207 mV under at the
        five at 125 C), listed as pending. With the kick pull-down and
        the pull-up that stops at the no-load gate level (section 4, R21
-       and R22) the CI run of commit 733c5d6 meets both rows at every
+       and R22) the CI run of commit f1b9f33 meets both rows at every
        corner, 134.2 mV under and 131.3 mV over at worst (fast_hot)
    * - R11
      - 50 uA of pull-down reaches 1 mA too late.
@@ -195,7 +195,7 @@ C`` at tt, slow_cold and fast_hot.
      - loadstep bench at slow_cold and fast_hot (rows load_undershoot,
        load_undershoot_stretch, the stretch row missed at 144.9 mV). The
        mirror was since replaced by the kick of R21, which fires 30 to
-       40 ns after the edge; the CI run of commit 733c5d6 gives 105.1,
+       40 ns after the edge; the CI run of commit f1b9f33 gives 105.1,
        101.4 and 134.2 mV under at tt, slow_cold and fast_hot
    * - R12
      - The pull-down and pull-up form a relay loop that rings.
@@ -221,7 +221,7 @@ C`` at tt, slow_cold and fast_hot.
        failure notes, section 20) the pull-down fires 2, 2 and 2 times on
        the rising edge and the pull-up 0 times, and the slew bench gives
        -28.3, -28.5 and -19.3 dB, no crossing. With the kick and the
-       stopped pull-up (R21, R22) the CI run of commit 733c5d6 counts one
+       stopped pull-up (R21, R22) the CI run of commit f1b9f33 counts one
        pull-down firing on the rising edge and one pull-up firing on the
        release at every corner, and none elsewhere; the slew bench was not
        run on these cells

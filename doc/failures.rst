@@ -576,6 +576,25 @@ its coupling capacitor to 8 pF, so that it acts through most of the
 release edge. Runs of ``signoff sim loadstep`` on scratch copies of the
 tree with the pull-down of section 21 (not committed) gave one pull-up
 firing per release at every corner and post-release dips of 4 to 27 mV.
+Scratch runs of the stop with the old pull-down (copies of the tree of
+commit 18963aa, not committed) found the following. A 1/50 replica whose
+enable followed the driver's gate lagged it by about 90 ns, so the
+pull-up was blocked and then jumped to full strength (two to three
+firings, 150 to 181 mV over). A replica kept on behind a cascode stayed in
+triode down to about 1 mA, and its drain charge held the comparison node
+for 20 to 30 ns, so the gate ran past its no-load level (68 to 77 mV dip
+at tt). A replica behind a switch lagged by about 100 ns (four firings at
+fast_hot). The old window of eight half units fired the new pull-up twice
+at tt and four times at fast_hot. A reference at twice the no-load
+density stopped the pull-up too early (116 / 111 / 134 mV over). Reading
+GATE on a transistor gate of a pair, as committed, follows the gate
+within a few ns. Removing the old low-current hold-off XMHL made the
+rising edge ring, so it is kept. In the same runs a comparator balanced at
+rest (G0 at the no-load density) left the dc bench's operating point
+unsolved in 1 of 30 mismatch samples at tt; a reference at half the
+no-load density (96 um), which keeps the comparator decided at rest,
+solved all 90 samples there.
+
 With the pull-up at 40 um, the pull-up and its detector rang near 20 MHz
 while the pull-up conducted late in the release edge (VOUT ripple of 25
 and 49 mV peak to peak at tt and slow_cold, taken as VOUT less its 100 ns
@@ -589,7 +608,7 @@ as committed has the 20 um pull-up. With a window of seven units (about
 rising edge ended at 20 mA (pull-up counted once on the rising edge, in a
 clean-clone CI run of commit 6097dbe); six units (about 12 mA) removed it
 at a cost of 1 to 3 mV on the load-step figures, but the ripple grew again
-to 16 and 32 mV at tt and slow_cold (CI run of commit 733c5d6); why the
+to 16 and 32 mV at tt and slow_cold (CI run of commit f1b9f33); why the
 window moves it was not traced. The ripple stays below the overshoot
 peak and is left as the open weak point of this pull-up: its detector
 loop has too little margin while it conducts.
@@ -625,11 +644,22 @@ disabled level is 0 V.
 transients at slow_cold with the new nodes of ldo_slew and ldo_pass. With
 them, the loop bench's operating point failed at tt and fast_hot in a
 clean-clone CI run of commit 6097dbe (Transient op failed, timestep too
-small), and phase_margin was not measured there. The guesses of commit
-157f1f4, which name none of the new nodes, reach every operating point of
-the loop bench at the three corners without the transient fallback
-(49.9, 48.2 and 50.5 deg, ``signoff sim loop`` on the cells of commit
-733c5d6), so they were restored. The cause in the remade guesses was not
-traced. The mission bench of that CI run also stopped at fast_hot
-(timestep too small at VS1 just after the EN edge); it now has the 1 pF
-supply pad capacitance of the startup bench (section 18).
+small), and phase_margin was not measured there. With the guesses of
+commit 157f1f4, which name none of the new nodes, the loop bench reaches
+every operating point at the three corners without the transient
+fallback (49.9, 48.2 and 50.5 deg, ``signoff sim loop`` on the cells of
+commit 733c5d6), but the dc bench's operating point failed for mismatch
+sample 2 at tt and fast_hot (clean-clone CI run of commit 733c5d6), which
+left output_accuracy_mismatch unmeasured for those samples. More
+iterations for the operating point (itl1 and itl6 of 1000) did not help.
+The committed guesses are therefore of two generations: op_guess_reg.inc
+(loop and core benches) from commit 157f1f4, and op_guess.inc and
+op_guess_top.inc (the other AC and DC benches) remade on the final cells.
+The cause of either failure was not traced, and ``make guess`` alone does
+not give a working set. A likely cause of the dc failure is the pull-up's
+stop, whose comparator is balanced at rest (section 22); the reference at
+half the no-load density that solved every sample in the scratch runs was
+not run with the kick pull-down, and is not in the committed cells. The mission bench of the CI run of commit 6097dbe
+also stopped at fast_hot (timestep too small at VS1 just after the EN
+edge); it now has the 1 pF supply pad capacitance of the startup bench
+(section 18).

@@ -32,13 +32,13 @@ The error amplifier, the compensation and the transient path form `ldo_core`, th
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure comes from the clean-clone CI run of commit 733c5d6 named in section 4, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure comes from the clean-clone CI run of commit f1b9f33 named in section 4, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
 | regulation_typical | at most 30 mV | 7.4 mV | (tt only) | extraction | met |
 | regulation | at most 30 mV | 7.4 mV | 11.1 mV at fast_hot | extraction | met |
-| phase_margin | at least 45 deg | 49.9 deg | 48.2 deg at slow_cold | extraction | met |
+| phase_margin | at least 45 deg | 50.0 deg | 48.2 deg at slow_cold | extraction | met |
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | extraction | met |
 | startup_settle | at most 20 us | 7.8 us | 12.8 us at slow_cold | extraction | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.214 V at fast_hot | extraction | met |
@@ -50,7 +50,7 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 | psrr_1m_stretch | at least 20 dB | 26.2 dB (2.2 V) | 24.3 dB at fast_hot, 2.2 V | extraction | met (stretch) |
 | line_regulation | at most 5 mV/V | 0.035 mV/V | 0.051 mV/V at fast_hot | extraction | met |
 | output_accuracy | at most 2.5 % | 0.61 % | 0.92 % at fast_hot | extraction | met |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.05 % | 1.80 % at fast_hot, sample 20 | extraction | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.02 % | 1.61 % at fast_hot, sample 13 | extraction | met |
 | quiescent_current | at most 120 uA | 102.5 uA | (tt only) | extraction | met |
 | model_psr_agreement | at most 3 dB | 0.20 dB | 0.38 dB at fast_hot | model against extraction | met |
 | booster_stability (ldo_core) | at least 45 deg | 65.3 deg | 65.0 deg at slow_cold | extraction | met |
@@ -77,9 +77,9 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| unity-gain frequency at no load / 20 mA, extraction (5) | 0.82 / 22 MHz | 0.87 / 23 MHz | 0.74 / 19 MHz | loop |
-| phase margin at no load / 20 mA, extraction (5) | 49.8 / 54.9 deg | 55.3 / 48.2 deg | 50.3 / 62.6 deg | loop |
-| VIN - V(GATE), lowest case | 0.50 V | 0.65 V | 0.28 V | dc |
+| unity-gain frequency at no load / 20 mA, extraction (5) | 0.82 / 21.8 MHz | 0.87 / 23.1 MHz | 0.74 / 19.1 MHz | loop |
+| phase margin at no load / 20 mA, extraction (5) | 50.0 / 54.9 deg | 55.0 / 48.2 deg | 50.6 / 62.6 deg | loop |
+| VIN - V(GATE), lowest case, extraction (5) | 0.50 V | 0.65 V | 0.28 V | dc |
 | lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
 | ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
 | output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
@@ -91,19 +91,19 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 (3) `signoff sim signoff/ldo.toml noise` at each corner on commit b54e53a, with the extracted core of that commit, before ldo_slew was rebuilt. The bench checks first that the kit's rppd and rhigh make 4kTR of thermal noise in .noise and that no device contribution is negative or not a number. The noise bench was not run again on the new ldo_slew, whose drivers are off at rest.
 
-(5) The loop bench of the CI run of commit 733c5d6.
+(5) The loop and dc benches of the CI run of commit f1b9f33.
 
 The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
-Plots are in `doc/img/`: VOUT through the load step at the three CI corners with the extracted core (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit 733c5d6, made by `scripts/plot.py loadstep` on the bench's folder); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 733c5d6); from earlier runs, before ldo_slew was rebuilt, VOUT through the mission profile (`mission_vout.png`, schematic, commit 5f7a986) and through the load step (`loadstep_vout.png`, schematic, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
+Plots are in `doc/img/`: VOUT through the load step at the three CI corners with the extracted core (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit f1b9f33, made by `scripts/plot.py loadstep` on the bench's folder); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 733c5d6); from earlier runs, before ldo_slew was rebuilt, VOUT through the mission profile (`mission_vout.png`, schematic, commit 5f7a986) and through the load step (`loadstep_vout.png`, schematic, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
 
-The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. CROSSINGS_SUMMARY Every miss is listed in `signoff/pending`.
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On the final cells (commit e1cd7cd), with the extracted core, every built bench was run at every crossing. load_undershoot is missed at the five crossings at 125 C and 2.2 V (268 to 282 mV): the pull-down fires once there, but its kick draws 0.25 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing. The loop bench failed to run at fs, -40 C (its operating point did not converge for some loads). Every other row was met. Every miss is listed in `signoff/pending`.
 
 ### Layout of the core
 
-`scripts/layout_core.py` draws `ldo_core` from the kit's PCells and writes it with gdstk: devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, and the MIM capacitors in a column beside them. The input pair is a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 are split in two and interdigitated. The drawn area is 119,500 um2 (`ldo_core.area_um2`, 349 x 342 um, CI run of commit 733c5d6). The MIM column, which now holds the 8 pF and 3 pF coupling capacitors of ldo_slew, sets the height of the block, and the rows beside it are not packed.
+`scripts/layout_core.py` draws `ldo_core` from the kit's PCells and writes it with gdstk: devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, and the MIM capacitors in a column beside them. The input pair is a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 are split in two and interdigitated. The drawn area is 119,500 um2 (`ldo_core.area_um2`, 349 x 342 um, CI run of commit f1b9f33). The MIM column, which now holds the 8 pF and 3 pF coupling capacitors of ldo_slew, sets the height of the block, and the rows beside it are not packed.
 
-| View | Status (CI run of commit 733c5d6) |
+| View | Status (CI run of commit f1b9f33) |
 |---|---|
 | schematic | every block, hand-written SPICE |
 | layout | ldo_core drawn; the other blocks are not drawn |
@@ -128,9 +128,9 @@ make test
 
 Both build what they need from a fresh clone: `make setup`, a prerequisite of both, installs the Python packages of `requirements.txt` (numpy, matplotlib, pytest, spicelib 1.6.4 and gdstk) into `python3` and gdstk into the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module, and `make mission` draws the core that it simulates.
 
-`make signoff` draws the core and runs both sign-off configurations, `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and the planted layout fault) and `signoff/ldo.toml` (the regulator around the extracted core, the model bench and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch), and `make tables` writes the gm/ID tables that the device sizes cite. `make layout` writes `build/gds/ldo_core.gds`; the GDS is never committed. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold, with the core's inner nodes named as in its flat extraction); they are committed. The guesses in use are those of commit 157f1f4, made before the last changes of ldo_slew and ldo_pass: guesses remade on the final cells stopped the loop bench's operating point at tt and fast_hot, while those of 157f1f4 reach every operating point without the transient fallback (failure notes, section 24). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run on the schematic. `make crossings` runs the crossing corners.
+`make signoff` draws the core and runs both sign-off configurations, `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and the planted layout fault) and `signoff/ldo.toml` (the regulator around the extracted core, the model bench and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch), and `make tables` writes the gm/ID tables that the device sizes cite. `make layout` writes `build/gds/ldo_core.gds`; the GDS is never committed. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold, with the core's inner nodes named as in its flat extraction); they are committed. The committed guesses are of two generations: `op_guess_reg.inc`, which the loop and core benches include, is that of commit 157f1f4, because guesses remade on the final cells stopped the loop bench's operating point at tt and fast_hot, and the other two files are remade on the final cells, because the old ones stopped the dc bench for one mismatch sample (failure notes, section 24). `make guess` therefore does not by itself give the committed set. Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run on the schematic. `make crossings` runs the crossing corners.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layout, runs the README's two commands (`make mission` and `make test`), runs both sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 733c5d6, with an empty HOME, the whole of CI took CITIME s on this machine (8 cores, shared with crossing runs) and ended with `SIGNOFF PASS` for the core and CIVERDICT for the regulator.
+CI (`.ci/run`) installs what it uses, builds the tables and the layout, runs the README's two commands (`make mission` and `make test`), runs both sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit f1b9f33, with an empty HOME, the whole of CI took 1,084 s on this machine (8 cores, shared with a crossing run) and ended with `SIGNOFF PASS` for the core. For the regulator every locked row was met (spec passed), and the planted fault rf_on_xa was not caught: with Rf on XA the loop bench finds no regulating operating point at 10 mA at tt, so phase_margin gives no value instead of failing. That fault is listed in `signoff/pending`, so the regulator's configuration ends `SIGNOFF OPEN`; the divider fault and the layout fault are caught.
 
 ## 5. Contents
 
