@@ -83,6 +83,7 @@ if mid_level > 0 & mid_low > 0 & mid_high > 0
   print mid_undershoot_mv mid_overshoot_mv
 else
   echo "loadstep: 10 to 20 mA step not measured"
+  quit 1
 end
 
 write loadstep.raw v(vout) v(xdut.xreg.xcore.xslew_xdrv_b) v(xdut.xreg.xcore.xslew_xdrv_d) v(xdut.xreg.gate) v(xdut.xreg.xcore.xslew_xdrv_k)

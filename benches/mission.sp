@@ -70,6 +70,7 @@ if vout_disabled_peak_v >= 0
   print vout_disabled_peak_v
 else
   echo "mission: VOUT while disabled not measured"
+  quit 1
 end
 
 write mission.raw v(vout)
