@@ -19,11 +19,11 @@ XMPU  GATE ENA VIN VIN  sg13_hv_pmos w=4u l=0.5u
 * Ramp clamp
 * ---------------------------------------------------------------------------
 
-* During a fast supply ramp with EN low, the gate of the ldo_slew pull-down
-* drifts up before the bias runs, and the pull-down sinks up to 0.2 mA from
-* GATE near VIN = 1.2 V, which XMPU cannot match. The clamp holds GATE at
-* VIN while HOLD lags the ramp, and XMCE opens it once ENA rises, so a supply
-* step in regulation never reaches the gate through it.
+* During a fast supply ramp with EN low, ENA is not defined until the bias
+* runs, so XMPU alone lets the 12 pF gate lag VIN and the pass device
+* conducts. The clamp holds GATE at VIN while HOLD lags the ramp, and XMCE
+* opens it once ENA rises, so a supply step in regulation never reaches the
+* gate through it.
 
 * hold, 1.0 MOhm and 1 pF for about 1 us, so HOLD is still 1.7 V or more
 * below VIN at the end of a 0.5 us ramp; it settles to VIN with no current

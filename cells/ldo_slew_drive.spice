@@ -44,6 +44,8 @@ XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 * or however much wiring B carries. The gate needs about 0.2 V, some 1 pC,
 * within 30 ns of the edge. At 0.6 pF the kick overdrove the gate and VOUT
 * rose to 2 V.
+* 8u/0.5u empties the 0.25 pF of K from VIN in a few ns once B passes
+* its threshold
 XMK   K    B    VSS VSS sg13_hv_nmos w=8u l=0.5u
 * bottom plate on K, so that the plate's capacitance to the substrate does
 * not load the gate
@@ -60,6 +62,8 @@ XMKR2 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 * weak long PMOS against a wide NMOS puts the threshold low
 XKLP  KL   K    VIN VIN sg13_hv_pmos w=0.5u l=4u
 XKLN  KL   K    VSS VSS sg13_hv_nmos w=4u l=0.5u
+* 2u/0.5u sinks far more than the mirror's 6 uA into B at rest, so B
+* falls within a few ns of KL
 XKB   B    KL   VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * follow-on sink, 3 uA on the gate while KL is high, for the part of the
@@ -127,8 +131,8 @@ XMCT3 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMCT4 CS   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 
 * G0, the no-load gate level: a 48 um replica of the pass device at the
-* same L and current density (0.5 uA against 40 uA in 4 mm); 1 pF to VIN
-* makes it follow supply ripple as the gate does
+* same L and current density (0.5 uA against 40 uA in 4 mm); 0.6 pF to
+* VIN makes it follow supply ripple as the gate does
 XMGD  G0   G0   VIN VIN sg13_hv_pmos w=48u l=0.5u
 XMGS  G0   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XCG0  VIN  G0           cap_cmim w=20u l=20u
