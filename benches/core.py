@@ -40,6 +40,7 @@ BLOCKS = ("ldo_bias", "ldo_softstart", "ldo_pass", "ldo_divider", "ldo_cout")
 # nets of the deck's top level, as ldo_reg names them
 TOP_NETS = {"vin", "en", "vbp", "vbn", "ena", "enb", "reff", "vfb", "gate", "vout"}
 GUESSES = ROOT / "benches" / "op_guess_reg.inc"
+WIRED = ROOT / "benches" / "ldo_reg.inc"
 
 
 def guesses(netlist):
@@ -68,6 +69,22 @@ def guesses(netlist):
         elif "." not in path and path not in TOP_NETS:
             continue
         lines.append(f".nodeset v({path})={value}")
+    return "\n".join(lines)
+
+
+def wires():
+    """The estimated wire loads of ldo_reg, on this deck's top-level nets."""
+    inside, lines = False, []
+    for line in WIRED.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ldo_reg"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0].lower() == "c":
+            lines.append(" ".join("0" if word == "VSS" else word for word in words))
+    if not lines:
+        raise MeasurementError(f"no wire loads found in {WIRED}")
     return "\n".join(lines)
 
 
@@ -129,10 +146,7 @@ Xcore VIN REFF VFB GATE VOUT VBP VBN ENA 0     ldo_core
 Xpass VIN GATE VOUT ENA 0                      ldo_pass
 Xdiv  VOUT VFB 0                               ldo_divider
 Xcout VOUT 0                                   ldo_cout
-Cw_gate GATE 0 150f
-Cw_vout VOUT 0 200f
-Cw_vfb  VFB  0 20f
-Cw_reff REFF 0 20f
+{wires}
 
 * load sink: exact at the regulated output, collapsing below 0.3 V
 .param iload = 0
@@ -183,7 +197,7 @@ def main():
                      for label, (path, net) in paths.items())
     (folder / "core.sp").write_text(DECK.format(header=header, netlist=folder / "core_netlist.spice",
                                                 blocks=blocks, runs=runs,
-                                                guesses=guesses(broken), saves=saves))
+                                                guesses=guesses(broken), saves=saves, wires=wires()))
 
     done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

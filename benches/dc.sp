@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 .param iload = 0
 
@@ -14,7 +14,7 @@ Ren   VIN EN 1k
 Vref  VREFS 0 0.6
 Rref  VREFS VREF 1k
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 * load sink: exact at the regulated output, collapsing below 0.3 V so that a
 * disabled output cannot run away while the operating point is searched
 Iset  0 NSET {iload}

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 * the run starts from every node at zero (uic) with the supply ramping in,
 * because the operating point with the bias disabled does not converge at
@@ -17,7 +17,7 @@ Rref  VREFS VREF 1k
 Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren   ENS EN 1k
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 
 .control
 set num_threads=1

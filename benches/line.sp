@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 Vsup  VSUP 0 {vdd}
 Rsup  VSUP VIN 0.5
@@ -14,7 +14,7 @@ Rref  VREFS VREF 1k
 
 .param iload = 20m
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 * load sink: exact at the regulated output, collapsing below 0.3 V so that a
 * disabled output cannot run away while the operating point is searched
 Iset  0 NSET {iload}

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 * The run starts from every node at zero (uic) with the supply ramping in,
 * because the operating point with the bias disabled does not converge at
@@ -17,7 +17,7 @@ Rref  VREFS VREF 1k
 Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren   ENS EN 1k
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 
 * edges at 40 us and 80 us; meas.step is called with the same times
 * From 100 us the load goes to 10 mA, then steps 10 to 20 to 10 mA at 115 us

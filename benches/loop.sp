@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 Vsup  VSUP 0 {vdd}
 Rsup  VSUP VS1 0.5

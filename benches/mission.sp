@@ -1,78 +1,13 @@
 * mission: enable, load steps and a supply step at one corner
 * ---------------------------------------------------------------------------
-* mission.sp   whole-regulator mission profile
+* mission.sp   whole-regulator mission profile, block by block
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
-* supply step goes to the other end of the 2.2 to 3.6 V range
-.param vother = {vdd > 2.9 ? 2.2 : 3.6}
+* every block as its own extraction, the wiring between them estimated
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 
-* sources with their impedances; the run starts from every node at zero
-* (uic) with the supply ramping in, because the operating point with the
-* bias disabled does not converge at slow_cold
-Vsup  VSUP 0 pwl(0 0 0.5u {vdd} 70u {vdd} 71u {vother})
-Rsup  VSUP VS1 0.5
-Lsup  VS1  VIN 1n
-* pad capacitance of the supply feed, as in the startup bench; without it
-* the gear integration of Lsup stopped at VS1 just after the EN edge at
-* fast_hot (timestep too small, failure notes, section 18)
-Cpad  VS1  0   1p
-Vref  VREFS 0 0.6
-Rref  VREFS VREF 1k
-Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd} 70u {vdd} 71u {vother})
-Ren   ENS EN 1k
-
-Xdut  VIN VOUT VREF EN 0 ldo
-
-* load 0 / 10 / 20 / 0 mA with 1 us edges
-Iload VOUT 0 pwl(0 0 30u 0 31u 10m 50u 10m 51u 20m 90u 20m 91u 0)
-
-.control
-set num_threads=1
-save v(vout)
-tran 20n 110u 0 50n uic
-
-* settled level at the end of each phase
-meas tran v_noload  avg v(vout) from=28u  to=30u
-meas tran v_10m     avg v(vout) from=48u  to=50u
-meas tran v_20m     avg v(vout) from=68u  to=70u
-meas tran v_supply  avg v(vout) from=88u  to=90u
-meas tran v_release avg v(vout) from=108u to=110u
-
-let errors = abs(vector(5))
-let errors[0] = abs(v_noload - 1.2)
-let errors[1] = abs(v_10m - 1.2)
-let errors[2] = abs(v_20m - 1.2)
-let errors[3] = abs(v_supply - 1.2)
-let errors[4] = abs(v_release - 1.2)
-let vout_error_mv = 1000 * vecmax(errors)
-print v_noload v_10m v_20m v_supply v_release
-print vout_error_mv
-
-* range after start-up, from EN at 1 us plus the 20 us settling limit; each
-* measure starts from -1, because a failed meas keeps its old value
-let vout_low_v = -1
-let vout_high_v = -1
-meas tran vout_low_v  min v(vout) from=21u to=110u
-meas tran vout_high_v max v(vout) from=21u to=110u
-if vout_low_v > 0 & vout_high_v > 0
-  print vout_low_v vout_high_v
-else
-  echo "mission: VOUT range after start-up not measured"
-end
-
-* highest VOUT through the supply ramp, while EN is still low
-let vout_disabled_peak_v = -1
-meas tran vout_disabled_peak_v max v(vout) from=0 to=1u
-if vout_disabled_peak_v >= 0
-  print vout_disabled_peak_v
-else
-  echo "mission: VOUT while disabled not measured"
-  quit 1
-end
-
-write mission.raw v(vout)
-.endc
+.include benches/mission_profile.inc
 .end

@@ -9,8 +9,8 @@
 At 20 mA and a 2.2 V supply, the regulator is simulated whole for its
 operating point, its supply rejection, output impedance and output noise.
 The blocks are then simulated alone with their ports held at that
-operating point: the drawn core (netlist from $SIGNOFF_NETLIST) and the
-pass device for the parameters of every device, the divider and the MIM
+operating point, each as $SIGNOFF_NETLIST gives it (its extraction once it
+is drawn): the core and the pass device for the parameters of every device, the divider and the MIM
 array for their values, the bias block for the supply transfer and noise
 of VBP, VBN and ENA, and the soft-start for the noise of REFF. The model
 (package model) is built from those parameters alone and compared with
@@ -42,8 +42,7 @@ from model.regulator import Finger, Parameters  # noqa: E402
 
 VDD = 2.2
 ILOAD = "20m"
-CELLS = ROOT / "cells"
-BLOCKS = ("ldo_bias", "ldo_softstart", "ldo_pass", "ldo_divider", "ldo_cout", "ldo")
+WIRED = ROOT / "benches" / "ldo_reg.inc"
 MOS_PARAMS = ("gm", "gds", "gmb", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd", "cjs",
               "gjd", "gjs",
               "sid", "sfl", "lp_ef", "ids")
@@ -171,7 +170,7 @@ Lsup  VS1  VIN 1n
 Vref  VREFS 0 dc 0.6 ac 0
 Rref  VREFS VREF 1k
 Ren   VIN EN 1k
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 Iset  0 NSET {{iload}}
 Rset  NSET 0 1
 Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
@@ -251,8 +250,8 @@ def ac_vector(plot, name):
 def main():
     folder, header, netlist = figures.command_inputs()
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    includes = "\n".join([f".include {netlist}"] +
-                         [f".include {CELLS / (name + '.spice')}" for name in BLOCKS])
+    includes = f".include {netlist}\n.include {WIRED}"
+    blocks = Path(netlist).read_text()
 
     def deck(title, circuit, body):
         return (HEADER.format(title=title, header=header, includes=includes, iload=ILOAD)
@@ -276,15 +275,15 @@ def main():
         "op\n" + print_lines(saves(core_mos, core_res, core_mims))))
 
     # pass device alone
-    pass_mos, *_ = devices(subckt((CELLS / "ldo_pass.spice").read_text(), "ldo_pass"), "xp")
+    pass_mos, *_ = devices(subckt(blocks, "ldo_pass"), "xp")
     circuit = held(("vin", "gate", "vout", "ena"), op) + "\nXp VIN GATE VOUT ENA 0 ldo_pass\n"
     pass_values = run_deck(folder, "model_pass", deck(
         "pass device at the operating point", circuit,
         "op\n" + print_lines(saves(pass_mos, [], []))))
 
     # divider and MIM array
-    _, div_res, _, _ = devices(subckt((CELLS / "ldo_divider.spice").read_text(), "ldo_divider"), "xd")
-    _, _, cout_mims, _ = devices(subckt((CELLS / "ldo_cout.spice").read_text(), "ldo_cout"), "xo")
+    _, div_res, _, _ = devices(subckt(blocks, "ldo_divider"), "xd")
+    _, _, cout_mims, _ = devices(subckt(blocks, "ldo_cout"), "xo")
     circuit = held(("vout",), op) + "\nXd VOUT VFB 0 ldo_divider\nXo VOUT 0 ldo_cout\n"
     div_values = run_deck(folder, "model_passive", deck(
         "divider and output capacitor", circuit,
@@ -412,7 +411,7 @@ def resistor_labels(resistors):
 def top_wires():
     """Estimated wire loads of ldo_reg, between the blocks."""
     caps = []
-    for line in subckt((CELLS / "ldo.spice").read_text(), "ldo_reg"):
+    for line in subckt(WIRED.read_text(), "ldo_reg"):
         words = line.split()
         if words[0].lower().startswith("c"):
             value = words[3].lower()

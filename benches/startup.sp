@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 .param iload = 0
 .param ramp_us = 0
@@ -39,7 +39,7 @@ Ren   ENS EN 1k
 Vref  VREFS 0 0.6
 Rref  VREFS VREF 1k
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 
 * resistive load, present from the start
 .param r_load = {iload > 0 ? 1.2 / iload : 1e12}

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include cells/ldo_core.spice
 .include cells/ldo_slew.spice
-.include cells/ldo.spice
+.include benches/ldo_reg.inc
 
 * The run starts from every node at zero (uic) with the supply ramping in.
 * EN rises at 1 us, ldo_slew is armed by 30 us at every corner, and EN is
@@ -18,7 +18,7 @@ Rref  VREFS VREF 1k
 Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd} 40u {vdd} 40.01u 0 41u 0 41.01u {vdd})
 Ren   ENS EN 1k
 
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 
 .control
 set num_threads=1

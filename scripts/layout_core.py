@@ -23,7 +23,8 @@ block:
   dummies, in its own NWell (the TAIL well) inside an ntap guard ring; MF and
   its twin, M3/M4 and M7/M8 are split in two and interdigitated (ABBA).
 
-Every port is labelled on its Metal4 line in the top cell.
+Every port rises from its Metal4 line to a TopMetal1 pad above the rows,
+labelled in the top cell.
 """
 
 import argparse
@@ -33,7 +34,7 @@ from pathlib import Path
 import gdstk
 
 from layout_lib import (ROOT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, VIA2, VIA3, VIA4,
-                        TOPVIA1, TOPMETAL1, NWELL, TGO, PIN4, TEXT4, VIA_W, TV1_W, WIRE, PITCH,
+                        TOPVIA1, TOPMETAL1, NWELL, TGO, VIA_W, TV1_W, WIRE, PITCH,
                         SD_PITCH, ROW_GAP, TAP_W, Kit, Drawing, fingers, draw_mos, draw_res,
                         tap_strip, read_subckts, flatten, um, picture)
 
@@ -266,10 +267,54 @@ def build():
         y0, y1 = min(ys), max(ys)
         y1 = max(y1, y0 + 1.0)
         draw.rect(METAL4, lx - WIRE / 2, y0 - 0.145, lx + WIRE / 2, y1 + 0.145)
-        if net in PORTS:
-            draw.rect(PIN4, lx - WIRE / 2, y1 - 0.6, lx + WIRE / 2, y1 + 0.145)
-            top.add(gdstk.Label(net, (lx, y1 - 0.2), layer=TEXT4[0], texttype=TEXT4[1]))
+    port_pads(draw, [(net, lx, max(ys)) for net, lx, ys in lines if net in PORTS])
     return lib
+
+
+# ---------------------------------------------------------------------------
+# Port pads
+# ---------------------------------------------------------------------------
+
+PAD = 8.0
+PAD_PITCH = 16.0
+PAD_Y = 336.0       # pad centres, in the empty band above the rows
+LANE_Y = 344.0      # lowest Metal5 lane, above the MIM column
+LANE_PITCH = 2.3    # 2 um of space: 0.6 um lanes side by side put 32 fF from GATE on REFF
+# Pads from left to right. Adjacent pads have adjacent lanes: the filtered
+# reference and the feedback lie at one end, apart from the bias lines and
+# GATE by the VSS lane, and GATE, which carries the supply ripple, lies
+# next to VOUT only.
+PAD_ORDER = ("VFB", "REFF", "VSS", "VBP", "VBN", "ENA", "VIN", "VOUT", "GATE")
+
+
+def port_pads(draw, ports):
+    """Each port's spine line rises to a Metal5 lane that runs left to its
+    TopMetal1 pad above the rows. The leftmost pad takes the highest lane,
+    so that no pad's drop crosses another lane."""
+    ports = sorted(ports, key=lambda port: PAD_ORDER.index(port[0]))
+    lanes = {}
+    for k, (net, lx, y_end) in enumerate(ports):
+        px = 10.0 + k * PAD_PITCH
+        lane = LANE_Y + (len(ports) - 1 - k) * LANE_PITCH
+        draw.rect(METAL4, lx - WIRE / 2, y_end, lx + WIRE / 2, lane + 0.15)
+        draw.square(VIA4, lx, lane, VIA_W)
+        draw.rect(METAL5, px - 0.15, lane - 0.15, lx + 0.15, lane + 0.15)
+        draw.rect(METAL5, px - 0.15, PAD_Y, px + 0.15, lane + 0.15)
+        draw.port_pad(net, px, PAD_Y, PAD)
+        lanes[net] = (lx, y_end, lane)
+
+    # VSS shields on both sides of REFF's riser and between VBP and VFB,
+    # where the risers run side by side for 100 um or more, each on an empty
+    # place of the spine and fed from the VSS lane carried right. Unshielded,
+    # GATE, VBN and VBP, which all follow the supply, put 1.7 to 6 fF each on
+    # REFF and VFB and cost 1.4 dB of rejection at 100 kHz.
+    vss_x, _, vss_lane = lanes["VSS"]
+    pairs = [("GATE", "REFF"), ("REFF", "VBN"), ("VBP", "VFB")]
+    shields = [((lanes[a][0] + lanes[b][0]) / 2, min(lanes[a][1], lanes[b][1])) for a, b in pairs]
+    draw.rect(METAL5, vss_x - 0.15, vss_lane - 0.15, max(x for x, _ in shields) + 0.15, vss_lane + 0.15)
+    for x, bottom in shields:
+        draw.square(VIA4, x, vss_lane, VIA_W)
+        draw.rect(METAL4, x - WIRE / 2, bottom, x + WIRE / 2, vss_lane + 0.15)
 
 
 def main(argv):

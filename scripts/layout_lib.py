@@ -23,6 +23,7 @@ ACTIV, GATPOLY, CONT, NSD, METAL1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0),
 METAL2, VIA1, METAL3, VIA2, NWELL, TGO = (10, 0), (19, 0), (30, 0), (29, 0), (31, 0), (44, 0)
 METAL4, VIA3, METAL5, VIA4, TOPVIA1, TOPMETAL1 = (50, 0), (49, 0), (67, 0), (66, 0), (125, 0), (126, 0)
 PIN4, TEXT4 = (50, 2), (50, 25)
+PIN_TM1, TEXT_TM1 = (126, 2), (126, 25)
 
 # Rules that the drawing leans on (kit DRC deck, um)
 CONT_W = 0.16        # Cnt.a
@@ -128,6 +129,20 @@ class Drawing:
         self.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         self.rect(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
+
+    def port_pad(self, net, x, y, size):
+        """A square TopMetal1 port pad centred at (x, y) on a Metal5 pad of
+        the same size, joined by TopVia1 at the densest pitch (TV1.a, TV1.b,
+        TV1.d), with the port's pin and label in this cell."""
+        self.rect(METAL5, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.rect(TOPMETAL1, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.rect(PIN_TM1, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        count = int((size - 2 * 0.42 + 0.42) // 0.84)
+        start = -(count - 1) * 0.84 / 2
+        for i in range(count):
+            for j in range(count):
+                self.square(TOPVIA1, x + start + i * 0.84, y + start + j * 0.84, TV1_W)
+        self.top.add(gdstk.Label(net, (x, y), layer=TEXT_TM1[0], texttype=TEXT_TM1[1]))
 
 # ---------------------------------------------------------------------------
 # Devices

@@ -12,7 +12,7 @@ point is solved. The node voltages at the end of each run are fitted per
 node as bilinear in vdd and sqrt(iload / 20 mA), and written as .nodeset
 lines with those two parameters. Nodes that swing from rail to rail between
 the two loads get no guess. One file is written per hierarchy: the loop bench
-instantiates ldo_reg, most benches ldo, and the ota and slew benches build
+instantiates ldo_reg, most benches ldo_wired, and the ota and slew benches build
 the regulator from its blocks at the top level. In the first two, ldo_core
 is the drawn core, which signoff simulates flat as Magic extracts it, so its
 inner nodes take the flat names (xcore.xota_tail for xcore.xota.tail) of
@@ -57,7 +57,7 @@ HEADER = """\
 
 
 def deck(vdd, iload):
-    cells = sorted((ROOT / "cells").glob("*.spice"))
+    cells = sorted((ROOT / "cells").glob("*.spice")) + [ROOT / "benches" / "ldo_reg.inc"]
     includes = "\n".join(f".include {path}" for path in cells)
     load = f"{1.2 / iload:.6g}" if iload > 0 else "1e12"
     return f"""* power-up at slow_cold, {vdd} V, {iload * 1e3:g} mA
@@ -72,7 +72,7 @@ Rsup  VSUP VIN 0.5
 Ren   VIN EN 1k
 Vref  VREFS 0 0.6
 Rref  VREFS VREF 1k
-Xdut  VIN VOUT VREF EN 0 ldo
+Xdut  VIN VOUT VREF EN 0 ldo_wired
 Rload VOUT 0 {load}
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ import pytest
 
 from meas import loop, rawfile
 from meas.figures import MeasurementError
+import rawwrite
 from meas_cli import parse_figures, run_case_deck, run_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,7 +71,7 @@ def probe_runs(freq, y11, y12, y21, y22):
             drive.append(solution[0])
             vout.append(solution[1])
             probe.append(solution[2])
-        plots.append(rawfile.make_plot("AC Analysis", {
+        plots.append(rawwrite.make_plot("AC Analysis", {
             "frequency": freq + 0j, "v(drive)": np.array(drive),
             "v(vout)": np.array(vout), "i(vprobe)": np.array(probe)}))
     return plots
@@ -87,7 +88,7 @@ def delay_loop(freq, a0, f1, pm):
 
 def write_loop_file(path, freq, gain):
     ones = np.ones_like(freq, dtype=complex)
-    rawfile.write(path, probe_runs(freq, ones, 2 * gain, 0 * ones, ones))
+    rawwrite.write(path, probe_runs(freq, ones, 2 * gain, 0 * ones, ones))
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import pytest
 
 from meas import noise, rawfile
 from meas.figures import MeasurementError
+import rawwrite
 from meas_cli import parse_figures, run_case_deck, run_module
 
 SQUARED = "Noise Spectral Density Curves - (V^2 or A^2)/Hz"
@@ -33,7 +34,7 @@ def summary(folder, contributions, plotname=SQUARED):
     plot = rawfile.Plot(title="generated", plotname=plotname, flags=("real",),
                         names=names, types=types, arrays=arrays, points=5)
     path = folder / "noise_sources.raw"
-    rawfile.write(path, [plot])
+    rawwrite.write(path, [plot])
     return path
 
 

@@ -12,6 +12,8 @@ from spicelib import SpiceReadException
 from meas import rawfile
 from meas.rawfile import RawFileError
 
+import rawwrite
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -84,15 +86,15 @@ def test_padded_and_unpadded_agree(run):
 
 def test_writer_round_trip(tmp_path):
     time = np.linspace(0.0, 1e-6, 7)
-    real = rawfile.make_plot("Transient Analysis",
+    real = rawwrite.make_plot("Transient Analysis",
                              {"time": time, "v(vout)": 1.2 - time * 1e4})
     freq = np.logspace(0, 3, 4)
-    cplx = rawfile.make_plot("AC Analysis",
+    cplx = rawwrite.make_plot("AC Analysis",
                              {"frequency": freq + 0j,
                               "v(out)": 1.0 / (1.0 + 1j * freq / 10.0)})
     for ascii in (False, True):
         path = tmp_path / f"round_{ascii}.raw"
-        rawfile.write(path, [real, cplx], ascii=ascii)
+        rawwrite.write(path, [real, cplx], ascii=ascii)
         back = rawfile.read(path)
         assert [plot.plotname for plot in back] == ["Transient Analysis",
                                                     "AC Analysis"]
@@ -111,12 +113,12 @@ def test_repeated_names_keep_their_columns(tmp_path):
                          flags=("real",), names=names,
                          types=["frequency"] + ["notype"] * 3,
                          arrays=arrays, points=5)
-    tran = rawfile.make_plot("Transient Analysis",
+    tran = rawwrite.make_plot("Transient Analysis",
                              {"time": np.linspace(0.0, 1e-6, 3),
                               "v(vout)": np.full(3, 1.2)})
     for ascii in (False, True):
         path = tmp_path / f"repeated_{ascii}.raw"
-        rawfile.write(path, [tran, noise, tran], ascii=ascii)
+        rawwrite.write(path, [tran, noise, tran], ascii=ascii)
         with pytest.raises(RawFileError, match="listed twice"):
             rawfile.read(path)
         plots = rawfile.read(path, unique_names=False)
@@ -186,11 +188,11 @@ def test_not_a_number_fails(tmp_path):
     time = np.linspace(0.0, 1.0, 5)
     vout = np.ones(5)
     vout[3] = np.nan
-    plot = rawfile.make_plot("Transient Analysis",
+    plot = rawwrite.make_plot("Transient Analysis",
                              {"time": time, "v(vout)": vout})
     for ascii in (False, True):
         path = tmp_path / "nan.raw"
-        rawfile.write(path, [plot], ascii=ascii)
+        rawwrite.write(path, [plot], ascii=ascii)
         with pytest.raises(RawFileError, match="not a finite number"):
             rawfile.read(path)
 

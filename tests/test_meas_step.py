@@ -9,6 +9,7 @@ import pytest
 
 from meas import rawfile, step
 from meas.figures import MeasurementError
+import rawwrite
 from meas_cli import parse_figures, run_case_deck, run_module
 
 
@@ -251,9 +252,9 @@ def test_cli_missing_file_fails(tmp_path):
 
 def test_cli_truncated_file_fails(tmp_path):
     time, vout = waveform(STEP_KNOTS, 100e-6)
-    plot = rawfile.make_plot("Transient Analysis",
+    plot = rawwrite.make_plot("Transient Analysis",
                              {"time": time, "v(vout)": vout})
-    rawfile.write(tmp_path / "loadstep.raw", [plot])
+    rawwrite.write(tmp_path / "loadstep.raw", [plot])
     result = run_cli(tmp_path, *LOADSTEP_ARGS)
     assert result.returncode == 0, result.stderr
 
