@@ -284,6 +284,7 @@ def main():
 
     # divider and MIM array
     _, div_res, _, _ = devices(subckt((CELLS / "ldo_divider.spice").read_text(), "ldo_divider"), "xd")
+    div_res = [resistor for resistor in div_res if resistor[1] != resistor[2]]   # shorted dummies
     _, _, cout_mims, _ = devices(subckt((CELLS / "ldo_cout.spice").read_text(), "ldo_cout"), "xo")
     circuit = held(("vout",), op) + "\nXd VOUT VFB 0 ldo_divider\nXo VOUT 0 ldo_cout\n"
     div_values = run_deck(folder, "model_passive", deck(

@@ -4,6 +4,11 @@
 
 .subckt ldo_divider VOUT VFB VSS
 
+* Dummies at the ends of the drawn row. Both ends are on VSS, so they carry
+* no current, and LVS drops them.
+XRD1  VSS  VSS VSS      rppd w=2u l=28.6u
+XRD2  VSS  VSS VSS      rppd w=2u l=28.6u
+
 * eight 3.75 kOhm units at 260 Ohm/sq, 2 um wide; 40 uA at 1.2 V is the minimum load
 XRU1  VOUT N1 VSS       rppd w=2u l=28.6u
 XRU2  N1   N2 VSS       rppd w=2u l=28.6u
