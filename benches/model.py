@@ -115,6 +115,19 @@ def devices(lines, path):
     return mos, resistors, mims, caps
 
 
+def chain(resistors, start, end):
+    """The resistors in series from net start to net end, in a flat
+    subcircuit whose units may be listed in any order (an extraction)."""
+    found, net = [], start
+    while net != end:
+        step = [r for r in resistors if r not in found and net in (r[1].lower(), r[2].lower())]
+        if len(step) != 1:
+            raise MeasurementError(f"divider: no single resistor on from net {net}")
+        found.append(step[0])
+        net = step[0][2].lower() if step[0][1].lower() == net else step[0][1].lower()
+    return found
+
+
 def saves(mos, resistors, mims):
     items = [f"@{name}[{p}]" for name, *_ in mos for p in MOS_PARAMS]
     items += [f"@{name}[r_dc]" for name, *_ in resistors]
@@ -283,6 +296,7 @@ def main():
 
     # divider and MIM array
     _, div_res, _, _ = devices(subckt(blocks, "ldo_divider"), "xd")
+    div_res = [resistor for resistor in div_res if resistor[1] != resistor[2]]   # shorted dummies
     _, _, cout_mims, _ = devices(subckt(blocks, "ldo_cout"), "xo")
     circuit = held(("vout",), op) + "\nXd VOUT VFB 0 ldo_divider\nXo VOUT 0 ldo_cout\n"
     div_values = run_deck(folder, "model_passive", deck(
@@ -484,8 +498,8 @@ def compare(folder, params, values, op, div_res, div_values):
         lines.append((f"error_{name}_3sigma_mv", value))
     lines.append(("error_3sigma_linear_mv", linear))
     lines.append(("error_3sigma_rss_mv", rss))
-    upper = sum(div_values[f"@{name}[r_dc]"] for name, a, b, _ in div_res[:4])
-    lower = sum(div_values[f"@{name}[r_dc]"] for name, a, b, _ in div_res[4:])
+    upper, lower = (sum(div_values[f"@{name}[r_dc]"] for name, *_ in string)
+                    for string in (chain(div_res, "vout", "vfb"), chain(div_res, "vfb", "vss")))
     lines.append(("vout_nominal_model_v", 0.6 * (upper + lower) / lower))
     lines.append(("vout_transistor_v", op["vout"]))
     for name, value in regulator.key_figures(params).items():
