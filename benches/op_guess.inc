@@ -100,9 +100,3 @@
 .nodeset v(xdut.xreg.xpass.hold)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xpass.clamp)={2.3007+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xpass.enan)={0.0000}
-.nodeset v(xdut.xreg.xdiv.n1)={1.0505+sqrt(iload/20m)*(-0.0062-0.0001*(vdd-2.2))}
-.nodeset v(xdut.xreg.xdiv.n2)={0.9004+sqrt(iload/20m)*(-0.0053-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xdiv.n3)={0.7504+sqrt(iload/20m)*(-0.0044-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xdiv.n4)={0.4502+sqrt(iload/20m)*(-0.0027-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xdiv.n5)={0.3001+sqrt(iload/20m)*(-0.0018-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xdiv.n6)={0.1501+sqrt(iload/20m)*(-0.0009-0.0000*(vdd-2.2))}

@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 """Write the .nodeset files that the AC and DC benches include.
 
-    python3 scripts/opguess.py
+    python3 scripts/opguess.py            power-up runs, then every file anew
+    python3 scripts/opguess.py --prune    rename the committed guesses for
+                                          the drawn blocks, and drop the rest
 
 The regulator is powered up four times in ngspice at slow_cold (VIN 2.2 V
 and 3.6 V, 0 and 20 mA) from all nodes at zero with `uic`, so no operating
@@ -13,11 +15,11 @@ node as bilinear in vdd and sqrt(iload / 20 mA), and written as .nodeset
 lines with those two parameters. Nodes that swing from rail to rail between
 the two loads get no guess. One file is written per hierarchy: the loop bench
 instantiates ldo_reg, most benches ldo_wired, and the ota and slew benches build
-the regulator from its blocks at the top level. In the first two, ldo_core
-is the drawn core, which signoff simulates flat as Magic extracts it, so its
-inner nodes take the flat names (xcore.xota_tail for xcore.xota.tail) of
-build/extracted/ldo_core.spice (signoff extract), and a node that the
-extraction does not hold gets no guess.
+the regulator from its blocks at the top level. signoff simulates every drawn
+block flat, as Magic extracts it, so the inner nodes of a drawn block take the
+flat names (xcore.xota_tail for xcore.xota.tail) of build/extracted/CELL.spice
+(signoff extract), and a node that the extraction does not hold gets no
+guess. ngspice stops on a guess for a node that does not exist.
 """
 
 import os
@@ -30,7 +32,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "opguess"
-EXTRACTED = ROOT / "build" / "extracted" / "ldo_core.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+# drawn blocks by their instance names in ldo_reg; signoff simulates each flat
+DRAWN = {"xcore": "ldo_core", "xdiv": "ldo_divider", "xsoft": "ldo_softstart", "xcout": "ldo_cout"}
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -141,20 +145,35 @@ def switching(values):
 
 
 def extracted_nets():
-    """Net names of the flat extraction of ldo_core, lower case."""
-    if not EXTRACTED.exists():
-        raise SystemExit(f"{EXTRACTED} is missing: run signoff extract signoff/ldo_core.toml ldo_core")
-    nets = set()
-    for line in EXTRACTED.read_text().lower().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xcr":
-            nets.update(word for word in words[1:] if "=" not in word)
+    """Net names of each drawn block's flat extraction, lower case, by the
+    block's instance name in ldo_reg."""
+    nets = {}
+    for instance, cell in DRAWN.items():
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run signoff extract signoff/ldo.toml {cell}")
+        nets[instance] = set()
+        for line in path.read_text().lower().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xcr":
+                nets[instance].update(word for word in words[1:] if "=" not in word)
     return nets
+
+
+def drawn_name(local, nets):
+    """A node under a drawn block as its flat extraction names it
+    (xbias.xsk.m1 becomes xbias.xsk_m1), or None where the extraction does
+    not hold it; other nodes as they are."""
+    instance, _, inner = local.partition(".")
+    if instance not in nets or not inner:
+        return local
+    inner = inner.replace(".", "_")
+    return f"{instance}.{inner}" if inner in nets[instance] else None
 
 
 def write(results):
     low, high = SUPPLIES
-    core_nets = extracted_nets()
+    nets = extracted_nets()
     names = [n for n in results[(low, 0.0)] if kept(n)]
     for path, prefix in FILES.items():
         lines = [HEADER.format(name=Path(path).name)]
@@ -171,18 +190,40 @@ def write(results):
                 continue
             local = name[len("xdut.xreg."):]
             if not prefix:
+                # the ota and slew benches place the core's own blocks as
+                # schematics at the top level
                 local = local.replace("xcore.", "").replace("xslew.", "")
-            elif local.startswith("xcore."):
-                # the drawn core is simulated flat, as Magic extracts it
-                local = "xcore." + local[len("xcore."):].replace(".", "_")
-                if local[len("xcore."):] not in core_nets:
-                    continue
-            local = prefix + local
-            lines.append(f".nodeset v({local})={expression(*values)}")
+            local = drawn_name(local, nets)
+            if local is not None:
+                lines.append(f".nodeset v({prefix}{local})={expression(*values)}")
         (ROOT / path).write_text("\n".join(lines) + "\n")
 
 
+def prune():
+    """Rename the committed guesses for the drawn blocks' extractions, and
+    drop those of nodes that an extraction does not hold, without new
+    power-up runs."""
+    nets = extracted_nets()
+    for path, prefix in FILES.items():
+        kept_lines, dropped = [], 0
+        for line in (ROOT / path).read_text().splitlines():
+            match = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(.*)", line)
+            if not match:
+                kept_lines.append(line)
+                continue
+            local = drawn_name(match[1][len(prefix):], nets)
+            if local is None:
+                dropped += 1
+            else:
+                kept_lines.append(f".nodeset v({prefix}{local})={match[2]}")
+        (ROOT / path).write_text("\n".join(kept_lines) + "\n")
+        print(f"{path}: {dropped} guesses dropped")
+
+
 def main(argv):
+    if argv == ["--prune"]:
+        prune()
+        return
     if argv:
         raise SystemExit(__doc__)
     OUT.mkdir(parents=True, exist_ok=True)
