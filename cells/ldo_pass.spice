@@ -27,7 +27,24 @@ XMPU  GATE ENA VIN VIN  sg13_hv_pmos w=4u l=0.5u
 
 * hold, 1.0 MOhm and 1 pF for about 1 us, so HOLD is still 1.7 V or more
 * below VIN at the end of a 0.5 us ramp; it settles to VIN with no current
-XRH   VIN   HOLD  VSS  rhigh w=0.5u l=340u
+* XRH is drawn as 16 equal units of 21.25 um in series (340 um in all),
+* so that they stand beside the pass fingers at their height.
+XRH1  VIN   RH1   VSS  rhigh w=0.5u l=21.25u
+XRH2  RH1   RH2   VSS  rhigh w=0.5u l=21.25u
+XRH3  RH2   RH3   VSS  rhigh w=0.5u l=21.25u
+XRH4  RH3   RH4   VSS  rhigh w=0.5u l=21.25u
+XRH5  RH4   RH5   VSS  rhigh w=0.5u l=21.25u
+XRH6  RH5   RH6   VSS  rhigh w=0.5u l=21.25u
+XRH7  RH6   RH7   VSS  rhigh w=0.5u l=21.25u
+XRH8  RH7   RH8   VSS  rhigh w=0.5u l=21.25u
+XRH9  RH8   RH9   VSS  rhigh w=0.5u l=21.25u
+XRH10 RH9   RH10  VSS  rhigh w=0.5u l=21.25u
+XRH11 RH10  RH11  VSS  rhigh w=0.5u l=21.25u
+XRH12 RH11  RH12  VSS  rhigh w=0.5u l=21.25u
+XRH13 RH12  RH13  VSS  rhigh w=0.5u l=21.25u
+XRH14 RH13  RH14  VSS  rhigh w=0.5u l=21.25u
+XRH15 RH14  RH15  VSS  rhigh w=0.5u l=21.25u
+XRH16 RH15  HOLD  VSS  rhigh w=0.5u l=21.25u
 XCH   HOLD  VSS   cap_cmim w=26u l=26u
 
 * 80u each keeps VIN - GATE under 0.25 V through a 0.5 us ramp at every
