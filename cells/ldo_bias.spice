@@ -102,7 +102,18 @@ XMS3b VGP  SK   VGN  VSS  sg13_hv_nmos w=1u l=4u
 XSK   ENN  ENPD RDYP SK   VIN VSS  ldo_bias_nor3
 
 * kick window, rhigh 1360 ohm/sq at 0.5u x 340u, 1.0 MOhm, and 1.4 pF
-XRK   ENP  ENPD VSS  rhigh w=0.5u l=340u
+* The 340 um are split into ten series units of 34 um, so that the
+* resistor folds in the layout. LVS merges them back into one.
+XRK1  ENP  RK1  VSS  rhigh w=0.5u l=34u
+XRK2  RK1  RK2  VSS  rhigh w=0.5u l=34u
+XRK3  RK2  RK3  VSS  rhigh w=0.5u l=34u
+XRK4  RK3  RK4  VSS  rhigh w=0.5u l=34u
+XRK5  RK4  RK5  VSS  rhigh w=0.5u l=34u
+XRK6  RK5  RK6  VSS  rhigh w=0.5u l=34u
+XRK7  RK6  RK7  VSS  rhigh w=0.5u l=34u
+XRK8  RK7  RK8  VSS  rhigh w=0.5u l=34u
+XRK9  RK8  RK9  VSS  rhigh w=0.5u l=34u
+XRK10 RK9  ENPD VSS  rhigh w=0.5u l=34u
 XCK   ENPD VSS  cap_cmim w=30u l=30u
 XMKR  ENPD ENN  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 
