@@ -38,7 +38,7 @@ build/gmid/summary.txt: scripts/gmid.py build/setup.stamp
 # is of an earlier generation than the other two (failure notes, section 24),
 # so check the loop bench before committing a new one.
 guess: layout
-	$(SIGNOFF) extract signoff/ldo_core.toml ldo_core
+	$(SIGNOFF) extract $(CONFIG) ldo_core ldo_divider ldo_softstart ldo_cout ldo_pass ldo_bias
 	$(PYTHON) scripts/opguess.py
 
 # main job: mission profile at the typical corner, figures and a VOUT plot
@@ -56,14 +56,19 @@ test: setup
 signoff: tables layout
 	$(SIGNOFF) run signoff/ldo_core.toml
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ldo_macro.toml
 
-# layout of ldo_core (GDS only; the GDS is never committed)
+# layouts of the blocks, then the macro with its LEF (neither GDS nor LEF is
+# committed); the kit's PCells are made by one script at a time
+BLOCKS := core pass cout divider bias softstart
 layout: setup
-	$(PYTHON_EXE) scripts/layout_core.py
+	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/layout_$$block.py || exit 1; done
+	$(PYTHON_EXE) scripts/layout_ldo.py
 
 # datasheet plots from typical-corner runs, and the layout
-plots:
+plots: layout
 	$(PYTHON_EXE) scripts/layout_core.py --png doc/img/ldo_core_layout.png
+	$(PYTHON_EXE) scripts/layout_ldo.py --png doc/img/ldo_layout.png
 	-$(SIGNOFF) sim $(CONFIG) mission --corner tt
 	-$(SIGNOFF) sim $(CONFIG) loadstep --corner tt
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -9,44 +9,22 @@
 .nodeset v(xdut.xreg.xbias.vgn)={0.7793+0.0019*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.vgp)={1.2935+0.9981*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.nr)={0.0868+0.0018*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rs1)={0.0651+0.0014*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rs2)={0.0434+0.0009*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rs3)={0.0217+0.0005*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.sc)={1.1525+0.2698*(vdd-2.2)+sqrt(iload/20m)*(-0.0029+0.0003*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.sl)={0.0060+0.0115*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.enn)={0.0000}
 .nodeset v(xdut.xreg.xbias.sk)={0.0000}
-.nodeset v(xdut.xreg.xbias.xsk.m1)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xbias.xsk.m2)={2.2764+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0099-0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xbias.xsk_m1)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xbias.xsk_m2)={2.2764+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0099-0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.enpd)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.rdyp)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.enp)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.rdy)={2.1454+0.9999*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.nb)={0.1024+0.0018*(vdd-2.2)}
 .nodeset v(xdut.xreg.vbp)={1.2280+0.9945*(vdd-2.2)+sqrt(iload/20m)*(-0.0099+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xbias.rb1)={0.0896+0.0016*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb2)={0.0768+0.0014*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb3)={0.0640+0.0011*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb4)={0.0512+0.0009*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb5)={0.0384+0.0007*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb6)={0.0256+0.0005*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rb7)={0.0128+0.0002*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.qn)={0.0572+0.0006*(vdd-2.2)}
 .nodeset v(xdut.xreg.vbn)={0.9237+0.0032*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.x)={0.3083+0.0066*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl1)={0.2808+0.0059*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl2)={0.2534+0.0052*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl3)={0.2259+0.0045*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl4)={0.1984+0.0038*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl5)={0.1710+0.0031*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl6)={0.1435+0.0025*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl7)={0.1160+0.0018*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl8)={0.0886+0.0011*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl9)={0.0611+0.0004*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl10)={0.0336-0.0003*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.rl11)={0.0062-0.0010*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl12)={0.0041-0.0007*(vdd-2.2)}
-.nodeset v(xdut.xreg.xbias.rl13)={0.0021-0.0003*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.ok)={2.1969+1.0007*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.ns)={2.1986+1.0002*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.runn)={0.0000}
@@ -54,11 +32,11 @@
 .nodeset v(xdut.xreg.xbias.low)={0.3129+0.0037*(vdd-2.2)+sqrt(iload/20m)*(0.0001-0.0002*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.rdyn)={0.0000}
 .nodeset v(xdut.xreg.xbias.vbnok)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xbias.xrun.m1)={0.0000}
+.nodeset v(xdut.xreg.xbias.xrun_m1)={0.0000}
 .nodeset v(xdut.xreg.xbias.gon)={0.0000}
-.nodeset v(xdut.xreg.xbias.xgo.m1)={0.0000}
-.nodeset v(xdut.xreg.xbias.xgo.m2)={0.0000}
-.nodeset v(xdut.xreg.xbias.xgo.m3)={0.0000}
+.nodeset v(xdut.xreg.xbias.xgo_m1)={0.0000}
+.nodeset v(xdut.xreg.xbias.xgo_m2)={0.0000}
+.nodeset v(xdut.xreg.xbias.xgo_m3)={0.0000}
 .nodeset v(xdut.xreg.xbias.dc)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.dly)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xbias.dlyn)={0.0000}

@@ -192,7 +192,9 @@ def build():
     reach = {}
     for net, (x0, y0, x1, y1), facing in pads:
         t0, t1 = track_y[net]
-        width = x1 - x0 if net in POWER_NETS else SIGNAL
+        # rails at their pad's width where a block draws them wide for its
+        # current; a small block's rail pad takes a signal line
+        width = x1 - x0 if net in POWER_NETS and x1 - x0 >= 8.0 else SIGNAL
         cx = (x0 + x1) / 2
         macro.rect(TOPMETAL2, x0, y0, x1, y1)
         macro.vias(x0, y0, x1, y1)
@@ -211,6 +213,10 @@ def build():
     px, py, _ = place["ldo_pass"]
     (vx0, vy0, vx1, vy1), = pass_pads["VOUT"]
     (ix0, iy0, ix1, iy1), = pass_pads["VIN"]
+    # the two TopMetal2 bars are narrowed on their facing sides to the 5 um
+    # that TM2.bR asks of wide lines side by side
+    trim = max(0.0, (WIDE_SPACE - (iy0 - vy1)) / 2)
+    vy1, iy0 = vy1 - trim, iy0 + trim
     vout_drop = px + vx0 + POWER / 2 + GAP
     vin_drop = vout_drop + POWER + 3 * TM_SPACE
     macro.line("VOUT", 0, py + vy0, vout_drop + POWER / 2, py + vy1)

@@ -34,7 +34,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "opguess"
 EXTRACTED = ROOT / "build" / "extracted"
 # drawn blocks by their instance names in ldo_reg; signoff simulates each flat
-DRAWN = {"xcore": "ldo_core", "xdiv": "ldo_divider", "xsoft": "ldo_softstart", "xcout": "ldo_cout"}
+DRAWN = {"xcore": "ldo_core", "xpass": "ldo_pass", "xbias": "ldo_bias", "xdiv": "ldo_divider",
+         "xsoft": "ldo_softstart", "xcout": "ldo_cout"}
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
