@@ -11,7 +11,7 @@ CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all setup tables layout guess mission test signoff plots crossings pending clean
+.PHONY: all setup tables layout guess mission test signoff plots crossings replica pending clean
 
 all: tables test
 
@@ -81,6 +81,11 @@ plots:
 # Misses and failed runs are recorded in the table, not returned as errors.
 crossings:
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
+
+# current ratios of the pass-device replicas at three corners and four
+# loads, outside CI: schematic runs, three at a time
+replica:
+	$(PYTHON) scripts/replica.py
 
 pending:
 	@cat signoff/pending

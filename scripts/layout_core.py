@@ -22,6 +22,8 @@ block:
 * Matching: the input pair M1/M2 is a two-by-two common centroid with
   dummies, in its own NWell (the TAIL well) inside an ntap guard ring; MF and
   its twin, M3/M4 and M7/M8 are split in two and interdigitated (ABBA).
+* The pass device's replicas (XMRT, XMRS, XMGD, XMHE, XMHU) have the pass
+  array's L and fingers as close to its 20 um as their widths allow.
 
 Every port rises from its Metal4 line to a TopMetal1 pad above the rows,
 labelled in the top cell.
@@ -86,7 +88,13 @@ def plan(devices):
     mfa, mfb = split(devices, "xcomp.xmf", 2)
     mta, mtb = split(devices, "xcomp.xmt", 2)
     dummy = lambda: ("dummy", "sg13_hv_pmos", ["TAIL_D", "TAIL_D", "TAIL_D", "TAIL_D"], {"w": "10u", "l": "1u"})
-    slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")]
+    # XMGD, the no-load replica, has a row of its own with two 24 um fingers.
+    # The other replicas (XMRT, XMRS, XMHE, XMHU) stay single fingers of
+    # their whole width in shorter rows: in the 24 um row their gate risers
+    # ran beside their own source and drain up to the channel, and GATE
+    # gained 25 fF.
+    slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")
+            and n != "xslew.xdrv.xmgd"]
     # the drivers' gates and detectors at the right, next to the spine: their
     # nets are the ones whose capacitance the transient path feels
     fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K")} | {"xslew.A", "xslew.C"}
@@ -99,14 +107,16 @@ def plan(devices):
     resistors = take("xcomp.xrt", "xcomp.xrf", "xota.xr1", "xota.xr2")
     # (well net, finger limit in um, devices), bottom to top
     # Rows in groups, so that each high-impedance net has short lines: the
-    # rows of ldo_slew together (A, C, B, D), then the amplifier's PMOS row
-    # next to the resistors (T1, T2), the boosters and cascodes next to them
-    # (B1, B2), and the input pair on top (XA, XB). Rows end at the spine.
+    # rows of ldo_slew together (A, C, B, D) with the no-load replica, then
+    # the amplifier's PMOS row next to the resistors (T1, T2), the boosters
+    # and cascodes next to them (B1, B2), and the input pair on top (XA, XB).
+    # Rows end at the spine.
     return [
         ("VSS", 4, n3),
         ("VSS", 4, n4),
         ("VIN", 4, p2),
         ("VIN", 4, p3),
+        ("VIN", 24, take("xslew.xdrv.xmgd")),
         ("VIN", 10, [devices["xota.xm0"], *take("xota.xmrt", "xota.xmrs"),
                      m7a, m8a, m8b, m7b, *take("xota.xm13a", "xota.xm13b")]),
         ("RES", 0, resistors),
