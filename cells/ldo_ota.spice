@@ -72,8 +72,9 @@ XCT2  T2 VSS             cap_cmim w=25.8u l=25.8u
 * Adaptive bias
 * ---------------------------------------------------------------------------
 
-* replicas of four 2 um fingers against the 4 mm pass device, 1/457 of its
-* current: 44 uA at 20 mA, 0.09 uA at the 40 uA minimum load
+* replicas of one 8 um finger each at the pass device's L, 1/500 of its
+* width and 1.00 to 1.09 of that share over the corners (make replica):
+* about 40 uA at 20 mA, 0.08 uA at the 40 uA minimum load
 * The tail replica feeds the tail directly, so the added tail has no mirror
 * pole. The sink replica feeds a diode that sets the added folding sinks.
 * The added tail carries the gate through the rest of a load edge once
