@@ -288,16 +288,16 @@ def main():
         "op\n" + print_lines(saves(core_mos, core_res, core_mims))))
 
     # pass device alone
-    pass_mos, *_ = devices(subckt(blocks, "ldo_pass"), "xp")
+    pass_mos, _, _, pass_caps = devices(subckt(blocks, "ldo_pass"), "xp")
     circuit = held(("vin", "gate", "vout", "ena"), op) + "\nXp VIN GATE VOUT ENA 0 ldo_pass\n"
     pass_values = run_deck(folder, "model_pass", deck(
         "pass device at the operating point", circuit,
         "op\n" + print_lines(saves(pass_mos, [], []))))
 
     # divider and MIM array
-    _, div_res, _, _ = devices(subckt(blocks, "ldo_divider"), "xd")
+    _, div_res, _, div_caps = devices(subckt(blocks, "ldo_divider"), "xd")
     div_res = [resistor for resistor in div_res if resistor[1] != resistor[2]]   # shorted dummies
-    _, _, cout_mims, _ = devices(subckt(blocks, "ldo_cout"), "xo")
+    _, _, cout_mims, cout_caps = devices(subckt(blocks, "ldo_cout"), "xo")
     circuit = held(("vout",), op) + "\nXd VOUT VFB 0 ldo_divider\nXo VOUT 0 ldo_cout\n"
     div_values = run_deck(folder, "model_passive", deck(
         "divider and output capacitor", circuit,
@@ -311,7 +311,7 @@ def main():
     for finger in core_fingers + pass_fingers:
         gate = regulator.net_name(finger.gate)
         loads[gate] = loads.get(gate, 0.0) + finger.params.cgs + finger.params.cgd + finger.params.cgb
-    for a, b, farad in core_caps:
+    for a, b, farad in core_caps + pass_caps + top_wires():
         for net in (regulator.net_name(a), regulator.net_name(b)):
             loads[net] = loads.get(net, 0.0) + farad
     bias_circuit = f"""
@@ -359,6 +359,13 @@ write model_bias.raw h_vbp h_vbn h_ena h_reff
     capacitors += [(a, b, core_values[f"@{name}[c]"]) for name, a, b in core_mims]
     capacitors += [("vout", "vss", sum(div_values[f"@{name}[c]"] for name, *_ in cout_mims))]
     capacitors += top_wires()
+    # wiring of the pass device, divider and output capacitor as extracted;
+    # the divider's inner nets carry its resistors' prefix, and the pass
+    # device's hold string, which follows VIN, is left out
+    pass_nets = {net for _, *nets in regulator.PASS_ROLES.values() for net in nets}
+    capacitors += [(a, b, farad) for a, b, farad in pass_caps if {a.lower(), b.lower()} <= pass_nets]
+    inner = lambda net: net if net.lower() in ("vout", "vfb", "vss") else f"div_{net}"
+    capacitors += cout_caps + [(inner(a), inner(b), farad) for a, b, farad in div_caps]
 
     bias = rawfile.read(folder / "model_bias.raw")[0]
     followers = {}
@@ -498,8 +505,9 @@ def compare(folder, params, values, op, div_res, div_values):
         lines.append((f"error_{name}_3sigma_mv", value))
     lines.append(("error_3sigma_linear_mv", linear))
     lines.append(("error_3sigma_rss_mv", rss))
-    upper, lower = (sum(div_values[f"@{name}[r_dc]"] for name, *_ in string)
-                    for string in (chain(div_res, "vout", "vfb"), chain(div_res, "vfb", "vss")))
+    upper = chain(div_res, "vout", "vfb")
+    lower = chain([r for r in div_res if r not in upper], "vfb", "vss")
+    upper, lower = (sum(div_values[f"@{name}[r_dc]"] for name, *_ in string) for string in (upper, lower))
     lines.append(("vout_nominal_model_v", 0.6 * (upper + lower) / lower))
     lines.append(("vout_transistor_v", op["vout"]))
     for name, value in regulator.key_figures(params).items():

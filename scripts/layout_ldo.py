@@ -90,6 +90,7 @@ class Macro:
         self.top = self.lib.new_cell("ldo")
         self.lines = []         # (net, x0, y0, x1, y1) TopMetal2 lines
         self.pins = []          # (net, box)
+        self.lengths = {}       # net: um of track and lines, for the estimated loads
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -245,6 +246,9 @@ def build():
         macro.vias(x0, t0, x1, t1)
         macro.pins.append((net, (x0, t0, x1, t1)))
     macro.check()
+    for net, (t0, t1) in track_y.items():
+        macro.lengths[net] = max(reach[net]) - min(reach[net]) + sum(
+            max(x1 - x0, y1 - y0) for other, x0, y0, x1, y1 in macro.lines if other == net)
 
     for net, (x0, y0, x1, y1) in macro.pins:
         macro.rect(PIN_TM2, x0, y0, x1, y1)
@@ -292,6 +296,8 @@ def main(argv):
         write(path)
     print(f"{args.out}: {outline[0]:.1f} x {outline[1]:.1f} um; " +
           ", ".join(f"{name} at ({x:.1f}, {y:.1f})" for name, (x, y, _) in place.items()))
+    print("wiring between blocks, um of TopMetal1 and TopMetal2: " +
+          ", ".join(f"{net} {length:.0f}" for net, length in sorted(macro.lengths.items())))
     if args.png:
         picture(Path(args.out), Path(args.png))
     return 0
