@@ -288,11 +288,11 @@ def main():
         "op\n" + print_lines(saves(core_mos, core_res, core_mims))))
 
     # pass device alone
-    pass_mos, _, _, pass_caps = devices(subckt(blocks, "ldo_pass"), "xp")
+    pass_mos, _, pass_mims, pass_caps = devices(subckt(blocks, "ldo_pass"), "xp")
     circuit = held(("vin", "gate", "vout", "ena"), op) + "\nXp VIN GATE VOUT ENA 0 ldo_pass\n"
     pass_values = run_deck(folder, "model_pass", deck(
         "pass device at the operating point", circuit,
-        "op\n" + print_lines(saves(pass_mos, [], []))))
+        "op\n" + print_lines(saves(pass_mos, [], pass_mims))))
 
     # divider and MIM array
     _, div_res, _, div_caps = devices(subckt(blocks, "ldo_divider"), "xd")
@@ -364,6 +364,8 @@ write model_bias.raw h_vbp h_vbn h_ena h_reff
     # device's hold string, which follows VIN, is left out
     pass_nets = {net for _, *nets in regulator.PASS_ROLES.values() for net in nets}
     capacitors += [(a, b, farad) for a, b, farad in pass_caps if {a.lower(), b.lower()} <= pass_nets]
+    capacitors += [(a, b, pass_values[f"@{name}[c]"]) for name, a, b in pass_mims
+                   if {a.lower(), b.lower()} <= pass_nets]
     inner = lambda net: net if net.lower() in ("vout", "vfb", "vss") else f"div_{net}"
     capacitors += cout_caps + [(inner(a), inner(b), farad) for a, b, farad in div_caps]
 

@@ -11,6 +11,16 @@ XMPb  VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.5u ng=50
 XMPc  VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.5u ng=50
 XMPd  VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.5u ng=50
 
+* gate-drain capacitance added to the pass device's own, 1 pF. The kit's
+* device model with its layout estimates (pre_layout) gives the 4 mm device
+* 2.95 pF from gate to drain at 8 mA; drawn and extracted it has 1.90 pF, and
+* the heavy-load margin fell from 48.7 to 34.8 deg at slow_cold. The loop
+* was sized with that Miller capacitance, which splits the gate pole from
+* the output's; with 1 pF added the margin is 67 deg there (failure notes).
+* Top plate on GATE, so that the bottom plate's capacitance to the
+* substrate loads VOUT.
+XCM   GATE  VOUT  cap_cmim w=26u l=26u
+
 * gate pull-up while disabled, a few kOhm when on, so the 10 pF gate sits at
 * VIN long before the bias is ready; minimum length for the least area
 XMPU  GATE ENA VIN VIN  sg13_hv_pmos w=4u l=0.5u

@@ -40,25 +40,27 @@ XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 
 * kick: B empties K, which idles at VIN behind CK, so one firing draws at
-* most CK times VIN (0.55 to 0.9 pC) from the gate however long B stays up
+* most CK times VIN (0.45 to 0.7 pC) from the gate however long B stays up
 * or however much wiring B carries. The gate needs about 0.2 V, some 1 pC,
 * within 30 ns of the edge. At 0.6 pF the kick overdrove the gate and VOUT
-* rose to 2 V.
-* 8u/0.5u empties the 0.25 pF of K from VIN in a few ns once B passes
+* rose to 2 V; 0.25 pF suited the gate of the schematic's pass device, but
+* the drawn one has 1.5 pF less, and a 10 mA step then drove VOUT from 0.98
+* to 1.43 V (failure notes).
+* 8u/0.5u empties the 0.2 pF of K from VIN in a few ns once B passes
 * its threshold
 XMK   K    B    VSS VSS sg13_hv_nmos w=8u l=0.5u
 * bottom plate on K, so that the plate's capacitance to the substrate does
 * not load the gate
-XCK   GATE K            cap_cmim w=12.9u l=12.9u
+XCK   GATE K            cap_cmim w=11.5u l=11.5u
 
-* recharge of K, 1 uA from two VBP half units; the charge taken from the
-* gate returns over about 1 us, which the loop follows
+* recharge of K, 0.5 uA from one VBP half unit; the charge taken from the
+* gate returns over about 2 us, which the loop follows. With twice this the
+* charge came back fast enough to fire the pull-down again on a 10 mA step.
 XMKR1 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XMKR2 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
 * one-shot: KL rises once K is below about 0.9 V and holds B low until the
-* recharge brings K back over it, 0.25 pF over some 0.9 V at 1 uA, so the
-* detector is re-armed about 250 ns after a firing at every supply
+* recharge brings K back over it, 0.2 pF over some 0.9 V at 0.5 uA, so the
+* detector is re-armed about 400 ns after a firing at every supply
 * weak long PMOS against a wide NMOS puts the threshold low
 XKLP  KL   K    VIN VIN sg13_hv_pmos w=0.5u l=4u
 XKLN  KL   K    VSS VSS sg13_hv_nmos w=4u l=0.5u

@@ -663,3 +663,45 @@ not run with the kick pull-down, and is not in the committed cells. The mission 
 also stopped at fast_hot (timestep too small at VS1 just after the EN
 edge); it now has the 1 pF supply pad capacitance of the startup bench
 (section 18).
+
+25. Port lanes of the core coupled the supply onto the reference
+================================================================
+
+To reach the macro's wiring, each port of ldo_core rises from its Metal4
+spine line to a TopMetal1 pad above the rows, over a Metal5 lane. In the
+first cut the lanes ran 0.6 um apart in the spine's order, so GATE lay
+beside REFF for some 200 um: the extraction put 31.6 fF from GATE on REFF
+(0.9 fF before), and the supply rejection at 100 kHz and 2.2 V fell from
+46.3 to 40.3 dB at tt (model bench on the first cut; the psr bench gave
+the same). REFF is the soft-start's output, some 185 kOhm at 100 kHz, so
+a few fF from a net that carries the supply ripple moves the reference.
+Lanes 2.3 um apart in an order that keeps GATE beside VOUT only left
+5.8 fF (44.1 dB), because the Metal4 risers of GATE, VBN and VBP still ran
+beside REFF's and VFB's for 100 um. VSS shields on both sides of REFF's
+riser and between VBP and VFB, fed from the VSS lane, brought it to 1.0 fF
+and 46.1 dB (``signoff sim psr`` at tt, with only the core drawn).
+
+26. Extracted blocks and the model bench
+========================================
+
+With the divider drawn, its extraction lists the units in Magic's order,
+with Magic's names for the inner nets, and holds the two shorted dummies.
+The model bench took the first four resistors as the upper string, which
+is true of the schematic only; it now follows the string from VOUT to VFB
+and from VFB to VSS by their nets. The model also left out the wiring
+capacitance of the pass device, which the extraction holds (395 fF from
+GATE to VIN, 132 fF to VOUT); it is now in the model, except that of the
+hold resistor's string. With every block drawn the model agrees with the
+transistors within 0.26 dB at 100 kHz at tt (``signoff sim model``).
+
+27. Operating-point guesses on extracted blocks
+===============================================
+
+A ``.nodeset`` on a node that does not exist stops ngspice with an error,
+so every regulator bench failed once the divider was drawn: the guesses
+named its inner nodes N1 to N6, which Magic calls otherwise. ``opguess.py
+--prune`` now renames the committed guesses of every drawn block to its
+flat extraction's names (xbias.xsk.m1 becomes xbias.xsk_m1) and drops the
+guesses of nodes that an extraction does not hold: 22 in each file, the
+inner nodes of the divider and of the bias block's resistor strings, which
+the solver finds from their ends.

@@ -56,6 +56,7 @@ BAND_GAP   = 1.6         # VOUT bands to VIN bands
 TOP_GAP    = 3.2         # between TopMetal1 pads
 PAD        = 6.0
 RES_PITCH  = 1.6
+MIM_GAP    = 6.0         # between the two MIM plates
 CHANNEL    = ["GATE", "VIN", "CLAMP", "ENA", "HOLD", "ENAN", "VOUT", "VSS"]
 
 
@@ -222,7 +223,7 @@ def build():
     devices = {name: (name, model, nets, params) for name, model, nets, params in flat}
     quads = [devices[name] for name in ("xmpa", "xmpb", "xmpc", "xmpd")]
     units = sorted((d for d in flat if d[1] == "rhigh"), key=lambda d: int(d[0][3:]))
-    mim = next(d for d in flat if d[1] == "cap_cmim")
+    mims = {name: d for name, d in devices.items() if d[1] == "cap_cmim"}
 
     kit = Kit("pass_")
     lib = gdstk.Library("ldo_pass", unit=1e-6, precision=1e-9)
@@ -259,7 +260,11 @@ def build():
 
     # hold resistor and capacitor
     cx = draw_resistors(kit, draw, n1 + 2.5, units) + 2.0
-    hold_via, vss_via, mim_left = draw_mim(kit, draw, cx, bottom_tap - 0.4, mim[3])
+    hold_via, vss_via, mim_left = draw_mim(kit, draw, cx, bottom_tap - 0.4, mims["xch"][3])
+    # Miller capacitor beside it; the gap leaves its top plate's Metal5
+    # landing clear of the hold capacitor's bottom plate
+    mx = cx + um(mims["xch"][3]["w"]) + MIM_GAP
+    gate_via, vout_via, _ = draw_mim(kit, draw, mx, bottom_tap - 0.4, mims["xcm"][3])
 
     # channel: a Metal3 track per net, every riser on Metal2 to its track
     base = top_tap + TAP_W + 1.8
@@ -282,7 +287,7 @@ def build():
     reach["VOUT"].append(vout_x)
 
     # MIM plates
-    for (jx, jy), net in ((hold_via, "HOLD"), (vss_via, "VSS")):
+    for (jx, jy), net in ((hold_via, "HOLD"), (vss_via, "VSS"), (gate_via, "GATE"), (vout_via, "VOUT")):
         draw.square(VIA4, jx, jy, VIA_W)
         draw.rect(METAL4, jx - 0.3, jy - 0.3, jx + 0.3, track[net] + 0.3)
         draw.square(VIA3, jx, track[net], VIA_W)

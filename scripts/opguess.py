@@ -7,6 +7,9 @@
     python3 scripts/opguess.py            power-up runs, then every file anew
     python3 scripts/opguess.py --prune    rename the committed guesses for
                                           the drawn blocks, and drop the rest
+    python3 scripts/opguess.py --fill     add guesses, from power-ups of the
+                                          drawn blocks' extractions, for the
+                                          nodes that have none
 
 The regulator is powered up four times in ngspice at slow_cold (VIN 2.2 V
 and 3.6 V, 0 and 20 mA) from all nodes at zero with `uic`, so no operating
@@ -61,9 +64,12 @@ HEADER = """\
 # ---------------------------------------------------------------------------
 
 
-def deck(vdd, iload):
-    cells = sorted((ROOT / "cells").glob("*.spice")) + [ROOT / "benches" / "ldo_reg.inc"]
-    includes = "\n".join(f".include {path}" for path in cells)
+def deck(vdd, iload, drawn=False):
+    """The power-up deck; with drawn, every drawn block as its extraction."""
+    extracted = sorted(DRAWN.values()) if drawn else []
+    cells = [EXTRACTED / f"{cell}.spice" for cell in extracted]
+    cells += [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.stem not in extracted]
+    includes = "\n".join(f".include {path}" for path in cells + [ROOT / "benches" / "ldo_reg.inc"])
     load = f"{1.2 / iload:.6g}" if iload > 0 else "1e12"
     return f"""* power-up at slow_cold, {vdd} V, {iload * 1e3:g} mA
 .lib cornerMOShv.lib mos_ss
@@ -88,12 +94,12 @@ wrnodev nodes.txt
 """
 
 
-def run_one(case):
+def run_one(case, drawn=False):
     vdd, iload = case
-    folder = OUT / f"vdd{vdd}_load{iload * 1e3:g}m"
+    folder = OUT / ("drawn" if drawn else "schematic") / f"vdd{vdd}_load{iload * 1e3:g}m"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    (folder / "powerup.sp").write_text(deck(vdd, iload))
+    (folder / "powerup.sp").write_text(deck(vdd, iload, drawn))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(["ngspice", "-b", "powerup.sp"], cwd=folder, env=env,
                             capture_output=True, text=True)
@@ -173,31 +179,52 @@ def drawn_name(local, nets):
 
 
 def write(results):
+    for path, prefix in FILES.items():
+        lines = [HEADER.format(name=Path(path).name)] + guesses(results, prefix)
+        (ROOT / path).write_text("\n".join(lines) + "\n")
+
+
+def fill(results):
+    """Add guesses from the drawn runs for the nodes that a committed file
+    names no guess for, and keep every guess that it holds."""
+    for path, prefix in FILES.items():
+        lines = (ROOT / path).read_text().splitlines()
+        known = {re.match(r"\.nodeset v\(([^)]+)\)", line)[1] for line in lines if line.startswith(".nodeset")}
+        # the core's nodes have their guesses; the ota and slew benches
+        # simulate its blocks as schematics
+        new = [line for line in guesses(results, prefix)
+               if re.match(r"\.nodeset v\(([^)]+)\)", line)[1] not in known
+               and re.match(rf"\.nodeset v\({re.escape(prefix)}x(bias|pass|soft|div|cout)\.", line)]
+        (ROOT / path).write_text("\n".join(lines + new) + "\n")
+        print(f"{path}: {len(new)} guesses added")
+
+
+def guesses(results, prefix):
+    """The .nodeset lines for one file's prefix."""
     low, high = SUPPLIES
     nets = extracted_nets()
     names = [n for n in results[(low, 0.0)] if kept(n)]
-    for path, prefix in FILES.items():
-        lines = [HEADER.format(name=Path(path).name)]
-        for name in names:
-            values = [results[(v, i)][name] for v, i in
-                      ((low, 0.0), (high, 0.0), (low, LOADS[1]), (high, LOADS[1]))]
-            # The load window of ldo_slew switches somewhere between the two
-            # loads, at a load that depends on the corner, so a guess between
-            # the rails would be wrong at every load; Newton settles these
-            # nodes from GATE.
-            if switching(values):
-                continue
-            if not name.startswith("xdut.xreg."):
-                continue
-            local = name[len("xdut.xreg."):]
-            if not prefix:
-                # the ota and slew benches place the core's own blocks as
-                # schematics at the top level
-                local = local.replace("xcore.", "").replace("xslew.", "")
-            local = drawn_name(local, nets)
-            if local is not None:
-                lines.append(f".nodeset v({prefix}{local})={expression(*values)}")
-        (ROOT / path).write_text("\n".join(lines) + "\n")
+    lines = []
+    for name in names:
+        values = [results[(v, i)][name] for v, i in
+                  ((low, 0.0), (high, 0.0), (low, LOADS[1]), (high, LOADS[1]))]
+        # The load window of ldo_slew switches somewhere between the two
+        # loads, at a load that depends on the corner, so a guess between
+        # the rails would be wrong at every load; Newton settles these
+        # nodes from GATE.
+        if switching(values):
+            continue
+        if not name.startswith("xdut.xreg."):
+            continue
+        local = name[len("xdut.xreg."):]
+        if not prefix:
+            # the ota and slew benches place the core's own blocks as
+            # schematics at the top level
+            local = local.replace("xcore.", "").replace("xslew.", "")
+        local = drawn_name(local, nets)
+        if local is not None:
+            lines.append(f".nodeset v({prefix}{local})={expression(*values)}")
+    return lines
 
 
 def prune():
@@ -225,14 +252,17 @@ def main(argv):
     if argv == ["--prune"]:
         prune()
         return
-    if argv:
+    if argv not in ([], ["--fill"]):
         raise SystemExit(__doc__)
-    OUT.mkdir(parents=True, exist_ok=True)
+    drawn = argv == ["--fill"]
     cases = [(v, i) for v in SUPPLIES for i in LOADS]
     with ThreadPoolExecutor(len(cases)) as pool:
-        results = dict(pool.map(run_one, cases))
-    write(results)
-    print("guesses written to " + ", ".join(FILES))
+        results = dict(pool.map(lambda case: run_one(case, drawn), cases))
+    if drawn:
+        fill(results)
+    else:
+        write(results)
+        print("guesses written to " + ", ".join(FILES))
 
 
 if __name__ == "__main__":
