@@ -22,11 +22,11 @@ the source of the gain-boosted NMOS cascode of a folded-cascode error
 amplifier, so its current reaches the pass gate without a Miller
 feed-forward path. MF, with its gate on the Cc branch, forms the
 differentiator on the other folding node. Adaptive bias from two replicas
-of the pass device (1/457 of its current) raises the amplifier's tail from
+of the pass device (1/500 of its width) raises the amplifier's tail from
 2.25 uA at no load to 46 uA at 20 mA. A class-B path (ldo_slew) senses
 VOUT through MIM capacitors and drives the pass gate with a pull-down and a
 pull-up that are off at rest. The pull-down fires a kick of bounded charge
-through 0.25 pF, and the pull-up stops as the gate reaches the no-load
+through 0.2 pF, and the pull-up stops as the gate reaches the no-load
 level of a replica of the pass device. While the regulator is disabled, a
 clamp keeps the pass gate at VIN through a fast supply ramp and an output
 discharge holds VOUT at 0 V.
@@ -44,9 +44,11 @@ The block diagram below shows the signal path.
                 ldo_slew: pull-down and pull-up on GATE <---+
 
 The error amplifier with its boosters, the compensation and ldo_slew form
-ldo_core, which is drawn. The bias block, the soft-start, the pass device,
-the divider and the output capacitor are simulated from their schematics
-with estimated wire loads between the blocks.
+ldo_core. Every block is drawn, and the macro places them and wires them
+(section 2.1). The regulator's benches simulate each block as its own
+extraction with the wiring between blocks as estimated loads taken from
+the drawn macro; the mission bench also runs on the extraction of the whole
+macro.
 
 2. Pins
 =======
@@ -75,6 +77,52 @@ The pins of the macro are listed in the table below.
    * - VSS
      - supply
      - ground
+
+2.1 Outline and pin positions
+-----------------------------
+
+The macro is a rectangle of 819.1 x 719.5 um (0.589 mm2) with its origin
+at the lower-left corner. Every pin is a TopMetal2 rectangle at the
+outline, as the table below gives it from the LEF abstract
+(build/lef/ldo.lef, written with the GDS by scripts/layout_ldo.py). The
+abstract blocks Metal1 to TopMetal1 over the whole outline, and TopMetal2
+under the macro's own wiring, so a chip can route TopMetal2 over the
+macro's free area only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 38 38
+
+   * - Pin
+     - Layer
+     - Rectangle (um)
+     - Note
+   * - VIN
+     - TopMetal2
+     - 0.0, 486.5 to 10.0, 493.7
+     - left edge; the bar runs 170 um over the pass device's source bar
+   * - VOUT
+     - TopMetal2
+     - 0.0, 474.3 to 10.0, 481.5
+     - left edge; the bar runs 160 um over the pass device's drain bar
+   * - VSS
+     - TopMetal2
+     - 0.0, 389.8 to 10.0, 399.8
+     - left edge, end of the 10 um VSS track
+   * - VREF
+     - TopMetal2
+     - 0.0, 379.8 to 10.0, 382.8
+     - left edge, beside the soft-start
+   * - EN
+     - TopMetal2
+     - 809.1, 411.8 to 819.1, 414.8
+     - right edge, beside the bias block
+
+The blocks stand in two rows with a wiring channel between them. The lower
+row holds the soft-start, the divider, the core and the bias block, the
+upper row the pass device (left) and the output capacitor. Each block keeps
+TopMetal2 free and brings its ports to TopMetal1 pads; the macro joins them
+with TopMetal2 lines to one TopMetal1 track a net in the channel.
 
 3. Electrical characteristics
 =============================
@@ -614,7 +662,7 @@ The changes of this macro and their reasons are listed in the table below.
        booster loops must stay above the main loop's crossing
    * - adaptive bias
      - none
-     - 1/457 of the pass current into the tail and the folding sinks
+     - 1/500 of the pass width into the tail and the folding sinks
      - slew current for the load edge and gm_in where rejection is
        specified, with the no-load loop unchanged
    * - transient path

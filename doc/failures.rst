@@ -705,3 +705,56 @@ flat extraction's names (xbias.xsk.m1 becomes xbias.xsk_m1) and drops the
 guesses of nodes that an extraction does not hold: 22 in each file, the
 inner nodes of the divider and of the bias block's resistor strings, which
 the solver finds from their ends.
+
+28. The drawn pass device has less gate-drain capacitance than its schematic
+============================================================================
+
+With the pass device simulated as its extraction, the loop's margin at
+20 mA fell from 55.4 to 40.6 deg at tt and from 48.7 to 34.8 deg at
+slow_cold, the loop bench needed the transient fallback at fast_hot, and a
+0 to 10 mA step in the mission bench drove VOUT to 1.43 V and then to
+0.98 V within 150 ns at tt (``signoff sim`` of loop, loadstep and mission
+on scratch copies of the tree after commit 14c792d, the pass device alone
+switched between schematic and extraction). The I-V curves of the two are
+equal to seven digits, but the kit's model with its layout estimates
+(pre_layout, which signoff turns off for an extracted device) gives the
+4 mm device 2.95 pF from gate to drain and 6.33 pF on its gate at 8 mA and
+tt, while the 200 drawn fingers with their extracted wiring have 1.90 pF
+and 4.86 pF (an ngspice AC run of both side by side). The loop and
+ldo_slew had been sized on the schematic's figures.
+
+The gate-drain capacitance is a Miller capacitance across the pass
+device that splits the gate pole from the output's at heavy load. 1.45 pF
+from GATE to VIN, which restores the gate's total but not the Miller
+part, left the margins at 40.6, 35.1 and 39.5 deg; 1.0 pF from GATE to the
+pass drain raised them to 61.4, 66.8 and 56.4 deg at tt, slow_cold and
+fast_hot (scratch runs, the capacitor as an ideal element in the bench's
+top level). It is now a 26 x 26 um MIM in ldo_pass (XCM).
+
+The kick of ldo_slew draws a fixed charge, so on the lighter gate it moved
+the gate 35 mV further, and on the 10 mA step the pull-down fired again
+and again as its recharge pushed the gate back. With the Miller capacitor,
+a 0.2 pF kick and half the recharge current (0.5 uA), the pull-down fires
+once on the 0 to 20 mA edge at the three CI corners (101.8, 97.6 and
+114.7 mV of undershoot, 101.0, 89.8 and 122.3 mV of overshoot) and on a
+0 to 10 mA edge fires once at tt and twice at fast_hot (scratch runs of
+the loadstep bench with its first edge at 10 mA). The kick at 0.25 pF with
+the Miller capacitor fired twice on the 0 to 20 mA edge at fast_hot and
+four times on the 10 mA edge there.
+
+29. No-load operating point at fast_hot with the drawn pass device
+===================================================================
+
+With the pass device simulated as its extraction, the loop bench's
+operating point at no load and fast_hot (ff, 3.6 V, 125 C) fails Newton,
+gmin stepping and source stepping, and ngspice's transient fallback finds
+it; every other load and corner converges. With the schematic pass device
+and the same guesses it converges (a scratch run on commit 4f35942 with the
+pass device's layout key removed). Guesses for the new nodes of the drawn
+blocks from power-ups of their extractions (``opguess.py --fill``), none
+for them, and a 1 TOhm shunt on every node (rshunt) each left the fallback
+in place (scratch runs). The extraction holds the 200 fingers one by one,
+each with Magic's junction areas, and the floating bodies of the hold
+resistor's 16 units; which of these stops Newton was not traced.
+phase_margin at fast_hot therefore counts as not measured, and the row is
+listed in signoff/pending.
