@@ -10,8 +10,8 @@ Each booster loop is broken at its cascode gate: the gate of M5 (or M6) is
 moved off the booster output B1 (B2) onto a node of its own, and Tian's
 probe joins the two, its voltage source with the positive terminal on the
 booster output and its current source into it. The netlist is the one that
-signoff gives in $SIGNOFF_NETLIST, extracted or schematic; the rest of the
-regulator comes from the cells' files. The loop gain is taken at no load and
+signoff gives in $SIGNOFF_NETLIST for every block of the regulator, each
+extracted where it is drawn. The loop gain is taken at no load and
 at 20 mA with the main loop closed, and meas.loop gives the margins.
 
 Prints booster_pm_min_deg, and the margin and unity-gain frequency of each
@@ -36,7 +36,9 @@ LOOPS = {"b1": ("b1", "xota_b1"), "b2": ("b2", "xota_b2")}
 LOADS = ("0", "20m")
 # path of the probe's subcircuit in the deck
 PATHS = {"ldo_core": "xcore.", "ldo_ota": "xcore.xota."}
-BLOCKS = ("ldo_bias", "ldo_softstart", "ldo_pass", "ldo_divider", "ldo_cout")
+# the blocks of ldo_reg by their instance names; signoff gives them all
+INSTANCES = {"xcore": "ldo_core", "xbias": "ldo_bias", "xsoft": "ldo_softstart", "xpass": "ldo_pass",
+             "xdiv": "ldo_divider", "xcout": "ldo_cout"}
 # nets of the deck's top level, as ldo_reg names them
 TOP_NETS = {"vin", "en", "vbp", "vbn", "ena", "enb", "reff", "vfb", "gate", "vout"}
 GUESSES = ROOT / "benches" / "op_guess_reg.inc"
@@ -46,27 +48,24 @@ WIRED = ROOT / "benches" / "ldo_reg.inc"
 def guesses(netlist):
     """The generated operating-point guesses of ldo_reg, moved to this deck.
 
-    They name the regulator's nets under xdut, with the core's inner nets as
-    in its flat extraction; here the blocks stand at the top level. A guess
-    for a net that the netlist does not hold is left out, as are all inner
-    nets of a schematic core.
+    They name the regulator's nets under xdut, with the inner nets of every
+    drawn block as in its flat extraction; here the blocks stand at the top
+    level. A guess for a net that the netlist does not hold is left out.
     """
-    inner = {}
-    subckt = None
+    nets, subckt = {}, None
     for words in (line.split() for line in netlist.splitlines()):
         if words and words[0].lower() == ".subckt":
             subckt = words[1].lower()
-        elif words and subckt == "ldo_core" and words[0][0].lower() in "xmc":
-            inner.update((w.lower(), True) for w in words[1:] if "=" not in w)
-    flat = any(net.startswith("xota_") for net in inner)
+            nets[subckt] = set()
+        elif words and subckt and words[0][0].lower() in "xmcr":
+            nets[subckt].update(w.lower() for w in words[1:] if "=" not in w)
     lines = []
     for match in re.finditer(r"^\.nodeset v\(xdut\.([^)]+)\)=(.*)$", GUESSES.read_text(), re.M):
         path, value = match[1].lower(), match[2]
-        if path.startswith("xcore."):
-            net = path[len("xcore."):]
-            if not flat or net not in inner:
-                continue
-        elif "." not in path and path not in TOP_NETS:
+        instance, _, net = path.partition(".")
+        if net and net not in nets.get(INSTANCES.get(instance), ()):
+            continue
+        if not net and path not in TOP_NETS:
             continue
         lines.append(f".nodeset v({path})={value}")
     return "\n".join(lines)
@@ -130,7 +129,6 @@ def break_loops(netlist):
 DECK = """* core: gain-boost loops of ldo_core broken at their cascode gates
 .include {header}
 .include {netlist}
-{blocks}
 
 Vsup  VSUP 0 {{vdd}}
 Rsup  VSUP VS1 0.5
@@ -191,12 +189,11 @@ def main():
     folder, header, netlist = figures.command_inputs()
     broken, paths = break_loops(Path(netlist).read_text())
     (folder / "core_netlist.spice").write_text(broken)
-    blocks = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in BLOCKS)
     runs = "".join(RUN.format(load=load, label=label) for load in LOADS for label in LOOPS)
     saves = " ".join(f"v({path}{net}) v({path}{net}_cg) i(v.{path}vtb_{label})"
                      for label, (path, net) in paths.items())
     (folder / "core.sp").write_text(DECK.format(header=header, netlist=folder / "core_netlist.spice",
-                                                blocks=blocks, runs=runs,
+                                                runs=runs,
                                                 guesses=guesses(broken), saves=saves, wires=wires()))
 
     done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True)

@@ -4,9 +4,9 @@ This is a capacitor-less low-dropout regulator hard macro for the 1.2 V digital 
 
 The loop uses current-buffer compensation as described in "An On-chip LDO Voltage Regulator with Improved Current Buffer Compensation" (Lv, Bian, Yue), sections II and III. Cc runs from VOUT through Rf into the source (XB) of the gain-boosted NMOS cascode of a folded-cascode error amplifier, so the compensation current reaches the pass gate without a Miller feed-forward path. A differentiator made of MF, Rf and the same Cc pulls current from the other folding node (XA) on a rising output.
 
-Two additions carry the load step, which the differentiator cannot carry in this process. Adaptive bias from two replicas of the pass device adds 1/457 of the pass current to the error amplifier's tail, and three quarters of it to each folding sink, so the amplifier has 2.25 uA of tail at no load and 46 uA at 20 mA. The class-B path ldo_slew senses VOUT through 3 and 8 pF MIM capacitors. On a falling VOUT its pull-down fires a bounded kick: it switches a node that idles at VIN to ground, and that node reaches the pass gate through 0.25 pF, so one firing draws at most 0.25 pF times VIN from the gate; a one-shot then holds the detector off for about 250 ns while a 3 uA follow-on sink acts. On a rising VOUT its pull-up carries its current through a series device that a pair comparing the gate with a replica's no-load gate level turns off, so the pull-up ends as the gate reaches that level. Both drivers are off at rest, held off for 15 to 25 us after enable and above a window of pass current, and each holds the other off for about 300 ns once it fires. While the regulator is disabled, a clamp held on by an RC from VIN keeps the pass gate at VIN through a fast supply ramp, and an output discharge holds VOUT at ground.
+Two additions carry the load step, which the differentiator cannot carry in this process. Adaptive bias from two replicas of the pass device adds the current of two 8 um replicas (1/500 of its width) to the error amplifier's tail, and three quarters of it to each folding sink, so the amplifier has 2.25 uA of tail at no load and 46 uA at 20 mA. The class-B path ldo_slew senses VOUT through 3 and 8 pF MIM capacitors. On a falling VOUT its pull-down fires a bounded kick: it switches a node that idles at VIN to ground, and that node reaches the pass gate through 0.2 pF, so one firing draws at most 0.2 pF times VIN from the gate; a one-shot then holds the detector off for about 400 ns while a 3 uA follow-on sink acts. On a rising VOUT its pull-up carries its current through a series device that a pair comparing the gate with a replica's no-load gate level turns off, so the pull-up ends as the gate reaches that level. Both drivers are off at rest, held off for 15 to 25 us after enable and above a window of pass current, and each holds the other off for about 300 ns once it fires. While the regulator is disabled, a clamp held on by an RC from VIN keeps the pass gate at VIN through a fast supply ramp, and an output discharge holds VOUT at ground.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, and every row of the specification has a bench in `benches/`. The whole regulator is transistor level. The core (`ldo_core`: the error amplifier with its boosters, the compensation and ldo_slew) is drawn by `scripts/layout_core.py`, and every regulator bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads between blocks.
+Every block is a hand-written SPICE subcircuit in `cells/`, and every row of the specification has a bench in `benches/`. The whole regulator is transistor level, and every block is drawn by a short script of its own from the kit's PCells (`scripts/layout_*.py`). `scripts/layout_ldo.py` places the blocks, wires them and writes the hard macro's GDS and LEF abstract. Every regulator bench simulates each block as its own Magic extraction, with the wiring between blocks as estimated loads taken from the drawn macro (`benches/ldo_reg.inc`), and the mission bench also runs on the extraction of the whole macro.
 
 ## 1. Block diagram
 
@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, and every row of the
                       ldo_slew: pull-down and pull-up on GATE <--1.5 pF, 2 pF--+
 ```
 
-The error amplifier, the compensation and the transient path form `ldo_core`, the drawn unit. `ldo` is the top level with estimated wire loads on GATE, VOUT, VFB and REFF, the nets between blocks.
+The error amplifier, the compensation and the transient path form `ldo_core`. `ldo` is the top level: the six blocks and nothing else, so that it is the schematic that LVS compares with the drawn macro. The benches of the block-by-block configuration instantiate `ldo_wired` (`benches/ldo_reg.inc`), the same blocks with the wiring between them as capacitance, each value with the length of wire that it stands for. The pass device carries 1 pF of MIM from gate to drain, which restores the Miller capacitance that the kit's device model estimates for an undrawn device and the drawn one lacks (failure notes, section 28).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -99,19 +99,27 @@ Plots are in `doc/img/`: VOUT through the load step at the three CI corners with
 
 The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On the final cells (commit e1cd7cd), with the extracted core, every built bench was run at every crossing. load_undershoot is missed at the five crossings at 125 C and 2.2 V (268 to 282 mV): the pull-down fires once there, but its kick draws 0.25 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing. The loop bench failed to run at fs, -40 C (its operating point did not converge for some loads). Every other row was met. Every miss is listed in `signoff/pending`.
 
-### Layout of the core
+### Layout
 
-`scripts/layout_core.py` draws `ldo_core` from the kit's PCells and writes it with gdstk: devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, and the MIM capacitors in a column beside them. The input pair is a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 are split in two and interdigitated. The drawn area is 119,500 um2 (`ldo_core.area_um2`, 349 x 342 um, CI run of commit f1b9f33). The MIM column, which now holds the 8 pF and 3 pF coupling capacitors of ldo_slew, sets the height of the block, and the rows beside it are not packed.
+Each block is drawn by its own script from the kit's PCells and written with gdstk, with the sizes read from its subcircuit so that the layout cannot drift from it: `layout_core.py` (devices in rows, one Metal3 track per net above each row, one Metal4 line per net at the right, the MIM capacitors in a column; the input pair a two-by-two common centroid with dummies in its own well inside an ntap guard ring; MF and its twin, M3/M4 and M7/M8 split and interdigitated; the replicas of the pass device at its channel length with vertical fingers, XMGD in two 24 um fingers), `layout_pass.py` (the 4 mm device in four quadrants of 50 fingers of 20 um with its gate ladder fed from both ends, VIN and VOUT straps sized for 20 mA at 125 C, the clamps, the discharge, the hold RC and the Miller MIM), `layout_bias.py` (the beta multiplier's pair and mirrors in matched rows with dummies, the resistor strings mirrored about their array's centre), `layout_divider.py` (eight units as a common centroid with a dummy at each end), `layout_softstart.py` and `layout_cout.py` (twelve 75 x 75 um plates, bottom plates on VSS). Every block keeps TopMetal2 free and brings its ports to TopMetal1 pads. `layout_ldo.py` places the blocks in two rows with a channel between them, joins each pad by a TopMetal2 line to one TopMetal1 track a net, checks the spacing of every pair of TopMetal2 lines (TM2.b and TM2.bR), and writes the GDS and the LEF abstract (`make layout`; neither is committed).
 
-| View | Status (CI run of commit f1b9f33) |
-|---|---|
-| schematic | every block, hand-written SPICE |
-| layout | ldo_core drawn; the other blocks are not drawn |
-| DRC | ldo_core passes the kit's KLayout deck (density and antenna rules are not run by signoff for this cell) |
-| LVS | ldo_core matches its schematic (netgen) |
-| extracted simulation | every regulator bench runs on the extracted ldo_core; every locked row is met |
+The macro is 819.1 x 719.5 um (0.589 mm2). Its pins are TopMetal2 rectangles at the outline: VIN, VOUT, VSS and VREF at the left edge, EN at the right (datasheet, section 2.1). The table below gives the status of every block by view, from the sign-off runs of the CI run named in section 4.
 
-![layout of ldo_core](doc/img/ldo_core_layout.png)
+| Block | Schematic | Layout | DRC | LVS | Extraction (devices, wiring) | Area (um2) |
+|---|---|---|---|---|---|---|
+| ldo_core | `cells/ldo_core.spice` and four blocks | `scripts/layout_core.py` | pass | pass | 228, 2,296 fF | 127,065 |
+| ldo_pass | `cells/ldo_pass.spice` | `scripts/layout_pass.py` | pass | pass | 230, 1,444 fF | 9,465 |
+| ldo_bias | `cells/ldo_bias.spice` | `scripts/layout_bias.py` | pass | pass | 139, 2,346 fF | 32,808 |
+| ldo_divider | `cells/ldo_divider.spice` | `scripts/layout_divider.py` | pass | pass | 10, 100 fF | 1,267 |
+| ldo_softstart | `cells/ldo_softstart.spice` | `scripts/layout_softstart.py` | pass | pass | 3, 37 fF | 7,845 |
+| ldo_cout | `cells/ldo_cout.spice` | `scripts/layout_cout.py` | pass | pass | 12, 226 fF | 75,928 |
+| ldo (macro) | `cells/ldo.spice` | `scripts/layout_ldo.py`, with its LEF | pass | pass | 632, 6,971 fF | 582,806 |
+
+DRC is the kit's KLayout deck (density and antenna rules are not run by signoff for these cells), LVS is Magic's extraction matched by netgen, and the extraction is capacitance only. The wiring between blocks, which only the macro's extraction holds, adds 20 fF to GATE, 123 fF to VOUT and 18 to 108 fF to each of the other nets; `benches/ldo_reg.inc` carries these values with their lengths. The resistance of the 20 mA paths is not extracted: by the kit's sheet resistances the pass device's own TopMetal1 bars drop 1.0 to 3.5 mV each at 27 C (2.2 to 6.2 mV at the maximum resistances and 125 C), from the pass layout's own estimate in `scripts/layout_pass.py`. The macro's TopMetal2 bars from the VIN and VOUT pins to those bars are 7.2 um wide and about 127 um long before their first TopVia2, some 18 squares at the 14.5 mOhm per square of the kit's technology LEF, so each adds about 0.26 ohm, 5 mV at 20 mA (a hand estimate, not an extraction); their 16 mA/um of allowed average current density gives 115 mA. The planted layout fault of the macro configuration draws one divider unit in the wrong string, and LVS must catch it.
+
+Each replica of the pass device keeps its channel length and orientation. `make replica` (outside CI) gives the ratio of each replica's current to its width share of the pass current at the three CI corners on the schematic: the adaptive-bias replicas XMRT and XMRS stay within 0.98 to 1.09 at every load from 0 to 20 mA, with a spread over the corners of at most 0.065; the load-window replicas XMHE and XMHU carry 1.13 to 1.32 of their share while they track (a 2 um finger gives 8 % more current per um than a 20 um one in the kit's model, and their drains sit near VIN), and XMGD, a diode on its own sink, sets G0 within 24 mV below and 6 mV above the no-load gate level.
+
+![layout of the macro](doc/img/ldo_layout.png)
 
 ## 3. Sign-off tool
 
@@ -126,11 +134,11 @@ make mission
 make test
 ```
 
-Both build what they need from a fresh clone: `make setup`, a prerequisite of both, installs the Python packages of `requirements.txt` (numpy, matplotlib, pytest, spicelib 1.6.4 and gdstk) into `python3` and gdstk into the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module, and `make mission` draws the core that it simulates.
+Both build what they need from a fresh clone: `make setup`, a prerequisite of both, installs the Python packages of `requirements.txt` (numpy, matplotlib, pytest, spicelib 1.6.4 and gdstk) into `python3` and gdstk into the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module, and `make mission` draws the blocks that it simulates.
 
-`make signoff` draws the core and runs both sign-off configurations, `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and the planted layout fault) and `signoff/ldo.toml` (the regulator around the extracted core, the model bench and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch), and `make tables` writes the gm/ID tables that the device sizes cite. `make layout` writes `build/gds/ldo_core.gds`; the GDS is never committed. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated by `scripts/opguess.py` from power-up transients at slow_cold, with the core's inner nodes named as in its flat extraction); they are committed. The committed guesses are of two generations: `op_guess_reg.inc`, which the loop and core benches include, is that of commit 157f1f4, because guesses remade on the final cells stopped the loop bench's operating point at tt and fast_hot, and the other two files are remade on the final cells, because the old ones stopped the dc bench for one mismatch sample (failure notes, section 24). `make guess` therefore does not by itself give the committed set. Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run on the schematic. `make crossings` runs the crossing corners.
+`make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`; neither GDS nor LEF is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layout, runs the README's two commands (`make mission` and `make test`), runs both sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit f1b9f33, with an empty HOME, the whole of CI took 1,084 s on this machine (8 cores, shared with a crossing run); every figure of section 2 comes from it. The core ended `SIGNOFF PASS`, and for the regulator every locked row was met, but the planted fault rf_on_xa was not caught: with Rf on XA the loop bench finds no regulating operating point at 10 mA at tt, so phase_margin gives no value instead of failing. That fault is now listed in `signoff/pending`. On a clean clone of commit b6c33f2, which changes only docs and `signoff/pending` since f1b9f33, CI took 837 s and ended `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the regulator (15 of 15 rows met, the divider fault caught, rf_on_xa open).
+CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. CIRUN_TEXT
 
 ## 5. Contents
 
@@ -138,14 +146,15 @@ CI (`.ci/run`) installs what it uses, builds the tables and the layout, runs the
 |---|---|
 | `cells/` | one subcircuit per block, sizes with their reasons |
 | `benches/` | plain ngspice decks, one per bench of the locked limits, plus the ota, noise, slew, toggle and lockout benches, the command bench `core.py` of the booster loops, and the generated operating-point guesses |
-| `meas/` | raw-file reader (spicelib's RawRead inside the project's header checks), loop gain from Tian's probe, margin of the ldo_slew loop, load-step and start-up figures, sign check of noise contributions |
+| `meas/` | raw-file reader (spicelib's RawRead and the checks that it lacks), loop gain from Tian's probe, margin of the ldo_slew loop, load-step and start-up figures, sign check of noise contributions |
 | `model/`, `benches/model.py` | small-signal and error model of the regulator, and its bench against the transistors |
 | `scripts/gmid.py` | gm/ID tables of the thick-oxide devices, swept in ngspice |
 | `scripts/opguess.py` | operating-point guesses from power-up transients |
 | `scripts/crossings.py`, `crossings/` | crossing-corner runs and their table |
-| `scripts/layout_core.py` | layout of ldo_core from the kit's PCells, written with gdstk, and its PNG |
+| `scripts/layout_*.py` | one layout script a block from the kit's PCells, written with gdstk (`layout_lib.py` holds their device, via and netlist helpers), and `layout_ldo.py`, the macro with its LEF |
+| `scripts/replica.py` | replica current ratios over the corners (`make replica`) |
 | `scripts/plot.py` | PNG plots from bench raw files |
-| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the three sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/` | datasheet, design review findings, failure notes, the crossings table and plots |
 | `tests/` | tests of the measurement code, the model and the core bench; their inputs are in `tests/cases/`, the planted faults in `tests/faults/` |
 
@@ -163,8 +172,8 @@ The reference design regulates 1.8 V at up to 100 mA in a 0.18 um process. The t
 | Cc | 3 pF | 1.5 pF | the local Cc loop peaks at 20 mA above about 2 pF |
 | booster sources | one shared M13 | one source per booster | an overdriven booster could turn the other cascode off |
 | input pair | not stated | 2.25 uA tail at no load, gm_in about 27 uS | margin at no load against rejection at 100 kHz |
-| adaptive bias | none | tail and folding sinks grow with 1/457 of the pass current, 44 uA at 20 mA | slew current for the load edge and gm_in where supply rejection is specified, with the no-load loop unchanged |
-| transient path | the differentiator MF only | ldo_slew: detectors coupled to VOUT, a pull-down that fires a bounded kick through 0.25 pF with a one-shot and a follow-on sink, a pull-up that stops at a replica's no-load gate level, load window, cross hold, hold-off after enable | the differentiator moves Cc times the VOUT swing into a gate that needs about eight times that, so alone it left 616 mV of undershoot; a kick of bounded charge fires once whatever the wiring on the driver's gate |
+| adaptive bias | none | tail and folding sinks grow with two replicas of 1/500 of the pass width, about 40 uA at 20 mA | slew current for the load edge and gm_in where supply rejection is specified, with the no-load loop unchanged |
+| transient path | the differentiator MF only | ldo_slew: detectors coupled to VOUT, a pull-down that fires a bounded kick through 0.2 pF with a one-shot and a follow-on sink, a pull-up that stops at a replica's no-load gate level, load window, cross hold, hold-off after enable | the differentiator moves Cc times the VOUT swing into a gate that needs about eight times that, so alone it left 616 mV of undershoot; a kick of bounded charge fires once whatever the wiring on the driver's gate |
 | disabled state | not stated | gate clamp held on by an RC from VIN through a fast supply ramp, output discharge while ENA is low | a supply ramp with EN low carried VOUT to 0.5 V before the bias logic existed |
 | lockout | not stated | VIN lockout with a switched tap, 110 to 160 mV of hysteresis | a slow, noisy battery near the threshold must not restart the regulator |
 | boosters | one gain booster per cascode | 10 uA each, and 1 pF from each booster's source node to VSS (lead-lag) | on the extracted core the booster loops had 25 to 27 deg and shared the main loop's crossing at 20 mA (failure notes, section 16) |
