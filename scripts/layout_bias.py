@@ -7,16 +7,15 @@
     $PYTHON_EXE scripts/layout_bias.py [--png doc/img/ldo_bias_layout.png]
 """
 
-import argparse
 import re
 import sys
-from pathlib import Path
 
 import gdstk
 
 from layout_lib import (ROOT, METAL2, METAL3, METAL4, METAL5, VIA2, VIA3, VIA4, TOPVIA1, TOPMETAL1,
-                        NWELL, TGO, VIA_W, TV1_W, WIRE, PITCH, SD_PITCH, ROW_GAP, TAP_W, Kit, Drawing,
-                        fingers, draw_mos, tap_strip, read_subckts, um, picture)
+                        NWELL, TGO, VIA_W, TV1_W, WIRE, PITCH, SD_PITCH, ROW_GAP, TAP_W, Kit,
+                        Drawing, fingers, draw_mos, tap_strip, read_subckts, um, block_main,
+                        to_origin)
 
 OUT = ROOT / "build" / "gds" / "ldo_bias.gds"
 CELL = "ldo_bias"
@@ -449,41 +448,13 @@ def build():
         y0, y1 = min(ys), max(max(ys), min(ys) + 1.0)
         draw.rect(METAL4, lx - WIRE / 2, y0 - 0.145, lx + WIRE / 2, y1 + 0.145)
 
+    to_origin(top)
     lib.add(*top.dependencies(True))
     return lib
 
 
-def to_origin(cell):
-    """Move every shape so that the bounding box starts at (0, 0)."""
-    (x0, y0), _ = cell.bounding_box()
-    for polygon in cell.polygons:
-        polygon.translate(-x0, -y0)
-    for reference in cell.references:
-        reference.origin = (reference.origin[0] - x0, reference.origin[1] - y0)
-    for label in cell.labels:
-        label.origin = (label.origin[0] - x0, label.origin[1] - y0)
-
-
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--png", help="also write a PNG of the layout")
-    args = parser.parse_args(argv)
-    lib = build()
-    top = lib.top_level()[0]
-    to_origin(top)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    for label in top.labels:
-        if (label.layer, label.texttype) == TEXT_TM1:
-            x, y = label.origin
-            print(f"  {label.text:4s} pad {x - PAD / 2:7.2f} {y - PAD / 2:7.2f} {x + PAD / 2:7.2f} {y + PAD / 2:7.2f}")
-    if args.png:
-        picture(out, Path(args.png))
-    return 0
+    return block_main(argv, __doc__.splitlines()[0], build, OUT)
 
 
 if __name__ == "__main__":

@@ -29,16 +29,14 @@ Every port rises from its Metal4 line to a TopMetal1 pad above the rows,
 labelled in the top cell.
 """
 
-import argparse
 import sys
-from pathlib import Path
 
 import gdstk
 
-from layout_lib import (ROOT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, VIA2, VIA3, VIA4,
-                        TOPVIA1, TOPMETAL1, NWELL, TGO, VIA_W, TV1_W, WIRE, PITCH,
-                        SD_PITCH, ROW_GAP, TAP_W, Kit, Drawing, fingers, draw_mos, draw_res,
-                        tap_strip, read_subckts, flatten, um, picture)
+from layout_lib import (ROOT, METAL1, METAL2, METAL3, METAL4, METAL5, VIA2, VIA3, VIA4,
+                        TOPVIA1, TOPMETAL1, NWELL, TGO, VIA_W, TV1_W, WIRE, PITCH, SD_PITCH,
+                        ROW_GAP, TAP_W, Kit, Drawing, fingers, draw_mos, draw_res, tap_strip,
+                        read_subckts, flatten, um, block_main)
 
 OUT = ROOT / "build" / "gds" / "ldo_core.gds"
 CELLS = ["ldo_core", "ldo_ota", "ldo_comp", "ldo_slew", "ldo_slew_drive"]
@@ -328,20 +326,7 @@ def port_pads(draw, ports):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--png", help="also write a PNG of the layout")
-    args = parser.parse_args(argv)
-    lib = build()
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    top = lib.top_level()[0]
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    if args.png:
-        picture(out, Path(args.png))
-    return 0
+    return block_main(argv, __doc__.splitlines()[0], build, OUT)
 
 
 if __name__ == "__main__":

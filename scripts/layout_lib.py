@@ -7,6 +7,7 @@ klayout module (one at a time), gdstk rectangles and vias, MOS devices with
 a poly gate bar and Metal2 risers, resistors, tap strips, the cells'
 netlists flattened to one block, and a PNG of a layout."""
 
+import argparse
 import math
 import re
 import sys
@@ -227,3 +228,30 @@ def picture(gds, png):
     view.save_image(str(png), 900, 700)
     print(f"plot written to {png}")
 
+
+
+def to_origin(cell):
+    """Move the cell's contents so that its lower-left corner is at (0, 0)."""
+    (x0, y0), _ = cell.bounding_box()
+    for polygon in cell.polygons:
+        polygon.translate(-x0, -y0)
+    for item in cell.references + cell.labels:
+        item.origin = (item.origin[0] - x0, item.origin[1] - y0)
+
+
+def block_main(argv, description, build, out):
+    """Command line of a block's script: write the GDS, print its size, and
+    draw a PNG on request."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(out))
+    parser.add_argument("--png", help="also write a PNG of the layout")
+    args = parser.parse_args(argv)
+    lib = build()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    (x0, y0), (x1, y1) = lib.top_level()[0].bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if args.png:
+        picture(out, Path(args.png))
+    return 0

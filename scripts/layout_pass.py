@@ -7,17 +7,15 @@
     $PYTHON_EXE scripts/layout_pass.py [--png doc/img/ldo_pass_layout.png]
 """
 
-import argparse
 import math
 import sys
-from pathlib import Path
 
 import gdstk
 
 from layout_lib import (ROOT, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2,
                         VIA3, VIA4, TOPVIA1, TOPMETAL1, NWELL, TGO, CONT_W, VIA_W, TV1_W, WIRE,
                         PITCH, SD_PITCH, ROW_GAP, TAP_W, Kit, Drawing, draw_mos, tap_strip,
-                        read_subckts, flatten, um, picture)
+                        read_subckts, flatten, um, block_main, to_origin)
 
 OUT = ROOT / "build" / "gds" / "ldo_pass.gds"
 PORTS = ["VIN", "GATE", "VOUT", "ENA", "VSS"]
@@ -322,33 +320,13 @@ def build():
     for net, box in pads.items():
         label(top, net, box)
 
-    # lower-left corner to (0, 0)
-    (bx, by), _ = top.bounding_box()
-    for polygon in top.polygons:
-        polygon.translate(-bx, -by)
-    for reference in top.references:
-        reference.origin = (reference.origin[0] - bx, reference.origin[1] - by)
-    for text in top.labels:
-        text.origin = (text.origin[0] - bx, text.origin[1] - by)
+    to_origin(top)
     lib.add(*top.dependencies(True))
     return lib
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--png", help="also write a PNG of the layout")
-    args = parser.parse_args(argv)
-    lib = build()
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    top = lib.top_level()[0]
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    if args.png:
-        picture(out, Path(args.png))
-    return 0
+    return block_main(argv, __doc__.splitlines()[0], build, OUT)
 
 
 if __name__ == "__main__":

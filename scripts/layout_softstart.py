@@ -7,15 +7,13 @@
     $PYTHON_EXE scripts/layout_softstart.py [--png build/plots/ldo_softstart_layout.png]
 """
 
-import argparse
 import sys
-from pathlib import Path
 
 import gdstk
 
 from layout_lib import (ROOT, METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2, VIA3, VIA4,
                         TOPVIA1, TOPMETAL1, TGO, VIA_W, TV1_W, TAP_W, Kit, Drawing, draw_mos,
-                        read_subckts, flatten, um, picture)
+                        read_subckts, flatten, um, block_main, to_origin)
 
 CELL = "ldo_softstart"
 OUT = ROOT / "build" / "gds" / f"{CELL}.gds"
@@ -158,30 +156,8 @@ def build():
     return lib
 
 
-def to_origin(cell):
-    """Move the cell's contents so that its lower-left corner is at (0, 0)."""
-    (x0, y0), _ = cell.bounding_box()
-    for polygon in cell.polygons:
-        polygon.translate(-x0, -y0)
-    for item in cell.references + cell.labels:
-        item.origin = (item.origin[0] - x0, item.origin[1] - y0)
-
-
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--png", help="also write a PNG of the layout")
-    args = parser.parse_args(argv)
-    lib = build()
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    top = lib.top_level()[0]
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    if args.png:
-        picture(out, Path(args.png))
-    return 0
+    return block_main(argv, __doc__.splitlines()[0], build, OUT)
 
 
 if __name__ == "__main__":

@@ -50,6 +50,10 @@ def test_guesses_keep_only_nets_that_exist():
     guesses = core.guesses(text)
     assert "v(xcore.xota_b1)" in guesses
     assert "v(xcore.xota_tail)" not in guesses       # not in the cut-down core
-    assert "v(xbias.vgn)" in guesses
+    # another block's node only where the netlist holds that block
+    assert "v(xbias.vgn)" not in guesses
+    bias = "\n.subckt ldo_bias VIN EN VBP VBN ENA ENB VSS\nX0 VGN VGN VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n"
+    assert "v(xbias.vgn)" in core.guesses(text + bias)
     schematic, _ = core.break_loops((CASES / "core_hier.spice").read_text())
-    assert "xcore." not in core.guesses(schematic)
+    # a schematic core holds none of the extraction's flat names
+    assert "xcore.xota_" not in core.guesses(schematic)
