@@ -187,7 +187,12 @@ alterparam tbi_{label} = 0
 
 def main():
     folder, header, netlist = figures.command_inputs()
-    broken, paths = break_loops(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    # a block that the configuration does not list comes from its schematic
+    for cell in INSTANCES.values():
+        if not re.search(rf"(?im)^\.subckt {cell}\s", text):
+            text += (ROOT / "cells" / f"{cell}.spice").read_text()
+    broken, paths = break_loops(text)
     (folder / "core_netlist.spice").write_text(broken)
     runs = "".join(RUN.format(load=load, label=label) for load in LOADS for label in LOOPS)
     saves = " ".join(f"v({path}{net}) v({path}{net}_cg) i(v.{path}vtb_{label})"

@@ -687,15 +687,17 @@ The changes of this macro and their reasons are listed in the table below.
 7. Open items
 =============
 
-Every row of the specification is met with the extracted core at the
-three sign-off corners, except the stretch row load_undershoot_stretch
-(134.2 mV against 80 mV). At the crossings of the specification's ranges,
-outside the sign-off corners, load_undershoot is missed at the five
+Every block and the macro are drawn, and every row of the specification
+is simulated with every block extracted. phase_margin is not measured at
+fast_hot: at no load there the loop bench's operating point needs
+ngspice's transient fallback with the drawn pass device (55.7 deg from
+that point). On a 0 to 10 mA step, which no row holds, the pull-down
+fires twice at fast_hot. The stretch row load_undershoot_stretch (80 mV)
+is missed. The crossings of the specification's ranges were last run
+before the macro was drawn, when load_undershoot was missed at the five
 crossings at 125 C and 2.2 V (267 to 281 mV), because the kick's charge
 follows VIN while the gate swing that the pass device needs grows with
-temperature. The loop bench at fs, -40 C failed to run there. The
-planted fault that returns Rf to XA is not caught in the sign-off run:
-the faulty loop finds no regulating operating point at 10 mA at tt, so
-phase_margin gives no value instead of failing. Only ldo_core is drawn; the rest of the macro
-is simulated from its schematics. Every open item is listed in the
-project's pending list, which the sign-off run prints.
+temperature; the smaller kick of the drawn macro makes those misses no
+smaller. The planted fault that returns Rf to XA is listed as not caught.
+Every open item is listed in the project's pending list, which the
+sign-off run prints, with its figure and run.
