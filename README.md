@@ -57,33 +57,36 @@ The table below gives every row of the locked limits at the typical corner (tt, 
 
 The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` in the same CI run, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed. The rows are taken over both edges of the load step: the undershoot is the largest fall of VOUT below the level settled before an edge, after either edge, and the overshoot the largest rise above it. The quiescent current rose from 94.2 to 102.5 uA with the new ldo_slew (1 uA detector bias, the pull-up's stop and its replica).
 
-The load step is carried by one pulse of each driver: at every CI corner the pull-down fires once on the rising edge, the pull-up once on the release, and neither fires anywhere else in the 20 us after each edge or on the 10 to 20 to 10 mA steps (figures of the loadstep bench below). The design aims at 120 mV at the CI corners, which tt and slow_cold meet and fast_hot misses by 11 to 14 mV. While the pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz from the pull-up and its detector, 16 and 32 mV peak to peak at tt and slow_cold and 2 mV at fast_hot, below the overshoot peak (failure notes, section 22). This ripple is a weak point of the present pull-up. The load-step plot at the three corners is `doc/img/loadstep_vout_extracted.png`.
+The load step is carried by one pulse of each driver: at every CI corner the pull-down fires once on the rising edge, the pull-up once on the release, and neither fires on the 10 to 20 to 10 mA steps (figures of the loadstep bench below). The design aims at 120 mV at the CI corners, which fast_hot misses by 2 mV on the release. While the pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz of some 10 to 20 mV peak to peak at tt and slow_cold, below the overshoot peak (failure notes, section 22). On the mission bench's 0 to 10 mA step, which no row holds, the pull-down fires once at tt and slow_cold and twice at fast_hot, where VOUT swings between 1.16 and 1.23 V for about 600 ns; both weak points are listed in `signoff/pending`. The load-step plot at the three corners is `doc/img/loadstep_vout_extracted.png`, and VOUT through the mission on the extracted macro is `doc/img/mission_vout.png`.
 
-Figures of the loadstep and mission benches, from the same CI run:
+Figures of the loadstep bench (every block extracted) and of the mission bench on the extraction of the whole macro, from the CI run of commit a02c2a5:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| undershoot after the rising / falling edge | 105.1 / 27.4 mV | 101.4 / 23.1 mV | 134.2 / 7.5 mV |
-| overshoot after the rising / falling edge | 0.0 / 110.3 mV | 0.0 / 100.0 mV | 0.0 / 131.3 mV |
+| undershoot after the rising / falling edge | 101.8 / 11.5 mV | 97.6 / 8.4 mV | 114.6 / 0.0 mV |
+| overshoot after the rising / falling edge | 2.4 / 101.3 mV | 2.7 / 91.2 mV | 0.0 / 121.7 mV |
 | pull-down firings on the rising / falling edge / 10 to 20 to 10 mA steps | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | pull-up firings on the rising / falling edge / 10 to 20 to 10 mA steps | 0 / 1 / 0 | 0 / 1 / 0 | 0 / 1 / 0 |
-| VOUT dip / rise on the 10 to 20 to 10 mA steps | 13.8 / 11.5 mV | 11.3 / 9.3 mV | 18.7 / 16.0 mV |
-| highest VOUT while disabled through a 0.5 us supply ramp | 14.3 mV | 12.5 mV | 17.3 mV |
-| lowest / highest VOUT after start-up (mission) | 1.116 / 1.302 V | 1.115 / 1.289 V | 1.117 / 1.324 V |
+| VOUT dip / rise on the 10 to 20 to 10 mA steps | 11.4 / 10.1 mV | 9.4 / 8.3 mV | 15.3 / 13.7 mV |
+| macro_regulation (mission on the whole extracted macro) | 7.4 mV | 6.5 mV | 11.0 mV |
+| highest VOUT while disabled through a 0.5 us supply ramp (macro) | 31.4 mV | 30.0 mV | 35.7 mV |
+| lowest / highest VOUT after start-up (macro) | 1.119 / 1.294 V | 1.059 / 1.286 V | 1.119 / 1.314 V |
 
-With EN low the output discharge holds VOUT at 0 V, so the disabled level is 0 V and the peak through the supply ramp is within 50 mV of it at every corner.
+The disabled peak rose from 12 to 17 mV to 30 to 36 mV with the pass device's 1 pF gate-drain capacitor, through which the gate, held at VIN by the clamp, couples the supply ramp onto VOUT; it stays within the 50 mV that the plan allows.
+
+With EN low the output discharge holds VOUT at 0 V, so the disabled level is 0 V.
 
 Recorded figures of the other benches, from the schematic run of commit 5f7a986 unless named:
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| unity-gain frequency at no load / 20 mA, extraction (5) | 0.82 / 21.8 MHz | 0.87 / 23.1 MHz | 0.74 / 19.1 MHz | loop |
-| phase margin at no load / 20 mA, extraction (5) | 50.0 / 54.9 deg | 55.0 / 48.2 deg | 50.6 / 62.6 deg | loop |
-| VIN - V(GATE), lowest case, extraction (5) | 0.50 V | 0.65 V | 0.28 V | dc |
+| unity-gain frequency at no load / 20 mA, extraction (5) | 0.78 / 16.1 MHz | 0.79 / 16.8 MHz | 0.70 / 14.3 MHz (fallback) | loop |
+| phase margin at no load / 20 mA, extraction (5) | 61.9 / 82.7 deg | 68.4 / 78.7 deg | 55.7 (fallback) / 86.4 deg | loop |
+| VIN - V(GATE), lowest case, extraction of the core (6) | 0.50 V | 0.65 V | 0.28 V | dc |
 | lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
 | ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
-| output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
-| output noise 10 Hz to 100 kHz, 20 mA (.noise result, extraction) | 41.4 uV rms | 37.9 uV rms | 44.0 uV rms | noise (3) |
+| output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction of the core) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
+| output noise 10 Hz to 100 kHz, 20 mA (.noise result, extraction of the core) | 41.4 uV rms | 37.9 uV rms | 44.0 uV rms | noise (3) |
 | M13 source-drain voltage | 1.61 V | 0.34 V | 2.11 V | ota (1) |
 | booster gain, bandwidth | 35.2 dB, 6.5 MHz | 35.1 dB, 6.3 MHz | 35.1 dB, 5.7 MHz | ota (1) |
 
@@ -91,7 +94,9 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 (3) `signoff sim signoff/ldo.toml noise` at each corner on commit b54e53a, with the extracted core of that commit, before ldo_slew was rebuilt. The bench checks first that the kit's rppd and rhigh make 4kTR of thermal noise in .noise and that no device contribution is negative or not a number. The noise bench was not run again on the new ldo_slew, whose drivers are off at rest.
 
-(5) The loop and dc benches of the CI run of commit f1b9f33.
+(5) The loop bench of the CI run of commit a02c2a5, every block extracted. At fast_hot and no load its operating point came from ngspice's transient fallback, so that figure does not count as measured (failure notes, section 29).
+
+(6) The dc bench of the CI run of commit f1b9f33, before the other blocks were drawn.
 
 The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
