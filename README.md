@@ -32,30 +32,31 @@ The error amplifier, the compensation and the transient path form `ldo_core`. `l
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure comes from the clean-clone CI run of commit f1b9f33 named in section 4, in which every regulator bench simulates the Magic extraction of the drawn `ldo_core` and the schematics of the other blocks (signoff calls such a row "on the schematic", because those blocks have no layout). A row that is not met is listed in `signoff/pending` with its reason. No AC or DC bench needed ngspice's transient fallback in that run; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure of the regulator comes from `signoff run signoff/ldo.toml` in the clean-clone CI run of commit a02c2a5 named in section 4, in which every bench simulates each block as its own Magic extraction, with the wiring between blocks as estimated loads from the drawn macro. A row that is not met is listed in `signoff/pending` with its reason. The loop bench's operating point at fast_hot and no load came from ngspice's transient fallback, which signoff notes; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
 | regulation_typical | at most 30 mV | 7.4 mV | (tt only) | extraction | met |
-| regulation | at most 30 mV | 7.4 mV | 11.1 mV at fast_hot | extraction | met |
-| phase_margin | at least 45 deg | 50.0 deg | 48.2 deg at slow_cold | extraction | met |
-| bias_startup | at least 0.5 uA | 1.00 uA | 0.72 uA at slow_cold | extraction | met |
-| startup_settle | at most 20 us | 7.8 us | 12.8 us at slow_cold | extraction | met |
-| startup_peak | at most 1.32 V | 1.202 V | 1.214 V at fast_hot | extraction | met |
-| load_undershoot | at most 150 mV | 105.1 mV | 134.2 mV at fast_hot | extraction | met |
-| load_overshoot | at most 150 mV | 110.3 mV | 131.3 mV at fast_hot | extraction | met |
-| load_undershoot_stretch | at most 80 mV | 105.1 mV | 134.2 mV at fast_hot | extraction | missed (stretch) |
+| regulation | at most 30 mV | 7.4 mV | 11.0 mV at fast_hot | extraction | met |
+| phase_margin | at least 45 deg | 61.9 deg | 55.7 deg at fast_hot (fallback point) | extraction | met |
+| bias_startup | at least 0.5 uA | 1.00 uA | 0.73 uA at slow_cold | extraction | met |
+| startup_settle | at most 20 us | 8.2 us | 13.6 us at slow_cold | extraction | met |
+| startup_peak | at most 1.32 V | 1.202 V | 1.213 V at fast_hot | extraction | met |
+| load_undershoot | at most 150 mV | 101.8 mV | 114.6 mV at fast_hot | extraction | met |
+| load_overshoot | at most 150 mV | 101.3 mV | 121.7 mV at fast_hot | extraction | met |
+| load_undershoot_stretch | at most 80 mV | 101.8 mV | 114.6 mV at fast_hot | extraction | missed (stretch) |
 | psrr_dc | at least 50 dB | 79.6 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | extraction | met |
-| psrr_100k | at least 26 dB | 46.3 dB (2.2 V) | 44.6 dB at fast_hot, 2.2 V | extraction | met |
-| psrr_1m_stretch | at least 20 dB | 26.2 dB (2.2 V) | 24.3 dB at fast_hot, 2.2 V | extraction | met (stretch) |
-| line_regulation | at most 5 mV/V | 0.035 mV/V | 0.051 mV/V at fast_hot | extraction | met |
+| psrr_100k | at least 26 dB | 42.2 dB (2.2 V) | 41.2 dB at fast_hot, 2.2 V | extraction | met |
+| psrr_1m_stretch | at least 20 dB | 21.9 dB (2.2 V) | 20.7 dB at fast_hot, 2.2 V | extraction | met (stretch) |
+| line_regulation | at most 5 mV/V | 0.035 mV/V | 0.050 mV/V at fast_hot | extraction | met |
 | output_accuracy | at most 2.5 % | 0.61 % | 0.92 % at fast_hot | extraction | met |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.02 % | 1.61 % at fast_hot, sample 13 | extraction | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 0.98 % | 1.71 % at fast_hot, sample 21 | extraction | met |
 | quiescent_current | at most 120 uA | 102.5 uA | (tt only) | extraction | met |
-| model_psr_agreement | at most 3 dB | 0.20 dB | 0.38 dB at fast_hot | model against extraction | met |
-| booster_stability (ldo_core) | at least 45 deg | 65.3 deg | 65.0 deg at slow_cold | extraction | met |
+| model_psr_agreement | at most 3 dB | 0.08 dB | 0.25 dB at fast_hot | model against extraction | met |
+| booster_stability (ldo_core) | at least 45 deg | 64.7 deg | 64.4 deg at slow_cold | extraction | met |
+| macro_regulation (ldo_macro) | at most 30 mV | 7.4 mV | 11.0 mV at fast_hot | extraction of the whole macro | met |
 
-The last row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` in the same CI run, which ended `SIGNOFF PASS`: KLayout DRC of the kit, Magic extraction, netgen LVS, the core bench and the planted layout fault all passed. The rows are taken over both edges of the load step: the undershoot is the largest fall of VOUT below the level settled before an edge, after either edge, and the overshoot the largest rise above it. The quiescent current rose from 94.2 to 102.5 uA with the new ldo_slew (1 uA detector bias, the pull-up's stop and its replica).
+The booster_stability row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` in the same CI run, which ended `SIGNOFF PASS` (DRC, LVS, extraction, the core bench on the extracted blocks with the pass device as its schematic, and the planted layout fault). macro_regulation is the row of `signoff/ldo_macro.toml`, the mission bench on the extraction of the whole macro. The supply rejection at 100 kHz fell from 46.3 to 42.2 dB at tt with the pass device's 1 pF gate-drain capacitor, which also raised the worst phase margin from 48.2 to 55.7 deg. The rows are taken over both edges of the load step: the undershoot is the largest fall of VOUT below the level settled before an edge, after either edge, and the overshoot the largest rise above it.
 
 The load step is carried by one pulse of each driver: at every CI corner the pull-down fires once on the rising edge, the pull-up once on the release, and neither fires on the 10 to 20 to 10 mA steps (figures of the loadstep bench below). The design aims at 120 mV at the CI corners, which fast_hot misses by 2 mV on the release. While the pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz of some 10 to 20 mV peak to peak at tt and slow_cold, below the overshoot peak (failure notes, section 22). On the mission bench's 0 to 10 mA step, which no row holds, the pull-down fires once at tt and slow_cold and twice at fast_hot, where VOUT swings between 1.16 and 1.23 V for about 600 ns; both weak points are listed in `signoff/pending`. The load-step plot at the three corners is `doc/img/loadstep_vout_extracted.png`, and VOUT through the mission on the extracted macro is `doc/img/mission_vout.png`.
 
@@ -100,7 +101,7 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
-Plots are in `doc/img/`: VOUT through the load step at the three CI corners with the extracted core (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit f1b9f33, made by `scripts/plot.py loadstep` on the bench's folder); the layout of the core (`ldo_core_layout.png`, drawn by `scripts/layout_core.py` on commit 733c5d6); from earlier runs, before ldo_slew was rebuilt, VOUT through the mission profile (`mission_vout.png`, schematic, commit 5f7a986) and through the load step (`loadstep_vout.png`, schematic, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
+Plots are in `doc/img/`: VOUT through the load step at the three CI corners with every block extracted (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit a02c2a5, made by `scripts/plot.py loadstep` on the bench's folder); VOUT through the mission profile on the extraction of the whole macro at tt (`mission_vout.png`, `signoff sim signoff/ldo_macro.toml mission` on commit 4f35942); the layout of the macro (`ldo_layout.png`) and of the core (`ldo_core_layout.png`), drawn by their scripts; from earlier runs, before the blocks were drawn, VOUT through the load step on the schematic (`loadstep_vout.png`, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
 
 The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On the final cells (commit e1cd7cd), with the extracted core, every built bench was run at every crossing. load_undershoot is missed at the five crossings at 125 C and 2.2 V (268 to 282 mV): the pull-down fires once there, but its kick draws 0.25 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing. The loop bench failed to run at fs, -40 C (its operating point did not converge for some loads). Every other row was met. Every miss is listed in `signoff/pending`.
 
@@ -143,7 +144,7 @@ Both build what they need from a fresh clone: `make setup`, a prerequisite of bo
 
 `make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`; neither GDS nor LEF is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. CIRUN_TEXT
+CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit a02c2a5, with an empty HOME, CI ran `make mission` and `make test` (126 passed), ended `SIGNOFF PASS` for the core after 271 s in all, and ran every row of `signoff/ldo.toml` (every locked row met, section 2) in 1,244 s more; that run ended `SIGNOFF FAIL` only because a pending row for phase_margin was under no failure, since signoff counts the fallback point as measured, and CI stopped there before the macro's configuration. The row is now the project's own (`loop_fallback_fast_hot`). The macro's configuration was run on the same netlists with `signoff run signoff/ldo_macro.toml --only drc,lvs,lef,pex` and `signoff sim signoff/ldo_macro.toml mission` at the three corners (commit 4f35942, blocks as in a02c2a5): drc, lvs, pex and lef passed for every block and the macro, and macro_regulation was met (7.4 / 6.5 / 11.0 mV). A clean-clone CI run of the following commit was started for the whole of the three configurations; its outcome is in the issue's closing note. The whole of CI now takes more than 25 minutes on this machine (8 cores), against 14 minutes before the blocks were drawn: the pass device's 200 fingers are simulated one by one, because signoff merges no parallel devices in the netlists it simulates, and the loop bench's fallback point at fast_hot takes several minutes.
 
 ## 5. Contents
 
