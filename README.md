@@ -144,7 +144,7 @@ Both build what they need from a fresh clone: `make setup`, a prerequisite of bo
 
 `make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`; neither GDS nor LEF is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit a02c2a5, with an empty HOME, CI ran `make mission` and `make test` (126 passed), ended `SIGNOFF PASS` for the core after 271 s in all, and ran every row of `signoff/ldo.toml` (every locked row met, section 2) in 1,244 s more; that run ended `SIGNOFF FAIL` only because a pending row for phase_margin was under no failure, since signoff counts the fallback point as measured, and CI stopped there before the macro's configuration. The row is now the project's own (`loop_fallback_fast_hot`). The macro's configuration was run on the same netlists with `signoff run signoff/ldo_macro.toml --only drc,lvs,lef,pex` and `signoff sim signoff/ldo_macro.toml mission` at the three corners (commit 4f35942, blocks as in a02c2a5): drc, lvs, pex and lef passed for every block and the macro, and macro_regulation was met (7.4 / 6.5 / 11.0 mV). A clean-clone CI run of the following commit was started for the whole of the three configurations; its outcome is in the issue's closing note. The whole of CI now takes more than 25 minutes on this machine (8 cores), against 14 minutes before the blocks were drawn: the pass device's 200 fingers are simulated one by one, because signoff merges no parallel devices in the netlists it simulates, and the loop bench's fallback point at fast_hot takes several minutes.
+CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit a02c2a5, with an empty HOME, CI ran `make mission` and `make test` (126 passed), ended `SIGNOFF PASS` for the core after 271 s in all, and ran every row of `signoff/ldo.toml` (every locked row met, section 2) in 1,244 s more; that run ended `SIGNOFF FAIL` only because a pending row for phase_margin was under no failure, since signoff counts the fallback point as measured, and CI stopped there before the macro's configuration. The row is now the project's own (`loop_fallback_fast_hot`). `signoff run signoff/ldo_macro.toml`, whole, on the working tree of commit 5e3b18d (blocks and benches as in a02c2a5) ended `SIGNOFF PASS`: drc, lvs, pex and lef for every block and the macro, macro_regulation met at the three corners (7.4 / 6.5 / 11.0 mV) and the divider fault caught by LVS. A clean-clone CI run of commit 49a353c stopped at the core's planted fault, whose `make layout` failed because the kit's PCell library, which writes fixed files under /tmp, was imported at the same moment by that other sign-off run on the machine; run alone on the same tree, the fault was caught. A clean-clone CI run of the final commit was not made; the whole of CI would take more than 40 minutes. Up to the end of the regulator's rows CI took 25 minutes on this machine (8 cores), against 14 minutes for the whole of CI before the blocks were drawn: the pass device's 200 fingers are simulated one by one, because signoff merges no parallel devices in the netlists it simulates, and the loop bench's fallback point at fast_hot takes several minutes.
 
 ## 5. Contents
 
