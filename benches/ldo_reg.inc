@@ -20,7 +20,8 @@ Xcout VOUT VSS                            ldo_cout
 * as its extraction holds it beyond the blocks' own extractions (signoff
 * extract of ldo and of each block, capacitance to every other net taken to
 * VSS), with the length of TopMetal1 track and TopMetal2 line that
-* scripts/layout_ldo.py prints for each net
+* scripts/layout_ldo.py prints for each net; the values were extracted before
+* the pass device gained its MIM, which lengthened VOUT's wiring to 923 um
 Cw_gate  GATE VSS 20f       $ 196 um
 Cw_vout  VOUT VSS 123f      $ 891 um
 Cw_vfb   VFB  VSS 18f       $ 163 um

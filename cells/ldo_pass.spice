@@ -16,7 +16,8 @@ XMPd  VOUT GATE VIN VIN sg13_hv_pmos w=1000u l=0.5u ng=50
 * 2.95 pF from gate to drain at 8 mA; drawn and extracted it has 1.90 pF, and
 * the heavy-load margin fell from 48.7 to 34.8 deg at slow_cold. The loop
 * was sized with that Miller capacitance, which splits the gate pole from
-* the output's; with 1 pF added the margin is 67 deg there (failure notes).
+* the output's; with 1 pF added the margin is 68.4 deg there (CI run of
+* commit a02c2a5, every block extracted; failure notes).
 * Top plate on GATE, so that the bottom plate's capacitance to the
 * substrate loads VOUT.
 XCM   GATE  VOUT  cap_cmim w=26u l=26u

@@ -54,7 +54,8 @@ XMK   K    B    VSS VSS sg13_hv_nmos w=8u l=0.5u
 XCK   GATE K            cap_cmim w=11.5u l=11.5u
 
 * recharge of K, 0.5 uA from one VBP half unit; the charge taken from the
-* gate returns over about 2 us, which the loop follows. With twice this the
+* gate returns over 0.9 to 1.4 us (0.2 pF times VIN at 0.5 uA), which the
+* loop follows. With twice this the
 * charge came back fast enough to fire the pull-down again on a 10 mA step.
 XMKR1 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
