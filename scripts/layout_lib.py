@@ -84,10 +84,18 @@ class Kit:
         self.prefix = prefix
         sys.path += [str(PDK_KLAYOUT / "python"), str(PDK_KLAYOUT / "python/pycell4klayout-api/source/python")]
         import klayout.db as db
-        import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
         self.db = db
         self.cache = {}
         self.folder = tempfile.TemporaryDirectory()
+
+        # The kit's PCell library writes and removes files of fixed names in
+        # the temporary folder at import, so two builds at once break each
+        # other; it is pointed at this build's own folder while it loads.
+        saved, tempfile.tempdir = tempfile.tempdir, self.folder.name
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
+        finally:
+            tempfile.tempdir = saved
 
     def cell(self, pcell, **params):
         key = (pcell, tuple(sorted(params.items())))
