@@ -756,5 +756,33 @@ for them, and a 1 TOhm shunt on every node (rshunt) each left the fallback
 in place (scratch runs). The extraction holds the 200 fingers one by one,
 each with Magic's junction areas, and the floating bodies of the hold
 resistor's 16 units; which of these stops Newton was not traced.
-phase_margin at fast_hot therefore counts as not measured, and the row is
-listed in signoff/pending.
+signoff counts phase_margin as measured at the fallback point (55.7 deg in
+the CI run of commit a02c2a5), and the project keeps the fallback listed in
+signoff/pending.
+
+30. Planted circuit faults on the drawn blocks
+==============================================
+
+In the CI run of commit 9327ac7 the fault of a divider unit of
+the wrong length was not caught: its patch changes the divider's subcircuit,
+but the regulator's benches simulate the divider's extraction, which was
+drawn before the patch, so output_accuracy stayed met. The divider's layout
+script reads the unit sizes from the subcircuit, and the fault now rebuilds
+the layouts after the patch, as the fault of Rf on XA does. Run alone on the
+tree of commit 9327ac7 with that change (``signoff run signoff/ldo.toml
+--only faults``), output_accuracy failed at 2.80 to 3.64 %.
+
+The same CI run found the fault of Rf returned to XA caught again, where
+since commit f1b9f33 the loop bench had given no figure for it at 10 mA.
+phase_margin failed at the three CI corners (-20.2 to -12.6 deg in the run
+above), so its pending row was removed. Which of the changes since then
+(the drawn blocks, the Miller capacitor) brought the figure back was not
+traced.
+
+In the run above, signoff built the two faults' layouts at the same time.
+The kit's PCell library writes and removes files of fixed names in the
+temporary folder at import, which had stopped an earlier CI run (commit
+49a353c) when a second sign-off run imported it at the same moment. The
+layout scripts now load it with a temporary folder of their own; two ``make
+layout`` runs at once in two copies of the tree both finished, with the same
+polygons as one run alone.
