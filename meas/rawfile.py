@@ -67,7 +67,8 @@ def read(path, unique_names=True):
             tables = [[np.array(plot.get_trace(n).data) for n in plot.get_trace_names()] for plot in raw.plots]
         except SPICELIB_ERRORS as error:
             raise RawFileError(f"{path}: {error}") from error
-    if [len(table) for table in tables] != [len(head["names"]) for head in heads] or any(
+    labels = [[f"v{i}" for i in range(len(head["names"]))] for head in heads]
+    if [plot.get_trace_names() for plot in raw.plots] != labels or any(
             array.size != head["points"] for head, table in zip(heads, tables) for array in table):
         raise RawFileError(f"{path}: spicelib read other plots, vectors or values than the headers list")
     plots = [Plot(*(head[key] for key in ("title", "plotname", "kinds", "names", "types")),
