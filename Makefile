@@ -11,7 +11,7 @@ CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all setup tables layout guess mission test signoff plots crossings replica pending clean
+.PHONY: all setup tables layout merged guess mission test signoff plots crossings replica pending clean
 
 all: tables test
 
@@ -64,6 +64,14 @@ BLOCKS := core pass cout divider bias softstart
 layout: setup
 	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/layout_$$block.py || exit 1; done
 	$(PYTHON_EXE) scripts/layout_ldo.py
+	$(MAKE) merged
+
+# the pass device's extraction with its 200 fingers as one device, which the
+# regulator's benches simulate; Magic's extraction comes from the macro's
+# configuration, where the pass device has no netlist of the project's own
+merged:
+	$(SIGNOFF) extract signoff/ldo_macro.toml ldo_pass
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ldo_pass.spice build/merged/ldo_pass.spice
 
 # datasheet plots from typical-corner runs, and the layout
 plots: layout
