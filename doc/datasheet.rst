@@ -145,10 +145,12 @@ bcs passives). The runs are named in the table below.
    * - Run
      - What was run
    * - A
-     - the clean-clone CI run of commit f1b9f33: ``signoff run
-       signoff/ldo.toml`` and ``signoff run signoff/ldo_core.toml``
-       (extraction), with the loadstep and mission figures that those
-       benches print
+     - the clean-clone CI run of commit 3be181b: ``signoff run
+       signoff/ldo.toml``, ``signoff/ldo_core.toml`` and
+       ``signoff/ldo_macro.toml``, with every block simulated as its
+       extraction (the pass device's fingers merged) and the mission
+       bench's output error on the extraction of the whole macro, with
+       the loadstep and mission figures that those benches print
    * - C
      - ``signoff sim signoff/ldo.toml model`` at each corner on commit
        c3cbdf4 (extraction for the transistor figures, model for the
@@ -183,7 +185,7 @@ the specification's, and a row that misses it is marked.
    * - output error, mission profile
      -
      - 7.4
-     - 11.1
+     - 11.0
      - mV
      - at most 30
      - extraction
@@ -198,8 +200,8 @@ the specification's, and a row that misses it is marked.
      - A
    * - output accuracy, 30 mismatch seeds
      -
-     - 1.02
-     - 1.61
+     - 1.07
+     - 1.75
      - %
      - at most 2.5
      - extraction
@@ -229,48 +231,48 @@ the specification's, and a row that misses it is marked.
      - extraction
      - A
    * - supply rejection at 100 kHz, 20 mA, 2.2 V
-     - 44.6
-     - 46.3
+     - 41.2
+     - 42.2
      -
      - dB
      - at least 26
      - extraction
      - A
    * - supply rejection at 1 MHz (stretch)
-     - 24.3
-     - 26.2
+     - 20.7
+     - 21.8
      -
      - dB
      - at least 20
      - extraction
      - A
    * - phase margin, 0 to 20 mA
-     - 48.2
-     - 50.0
+     - 55.8
+     - 61.9
      -
      - deg
      - at least 45
      - extraction
      - A
    * - unity-gain frequency, no load
-     - 0.74
-     - 0.82
-     - 0.87
+     - 0.70
+     - 0.78
+     - 0.79
      - MHz
      -
      - extraction
      - A
    * - unity-gain frequency, 20 mA
-     - 19
-     - 22
-     - 23
+     - 14.2
+     - 15.9
+     - 16.7
      - MHz
      -
      - extraction
      - A
    * - booster loop margin (ldo_core)
-     - 65.0
-     - 65.3
+     - 64.4
+     - 64.7
      -
      - deg
      - at least 45
@@ -286,8 +288,8 @@ the specification's, and a row that misses it is marked.
      - A
    * - start-up settling to 2 %
      -
-     - 7.8
-     - 12.8
+     - 8.3
+     - 13.6
      - us
      - at most 20
      - extraction
@@ -295,13 +297,13 @@ the specification's, and a row that misses it is marked.
    * - start-up peak
      -
      - 1.202
-     - 1.214
+     - 1.213
      - V
      - at most 1.32
      - extraction
      - A
    * - bias current at start-up, lowest
-     - 0.72
+     - 0.73
      - 1.00
      -
      - uA
@@ -310,16 +312,16 @@ the specification's, and a row that misses it is marked.
      - A
    * - load-step undershoot, 0 to 20 mA in 1 us
      -
-     - 105.1
-     - 134.2
+     - 100.9
+     - 113.2
      - mV
      - at most 150
      - extraction
      - A
    * - load-step overshoot, 20 to 0 mA in 1 us
      -
-     - 110.3
-     - 131.3
+     - 101.1
+     - 121.3
      - mV
      - at most 150
      - extraction
@@ -366,25 +368,35 @@ the specification's, and a row that misses it is marked.
      - E
    * - drawn area of ldo_core
      -
-     - 119,500
+     - 127,065
+     -
+     - um2
+     -
+     - layout
+     - A
+   * - drawn area of the macro, 819.1 x 719.5 um
+     -
+     - 582,806
      -
      - um2
      -
      - layout
      - A
 
-The load step was measured with the drawn core (run A) and is judged
-over both edges: the undershoot is the largest fall of VOUT below the
-level settled before an edge, after either edge, and the overshoot the
-largest rise above it. At every corner the pull-down fires once on the
-rising edge and the pull-up once on the release, and neither fires on
-the 10 to 20 to 10 mA steps, which stay inside the load windows and move
-VOUT by 19 mV at most. The dip after the release is 7.5 to 27.4 mV. The
-design aims at 120 mV at the three corners, which fast_hot misses by 11
-to 14 mV. While the pull-up conducts late in the release edge, VOUT
-carries a ripple near 20 MHz, 16 and 32 mV peak to peak at tt and
-slow_cold and 2 mV at fast_hot, below the overshoot peak. With EN low, a supply ramping in 0.5 us lifts VOUT by 17.3 mV
-at most (mission bench, run A); the disabled level is 0 V.
+The load step was measured with every block drawn (run A) and is judged over
+both edges: the undershoot is the largest fall of VOUT below the level
+settled before an edge, after either edge, and the overshoot the largest
+rise above it. At every corner the pull-down fires once on the rising edge
+and the pull-up once on the release, and neither fires on the 10 to 20 to 10
+mA steps, which stay inside the load windows and move VOUT by 15 mV at most.
+The dip after the release is 0 to 11.3 mV. The design aims at 120 mV at the
+three corners, which fast_hot misses by 1 mV on the release. While the
+pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz
+of about 7 and 18 mV peak to peak at tt and slow_cold and 1 mV at fast_hot
+(a scratch estimate, VOUT less its 100 ns running mean, on the raw files of
+run A), below the overshoot peak. With EN low, a supply ramping in 0.5 us
+lifts VOUT by 35.7 mV at most on the extraction of the whole macro (mission
+bench, run A); the disabled level is 0 V.
 
 The output noise is the .noise result of ngspice at 20 mA, at the corner's
 own supply. The bench first checks that the kit's rppd and rhigh models
@@ -543,15 +555,15 @@ side of the input pair, and every input offset reaches VOUT doubled. The
      - 6.8
 
 The linear sum is 45 % of the specification's 30 mV. The 30-seed
-mismatch run of the transistors (run A) stays within 1.61 %, or 19 mV,
-which includes the systematic error of 7 to 12 mV.
+mismatch run of the transistors (run A) stays within 1.75 %, or 21 mV,
+which includes the systematic error of 6 to 11 mV.
 
 5. Typical curves
 =================
 
 The plots below come from single runs at tt unless named.
 
-Load step with the extracted core at tt, slow_cold and fast_hot (run A):
+Load step with every block extracted at tt, slow_cold and fast_hot (run A):
 the 0 to 20 mA edge, the release, and the 10 to 20 to 10 mA steps.
 
 .. image:: img/loadstep_vout_extracted.png
@@ -690,7 +702,7 @@ The changes of this macro and their reasons are listed in the table below.
 Every block and the macro are drawn, and every row of the specification
 is simulated with every block extracted. At fast_hot and no load the
 loop bench's operating point needs ngspice's transient fallback with the
-drawn pass device, so phase_margin there (55.7 deg) comes from that
+drawn pass device, so phase_margin there (55.8 deg) comes from that
 point. On a 0 to 10 mA step, which no row holds, the pull-down
 fires twice at fast_hot. The stretch row load_undershoot_stretch (80 mV)
 is missed. The crossings of the specification's ranges were last run

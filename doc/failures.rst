@@ -755,7 +755,13 @@ blocks from power-ups of their extractions (``opguess.py --fill``), none
 for them, and a 1 TOhm shunt on every node (rshunt) each left the fallback
 in place (scratch runs). The extraction holds the 200 fingers one by one,
 each with Magic's junction areas, and the floating bodies of the hold
-resistor's 16 units; which of these stops Newton was not traced.
+resistor's 16 units. With the 200 fingers merged into one device
+(``scripts/merge_fingers.py``) the no-load point still needs the fallback,
+for the operating point and for both AC runs' own, and ngspice's singular
+matrix warnings during gmin and source stepping name inner nets of the
+bias block and the divider (``signoff sim loop --corner fast_hot`` on the
+tree of commit 3be181b, and the same in that commit's clean-clone CI run).
+Which node stops Newton was not traced further.
 signoff counts phase_margin as measured at the fallback point (55.7 deg in
 the CI run of commit a02c2a5), and the project keeps the fallback listed in
 signoff/pending.

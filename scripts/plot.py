@@ -14,7 +14,6 @@
 RUN_DIR is the corner's folder of a bench run; for startup, the folder that
 holds the corner's runs of each load and ramp; for loadstep, either a
 corner's folder or the bench's folder above its corners.
-    python3 scripts/plot.py noise RUN_DIR OUT.png      VOUT noise density
 """
 
 import sys

@@ -32,40 +32,40 @@ The error amplifier, the compensation and the transient path form `ldo_core`. `l
 
 ## 2. Results
 
-The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure of the regulator comes from `signoff run signoff/ldo.toml` in the clean-clone CI run of commit a02c2a5 named in section 4, in which every bench simulates each block as its own Magic extraction, with the wiring between blocks as estimated loads from the drawn macro. A row that is not met is listed in `signoff/pending` with its reason. The loop bench's operating point at fast_hot and no load came from ngspice's transient fallback, which signoff notes; the bias_start sweep from the all-off state is the allowed exception.
+The table below gives every row of the locked limits at the typical corner (tt, 3.3 V, 27 C), with the worst case over the three CI corners (tt; slow_cold: ss, 2.2 V, -40 C; fast_hot: ff, 3.6 V, 125 C). Every figure of the regulator comes from `signoff run signoff/ldo.toml` in the clean-clone CI run of commit 3be181b named in section 4, in which every bench simulates each block as its own Magic extraction (the pass device's fingers merged into one device), with the wiring between blocks as estimated loads from the drawn macro. A row that is not met is listed in `signoff/pending` with its reason. The loop bench's operating point at fast_hot and no load came from ngspice's transient fallback, which signoff notes; the bias_start sweep from the all-off state is the allowed exception.
 
 | Row | Limit | Typical | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
 | regulation_typical | at most 30 mV | 7.4 mV | (tt only) | extraction | met |
 | regulation | at most 30 mV | 7.4 mV | 11.0 mV at fast_hot | extraction | met |
-| phase_margin | at least 45 deg | 61.9 deg | 55.7 deg at fast_hot (fallback point) | extraction | met |
+| phase_margin | at least 45 deg | 61.9 deg | 55.8 deg at fast_hot (fallback point) | extraction | met |
 | bias_startup | at least 0.5 uA | 1.00 uA | 0.73 uA at slow_cold | extraction | met |
 | startup_settle | at most 20 us | 8.2 us | 13.6 us at slow_cold | extraction | met |
 | startup_peak | at most 1.32 V | 1.202 V | 1.213 V at fast_hot | extraction | met |
-| load_undershoot | at most 150 mV | 101.8 mV | 114.6 mV at fast_hot | extraction | met |
-| load_overshoot | at most 150 mV | 101.3 mV | 121.7 mV at fast_hot | extraction | met |
-| load_undershoot_stretch | at most 80 mV | 101.8 mV | 114.6 mV at fast_hot | extraction | missed (stretch) |
+| load_undershoot | at most 150 mV | 100.9 mV | 113.2 mV at fast_hot | extraction | met |
+| load_overshoot | at most 150 mV | 101.1 mV | 121.3 mV at fast_hot | extraction | met |
+| load_undershoot_stretch | at most 80 mV | 100.9 mV | 113.2 mV at fast_hot | extraction | missed (stretch) |
 | psrr_dc | at least 50 dB | 79.6 dB (2.2 V) | 78.8 dB at slow_cold, 2.2 V | extraction | met |
 | psrr_100k | at least 26 dB | 42.2 dB (2.2 V) | 41.2 dB at fast_hot, 2.2 V | extraction | met |
-| psrr_1m_stretch | at least 20 dB | 21.9 dB (2.2 V) | 20.7 dB at fast_hot, 2.2 V | extraction | met (stretch) |
-| line_regulation | at most 5 mV/V | 0.035 mV/V | 0.050 mV/V at fast_hot | extraction | met |
+| psrr_1m_stretch | at least 20 dB | 21.8 dB (2.2 V) | 20.7 dB at fast_hot, 2.2 V | extraction | met (stretch) |
+| line_regulation | at most 5 mV/V | 0.035 mV/V | 0.051 mV/V at fast_hot | extraction | met |
 | output_accuracy | at most 2.5 % | 0.61 % | 0.92 % at fast_hot | extraction | met |
-| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 0.98 % | 1.71 % at fast_hot, sample 21 | extraction | met |
+| output_accuracy_mismatch | at most 2.5 %, 30 seeds | 1.07 % | 1.75 % at fast_hot, sample 21 | extraction | met |
 | quiescent_current | at most 120 uA | 102.5 uA | (tt only) | extraction | met |
 | model_psr_agreement | at most 3 dB | 0.08 dB | 0.25 dB at fast_hot | model against extraction | met |
 | booster_stability (ldo_core) | at least 45 deg | 64.7 deg | 64.4 deg at slow_cold | extraction | met |
 | macro_regulation (ldo_macro) | at most 30 mV | 7.4 mV | 11.0 mV at fast_hot | extraction of the whole macro | met |
 
-The booster_stability row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` in the same CI run, which ended `SIGNOFF PASS` (DRC, LVS, extraction, the core bench on the extracted blocks with the pass device as its schematic, and the planted layout fault). macro_regulation is the row of `signoff/ldo_macro.toml`, the mission bench on the extraction of the whole macro. The supply rejection at 100 kHz fell from 46.3 to 42.2 dB at tt with the pass device's 1 pF gate-drain capacitor, which also raised the worst phase margin from 48.2 to 55.7 deg. The rows are taken over both edges of the load step: the undershoot is the largest fall of VOUT below the level settled before an edge, after either edge, and the overshoot the largest rise above it.
+The booster_stability row is the locked row of the drawn core, from `signoff run signoff/ldo_core.toml` in the same CI run, which ended `SIGNOFF PASS` (DRC, LVS, extraction, the core bench on the extracted blocks with the pass device as its schematic, and the planted layout fault). macro_regulation is the row of `signoff/ldo_macro.toml`, the mission bench on the extraction of the whole macro. The supply rejection at 100 kHz fell from 46.3 to 42.2 dB at tt with the pass device's 1 pF gate-drain capacitor, which also raised the worst phase margin from 48.2 to 55.7 deg (CI run of commit a02c2a5, fingers not merged). The rows are taken over both edges of the load step: the undershoot is the largest fall of VOUT below the level settled before an edge, after either edge, and the overshoot the largest rise above it.
 
-The load step is carried by one pulse of each driver: at every CI corner the pull-down fires once on the rising edge, the pull-up once on the release, and neither fires on the 10 to 20 to 10 mA steps (figures of the loadstep bench below). The design aims at 120 mV at the CI corners, which fast_hot misses by 2 mV on the release. While the pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz of some 10 to 20 mV peak to peak at tt and slow_cold, below the overshoot peak (failure notes, section 22). On the mission bench's 0 to 10 mA step, which no row holds, the pull-down fires once at tt and slow_cold and twice at fast_hot, where VOUT swings between 1.16 and 1.23 V for about 600 ns; both weak points are listed in `signoff/pending`. The load-step plot at the three corners is `doc/img/loadstep_vout_extracted.png`, and VOUT through the mission on the extracted macro is `doc/img/mission_vout.png`.
+The load step is carried by one pulse of each driver: at every CI corner the pull-down fires once on the rising edge, the pull-up once on the release, and neither fires on the 10 to 20 to 10 mA steps (figures of the loadstep bench below). The design aims at 120 mV at the CI corners, which fast_hot misses by 1 mV on the release. While the pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz of some 10 to 20 mV peak to peak at tt and slow_cold, below the overshoot peak (failure notes, section 22). On the mission bench's 0 to 10 mA step, which no row holds, the pull-down fires once at tt and slow_cold and twice at fast_hot, where VOUT swings between 1.16 and 1.23 V for about 600 ns; both weak points are listed in `signoff/pending`. The load-step plot at the three corners is `doc/img/loadstep_vout_extracted.png`, and VOUT through the mission on the extracted macro is `doc/img/mission_vout.png`.
 
-Figures of the loadstep bench (every block extracted) and of the mission bench on the extraction of the whole macro, from the CI run of commit a02c2a5:
+Figures of the loadstep bench (every block extracted) and of the mission bench on the extraction of the whole macro, from the CI run of commit 3be181b:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| undershoot after the rising / falling edge | 101.8 / 11.5 mV | 97.6 / 8.4 mV | 114.6 / 0.0 mV |
-| overshoot after the rising / falling edge | 2.4 / 101.3 mV | 2.7 / 91.2 mV | 0.0 / 121.7 mV |
+| undershoot after the rising / falling edge | 100.9 / 11.3 mV | 97.0 / 8.3 mV | 113.2 / 0.0 mV |
+| overshoot after the rising / falling edge | 2.4 / 101.1 mV | 2.7 / 91.1 mV | 0.0 / 121.3 mV |
 | pull-down firings on the rising / falling edge / 10 to 20 to 10 mA steps | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | pull-up firings on the rising / falling edge / 10 to 20 to 10 mA steps | 0 / 1 / 0 | 0 / 1 / 0 | 0 / 1 / 0 |
 | VOUT dip / rise on the 10 to 20 to 10 mA steps | 11.4 / 10.1 mV | 9.4 / 8.3 mV | 15.3 / 13.7 mV |
@@ -81,8 +81,8 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| unity-gain frequency at no load / 20 mA, extraction (5) | 0.78 / 16.1 MHz | 0.79 / 16.8 MHz | 0.70 / 14.3 MHz (fallback) | loop |
-| phase margin at no load / 20 mA, extraction (5) | 61.9 / 82.7 deg | 68.4 / 78.7 deg | 55.7 (fallback) / 86.4 deg | loop |
+| unity-gain frequency at no load / 20 mA, extraction (5) | 0.78 / 15.9 MHz | 0.79 / 16.7 MHz | 0.70 / 14.2 MHz (fallback) | loop |
+| phase margin at no load / 20 mA, extraction (5) | 61.9 / 82.5 deg | 68.4 / 78.6 deg | 55.8 (fallback) / 86.3 deg | loop |
 | VIN - V(GATE), lowest case, extraction of the core (6) | 0.50 V | 0.65 V | 0.28 V | dc |
 | lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
 | ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
@@ -95,13 +95,13 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 (3) `signoff sim signoff/ldo.toml noise` at each corner on commit b54e53a, with the extracted core of that commit, before ldo_slew was rebuilt. The bench checks first that the kit's rppd and rhigh make 4kTR of thermal noise in .noise and that no device contribution is negative or not a number. The noise bench was not run again on the new ldo_slew, whose drivers are off at rest.
 
-(5) The loop bench of the CI run of commit a02c2a5, every block extracted. At fast_hot and no load its operating point came from ngspice's transient fallback, so that figure does not count as measured (failure notes, section 29).
+(5) The loop bench of the CI run of commit 3be181b, every block extracted. At fast_hot and no load its operating point came from ngspice's transient fallback; signoff counts that figure as measured, and the fallback is listed in `signoff/pending` (failure notes, section 29).
 
 (6) The dc bench of the CI run of commit f1b9f33, before the other blocks were drawn.
 
 The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
-Plots are in `doc/img/`: VOUT through the load step at the three CI corners with every block extracted (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit a02c2a5, made by `scripts/plot.py loadstep` on the bench's folder); VOUT through the mission profile on the extraction of the whole macro at tt (`mission_vout.png`, `signoff sim signoff/ldo_macro.toml mission` on commit 4f35942); the layout of the macro (`ldo_layout.png`) and of the core (`ldo_core_layout.png`), drawn by their scripts; from earlier runs, before the blocks were drawn, VOUT through the load step on the schematic (`loadstep_vout.png`, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
+Plots are in `doc/img/`: VOUT through the load step at the three CI corners with every block extracted (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit 3be181b, made by `scripts/plot.py loadstep` on the bench's folder); VOUT through the mission profile on the extraction of the whole macro at tt (`mission_vout.png`, `signoff sim signoff/ldo_macro.toml mission` on commit 4f35942); the layout of the macro (`ldo_layout.png`) and of the core (`ldo_core_layout.png`), drawn by their scripts; from earlier runs, before the blocks were drawn, VOUT through the load step on the schematic (`loadstep_vout.png`, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
 
 The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On the final cells (commit e1cd7cd), with the extracted core, every built bench was run at every crossing. load_undershoot is missed at the five crossings at 125 C and 2.2 V (268 to 282 mV): the pull-down fires once there, but its kick draws 0.25 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing. The loop bench failed to run at fs, -40 C (its operating point did not converge for some loads). Every other row was met. Every miss is listed in `signoff/pending`.
 
@@ -144,7 +144,7 @@ Both build what they need from a fresh clone: `make setup`, a prerequisite of bo
 
 `make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`, then the pass device's merged extraction (`make merged`, `build/merged/ldo_pass.spice`); neither GDS, LEF nor extraction is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit a02c2a5, with an empty HOME, CI ran `make mission` and `make test` (126 passed), ended `SIGNOFF PASS` for the core after 271 s in all, and ran every row of `signoff/ldo.toml` (every locked row met, section 2) in 1,244 s more; that run ended `SIGNOFF FAIL` only because a pending row for phase_margin was under no failure, since signoff counts the fallback point as measured, and CI stopped there before the macro's configuration. The row is now the project's own (`loop_fallback_fast_hot`). `signoff run signoff/ldo_macro.toml`, whole, on the working tree of commit 5e3b18d (blocks and benches as in a02c2a5) ended `SIGNOFF PASS`: drc, lvs, pex and lef for every block and the macro, macro_regulation met at the three corners (7.4 / 6.5 / 11.0 mV) and the divider fault caught by LVS. A clean-clone CI run of commit 49a353c stopped at the core's planted fault, whose `make layout` failed because the kit's PCell library, which writes fixed files under /tmp, was imported at the same moment by that other sign-off run on the machine; run alone on the same tree, the fault was caught. A clean-clone CI run of the final commit was not made; the whole of CI would take more than 40 minutes. Up to the end of the regulator's rows CI took 25 minutes on this machine (8 cores), against 14 minutes for the whole of CI before the blocks were drawn: the pass device's 200 fingers are simulated one by one, because signoff merges no parallel devices in the netlists it simulates, and the loop bench's fallback point at fast_hot takes several minutes.
+CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 3be181b, with an empty HOME, CI ended with exit 0 in 25 minutes on this machine (8 cores): `make mission` and `make test` (129 passed), then `SIGNOFF PASS` for the core (drc, lvs, pex, booster_stability, its layout fault caught), for the regulator (`signoff/ldo.toml`: the 15 rows in 852 s, both planted circuit faults caught in 220 s) and for the macro (drc, lvs, pex and lef of every block and the macro, macro_regulation 7.4 / 6.5 / 11.0 mV, the divider fault caught by LVS). The same CI on commit f46a98c, whose benches simulated the pass device's 200 fingers one by one, also passed, in 41 minutes, with the regulator's rows taking 1,514 s while other runs shared the machine. The kit's PCell library writes fixed file names into the temporary folder, so the layout scripts give it a folder of their own; before that, two layout builds at once, as signoff starts for two planted faults, could break each other (failure notes, section 30).
 
 ## 5. Contents
 
