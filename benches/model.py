@@ -35,6 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import figures, rawfile  # noqa: E402
+from meas.netlist import number  # noqa: E402
 from meas.figures import MeasurementError  # noqa: E402
 from model import budget, regulator  # noqa: E402
 from model.network import Mos  # noqa: E402
@@ -75,17 +76,12 @@ def subckt(text, name):
     raise MeasurementError(f"subcircuit {name} not found")
 
 
-SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def size(words, key):
     """A length parameter of an instance line, in um."""
     for word in words:
         name, _, value = word.lower().partition("=")
         if name == key:
-            scale = SCALE.get(value[-1], 1.0)
-            number = value[:-1] if value[-1] in SCALE else value
-            return float(number) * scale * 1e6
+            return number(value) * 1e6
     raise MeasurementError(f"no {key}= on {' '.join(words[:6])}")
 
 
@@ -108,7 +104,7 @@ def devices(lines, path):
         elif name.startswith("x") and model == "cap_cmim":
             mims.append((f"c.{path}.{name}.c1", words[1], words[2]))
         elif name.startswith("c"):
-            caps.append((words[1], words[2], float(words[3])))
+            caps.append((words[1], words[2], number(words[3])))
         elif name.startswith("x"):
             raise MeasurementError(f"instance {words[0]} is not flat; the model needs the "
                                    "drawn core's flat extraction")
@@ -437,9 +433,7 @@ def top_wires():
     for line in subckt(WIRED.read_text(), "ldo_reg"):
         words = line.split()
         if words[0].lower().startswith("c"):
-            value = words[3].lower()
-            scale = {"f": 1e-15, "p": 1e-12}[value[-1]]
-            caps.append((words[1], words[2], float(value[:-1]) * scale))
+            caps.append((words[1], words[2], number(words[3])))
     return caps
 
 

@@ -237,7 +237,6 @@ def picture(gds, png):
     print(f"plot written to {png}")
 
 
-
 def to_origin(cell):
     """Move the cell's contents so that its lower-left corner is at (0, 0)."""
     (x0, y0), _ = cell.bounding_box()

@@ -17,17 +17,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.netlist import number  # noqa: E402
+
 MOS = re.compile(r"sg13_(hv|lv)_(n|p)mos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 JUNCTION = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}
-
-
-def value(text):
-    """A SPICE number with its scale suffix."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"unreadable number {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def merge(lines):
@@ -51,8 +45,8 @@ def merge(lines):
         group = groups[key]
         swapped = drain != group["nets"][0]
         for name in JUNCTION:
-            group["sums"][JUNCTION[name] if swapped else name] += value(params.get(name, "0"))
-        group["w"] += value(params["w"])
+            group["sums"][JUNCTION[name] if swapped else name] += number(params.get(name, "0"))
+        group["w"] += number(params["w"])
         group["ng"] += int(params.get("ng", "1"))
 
     out = []
