@@ -11,7 +11,7 @@ CROSSING_JOBS ?= 6
 CONFIG  := signoff/ldo.toml
 SIM     := build/signoff/ldo.sim
 
-.PHONY: all setup tables layout merged guess mission test signoff plots crossings replica pending clean
+.PHONY: all setup tables layout merged wires guess mission test signoff plots crossings replica pending clean
 
 all: tables test
 
@@ -72,6 +72,13 @@ layout: setup
 merged:
 	$(SIGNOFF) extract signoff/ldo_macro.toml ldo_pass
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ldo_pass.spice build/merged/ldo_pass.spice
+
+# capacitance of the wiring between the blocks, for benches/ldo_reg.inc, from
+# Magic's extractions of the macro and of each block
+wires: layout
+	for cell in ldo ldo_core ldo_pass ldo_bias ldo_divider ldo_softstart ldo_cout; do \
+	  $(SIGNOFF) extract signoff/ldo_macro.toml $$cell || exit 1; done
+	$(PYTHON) scripts/wire_loads.py
 
 # datasheet plots from typical-corner runs, and the layout
 plots: layout

@@ -17,18 +17,16 @@ Xdiv  VOUT VFB VSS                        ldo_divider
 Xcout VOUT VSS                            ldo_cout
 
 * estimated wire loads: the wiring between the blocks in the drawn macro,
-* as its extraction holds it beyond the blocks' own extractions (signoff
-* extract of ldo and of each block, capacitance to every other net taken to
-* VSS), with the length of TopMetal1 track and TopMetal2 line that
-* scripts/layout_ldo.py prints for each net; the values were extracted before
-* the pass device gained its MIM, which lengthened VOUT's wiring to 923 um
+* as its extraction holds it beyond the blocks' own extractions, printed by
+* scripts/wire_loads.py (make wires), with the length of TopMetal1 track and
+* TopMetal2 line that scripts/layout_ldo.py prints for each net
 Cw_gate  GATE VSS 20f       $ 196 um
-Cw_vout  VOUT VSS 123f      $ 891 um
+Cw_vout  VOUT VSS 128f      $ 923 um
 Cw_vfb   VFB  VSS 18f       $ 163 um
 Cw_reff  REFF VSS 27f       $ 231 um
 Cw_vbp   VBP  VSS 103f      $ 686 um
 Cw_vbn   VBN  VSS 82f       $ 649 um
-Cw_ena   ENA  VSS 108f      $ 804 um
+Cw_ena   ENA  VSS 109f      $ 804 um
 Cw_enb   ENB  VSS 93f       $ 896 um
 Cw_vin   VIN  VSS 82f       $ 1048 um
 Cw_en    EN   VSS 10f       $ 100 um

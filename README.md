@@ -121,7 +121,7 @@ The macro is 819.1 x 719.5 um (0.589 mm2). Its pins are TopMetal2 rectangles at 
 | ldo_cout | `cells/ldo_cout.spice` | `scripts/layout_cout.py` | pass | pass | 12, 226 fF | 75,928 |
 | ldo (macro) | `cells/ldo.spice` | `scripts/layout_ldo.py`, with its LEF | pass | pass | 632, 6,971 fF | 582,806 |
 
-DRC is the kit's KLayout deck (density and antenna rules are not run by signoff for these cells), LVS is Magic's extraction matched by netgen, and the extraction is capacitance only. The regulator's benches simulate the pass device as Magic's extraction with its 200 fingers merged into one device of 4,000 um with ng = 200 and the summed junction areas (`scripts/merge_fingers.py`, run by `make layout`; the other blocks' parallel devices are simulated as drawn). Against the unmerged extraction, in a scratch ngspice run of the pass device alone at tt and ff, 27 and 125 C, the merged one carries the same drain current within 0.01 % and the same capacitance at VOUT within 0.06 %; the loadstep bench at tt (`signoff sim`, both run side by side on commit f46a98c) gave 100.9 / 101.1 mV of undershoot and overshoot with it against 101.8 / 101.3 mV unmerged, in 299 s against 450 s. The wiring between blocks, which only the macro's extraction holds, adds 20 fF to GATE, 123 fF to VOUT and 18 to 108 fF to each of the other nets; `benches/ldo_reg.inc` carries these values with their lengths. The resistance of the 20 mA paths is not extracted: by the kit's sheet resistances the pass device's own TopMetal1 bars drop 1.0 to 3.5 mV each at 27 C (2.2 to 6.2 mV at the maximum resistances and 125 C), from the pass layout's own estimate in `scripts/layout_pass.py`. The macro's TopMetal2 bars from the VIN and VOUT pins to those bars are 7.2 um wide and about 127 um long before their first TopVia2, some 18 squares at the 14.5 mOhm per square of the kit's technology LEF, so each adds about 0.26 ohm, 5 mV at 20 mA (a hand estimate, not an extraction); their 16 mA/um of allowed average current density gives 115 mA. The planted layout fault of the macro configuration draws one divider unit in the wrong string, and LVS must catch it.
+DRC is the kit's KLayout deck (density and antenna rules are not run by signoff for these cells), LVS is Magic's extraction matched by netgen, and the extraction is capacitance only. The regulator's benches simulate the pass device as Magic's extraction with its 200 fingers merged into one device of 4,000 um with ng = 200 and the summed junction areas (`scripts/merge_fingers.py`, run by `make layout`; the other blocks' parallel devices are simulated as drawn). Against the unmerged extraction, in a scratch ngspice run of the pass device alone at tt and ff, 27 and 125 C, the merged one carries the same drain current within 0.01 % and the same capacitance at VOUT within 0.06 %; the loadstep bench at tt (`signoff sim`, both run side by side on commit f46a98c) gave 100.9 / 101.1 mV of undershoot and overshoot with it against 101.8 / 101.3 mV unmerged, in 299 s against 450 s. The wiring between blocks, which only the macro's extraction holds, adds 20 fF to GATE, 128 fF to VOUT and 7 to 109 fF to each of the other nets, as `scripts/wire_loads.py` prints them from the extractions of the macro and of each block (`make wires`); `benches/ldo_reg.inc` carries these values with their lengths. The resistance of the 20 mA paths is not extracted: by the kit's sheet resistances the pass device's own TopMetal1 bars drop 1.0 to 3.5 mV each at 27 C (2.2 to 6.2 mV at the maximum resistances and 125 C), from the pass layout's own estimate in `scripts/layout_pass.py`. The macro's TopMetal2 bars from the VIN and VOUT pins to those bars are 7.2 um wide and about 127 um long before their first TopVia2, some 18 squares at the 14.5 mOhm per square of the kit's technology LEF, so each adds about 0.26 ohm, 5 mV at 20 mA (a hand estimate, not an extraction); their 16 mA/um of allowed average current density gives 115 mA. The planted layout fault of the macro configuration draws one divider unit in the wrong string, and LVS must catch it.
 
 Each replica of the pass device keeps its channel length and orientation. `make replica` (outside CI) gives the ratio of each replica's current to its width share of the pass current at the three CI corners on the schematic: the adaptive-bias replicas XMRT and XMRS stay within 0.98 to 1.09 at every load from 0 to 20 mA, with a spread over the corners of at most 0.065; the load-window replicas XMHE and XMHU carry 1.13 to 1.32 of their share while they track (a 2 um finger gives 8 % more current per um than a 20 um one in the kit's model, and their drains sit near VIN), and XMGD, a diode on its own sink, sets G0 within 24 mV below and 6 mV above the no-load gate level.
 
@@ -142,7 +142,7 @@ make test
 
 Both build what they need from a fresh clone: `make setup`, a prerequisite of both, installs the Python packages of `requirements.txt` (numpy, matplotlib, pytest, spicelib 1.6.4 and gdstk) into `python3` and gdstk into the Python named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which must have the klayout module, and `make mission` draws the blocks that it simulates.
 
-`make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`, then the pass device's merged extraction (`make merged`, `build/merged/ldo_pass.spice`); neither GDS, LEF nor extraction is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
+`make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`, then the pass device's merged extraction (`make merged`, `build/merged/ldo_pass.spice`); neither GDS, LEF nor extraction is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make wires` prints the wire loads between the blocks for `benches/ldo_reg.inc`. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
 CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 3be181b, with an empty HOME, CI ended with exit 0 in 25 minutes on this machine (8 cores): `make mission` and `make test` (129 passed), then `SIGNOFF PASS` for the core (drc, lvs, pex, booster_stability, its layout fault caught), for the regulator (`signoff/ldo.toml`: the 15 rows in 852 s, both planted circuit faults caught in 220 s) and for the macro (drc, lvs, pex and lef of every block and the macro, macro_regulation 7.4 / 6.5 / 11.0 mV, the divider fault caught by LVS). The same CI on commit f46a98c, whose benches simulated the pass device's 200 fingers one by one, also passed, in 41 minutes, with the regulator's rows taking 1,514 s while other runs shared the machine. The kit's PCell library writes fixed file names into the temporary folder, so the layout scripts give it a folder of their own; before that, two layout builds at once, as signoff starts for two planted faults, could break each other (failure notes, section 30).
 
