@@ -7,12 +7,13 @@ VIN lockout thresholds and hysteresis under a slow rippled supply ramp
 * Supply and enable
 * ---------------------------------------------------------------------------
 
-* The ramp runs from 1.6 V to the corner's vdd (2.3 V at least) and back
-* in 350 us each way, 2 to 5.7 mV/us, slow enough for the ready filter and
-* the bias to follow.
-.param v_low  = 1.6
+* The ramp runs from 1.4 V to the corner's vdd (2.3 V at least) and back
+* in 400 us each way, 2.3 to 5.5 mV/us, slow enough for the ready filter and
+* the bias to follow. The falling threshold lies near 1.59 V at ff, 125 C
+* with wcs resistors, so the ramp goes well below it.
+.param v_low  = 1.4
 .param v_high = {max(vdd, 2.3)}
-Vramp  RAMP 0    pwl(0 {v_low}  10u {v_low}  360u {v_high}  380u {v_high}  730u {v_low}  740u {v_low})
+Vramp  RAMP 0    pwl(0 {v_low}  10u {v_low}  410u {v_high}  430u {v_high}  830u {v_low}  840u {v_low})
 
 * ripple of 20 mV peak to peak, a new uniform value every 1 us, repeated every
 * 100 us; values from Python's random.Random(2718), scaled to +-10 mV
@@ -74,9 +75,9 @@ save vin ena
 * Ramp up and down
 * ---------------------------------------------------------------------------
 
-let t_top  = 370e-6
-let t_stop = 740e-6
-tran 10n 740u 0 50n
+let t_top  = 420e-6
+let t_stop = 840e-6
+tran 10n 840u 0 50n
 
 let n = length(time)
 let t_end = time[n - 1]
