@@ -161,8 +161,8 @@ bcs passives). The runs are named in the table below.
        b54e53a (extraction, .noise), before ldo_slew was rebuilt; the
        noise bench was not run again
    * - E
-     - ``signoff sim signoff/ldo.toml lockout`` at each corner between
-       commits 56531b6 and 5f7a986 (schematic; the bias block is not drawn)
+     - ``signoff sim signoff/ldo.toml lockout`` at each corner on commit
+       1c3cc86 (extraction of the bias and soft-start blocks)
 
 3.2 Characteristics
 -------------------
@@ -351,20 +351,20 @@ the specification's, and a row that misses it is marked.
      - extraction, .noise
      - D
    * - VIN lockout, rising threshold
-     - 1.847
-     - 1.912
-     - 2.010
+     - 1.857
+     - 1.930
+     - 2.026
      - V
      -
-     - schematic
+     - extraction
      - E
    * - VIN lockout, falling threshold
-     - 1.689
-     - 1.791
-     - 1.900
+     - 1.688
+     - 1.784
+     - 1.904
      - V
      -
-     - schematic
+     - extraction
      - E
    * - drawn area of ldo_core
      -
@@ -705,11 +705,11 @@ loop bench's operating point needs ngspice's transient fallback with the
 drawn pass device, so phase_margin there (55.8 deg) comes from that
 point. On a 0 to 10 mA step, which no row holds, the pull-down
 fires twice at fast_hot. The stretch row load_undershoot_stretch (80 mV)
-is missed. The crossings of the specification's ranges were last run
-before the macro was drawn, when load_undershoot was missed at the five
-crossings at 125 C and 2.2 V (268.1 to 282.4 mV), because the kick's charge
-follows VIN while the gate swing that the pass device needs grows with
-temperature; the smaller kick of the drawn macro makes those misses no
-smaller.
+is missed at every corner. At the crossings of the specification's ranges
+(make crossings on commit 1c3cc86, every block extracted) load_undershoot
+is missed at the five crossings at 125 C and 2.2 V (217.4 to 224.6 mV),
+because the kick's charge follows VIN while the gate swing that the pass
+device needs grows with temperature, and the stretch row psrr_1m_stretch
+at three of them (19.25 to 19.90 dB).
 Every open item is listed in the project's pending list, which the
 sign-off run prints, with its figure and run.

@@ -792,3 +792,15 @@ temporary folder at import, which had stopped an earlier CI run (commit
 layout scripts now load it with a temporary folder of their own; two ``make
 layout`` runs at once in two copies of the tree both finished, with the same
 polygons as one run alone.
+31. Lockout bench floor below the falling threshold
+===================================================
+
+In ``make crossings`` on commit dda6582 the lockout bench failed to run at
+ff_wcs_hot (ff, 125 C, 2.2 V, wcs resistors): its supply ramp stopped at 1.6
+V, and the falling threshold there lies just below it, so ENA never fell. In
+the run of commit e1cd7cd ENA had fallen at 1.593 V only because the ramp's
+ripple carried VIN below 1.6 V. The ramp now goes down to 1.4 V in 400 us
+each way (2.3 to 5.5 mV/us, against 2 to 5.7 before), and the bench finds
+1.721 V rising and 1.587 V falling there (``signoff sim
+crossings/ldo_crossings.toml lockout --corner ff_wcs_hot`` on the tree of
+commit 1c3cc86), one toggle each way.

@@ -84,8 +84,8 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 | unity-gain frequency at no load / 20 mA, extraction (5) | 0.78 / 15.9 MHz | 0.79 / 16.7 MHz | 0.70 / 14.2 MHz (fallback) | loop |
 | phase margin at no load / 20 mA, extraction (5) | 61.9 / 82.5 deg | 68.4 / 78.6 deg | 55.8 (fallback) / 86.3 deg | loop |
 | VIN - V(GATE), lowest case, extraction of the core (6) | 0.50 V | 0.65 V | 0.28 V | dc |
-| lockout rising / falling threshold | 1.912 / 1.791 V | 2.010 / 1.900 V | 1.847 / 1.689 V | lockout (1) |
-| ENA toggles up / down on a rippled ramp | 1 / 1 | 1 / 1 | 1 / 1 | lockout (1) |
+| lockout rising / falling threshold, extraction of the bias block | 1.930 / 1.784 V | 2.026 / 1.904 V | 1.857 / 1.688 V | lockout (7) |
+| ENA toggles up / down on a rippled ramp, extraction of the bias block | 1 / 1 | 1 / 1 | 1 / 1 | lockout (7) |
 | output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction of the core) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
 | output noise 10 Hz to 100 kHz, 20 mA (.noise result, extraction of the core) | 41.4 uV rms | 37.9 uV rms | 44.0 uV rms | noise (3) |
 | M13 source-drain voltage | 1.61 V | 0.34 V | 2.11 V | ota (1) |
@@ -99,11 +99,13 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 (6) The dc bench of the CI run of commit f1b9f33, before the other blocks were drawn.
 
+(7) `signoff sim signoff/ldo.toml lockout` at each corner on commit 1c3cc86, with the bias and soft-start blocks as their extractions.
+
 The model, its parameters from block simulations and its other figures (load and line regulation, noise, the output-error budget) are described in the datasheet (`doc/datasheet.rst`), sections 4.1 to 4.3.
 
 Plots are in `doc/img/`: VOUT through the load step at the three CI corners with every block extracted (`loadstep_vout_extracted.png`, from the loadstep runs of the CI run of commit 3be181b, made by `scripts/plot.py loadstep` on the bench's folder); VOUT through the mission profile on the extraction of the whole macro at tt (`mission_vout.png`, `signoff sim signoff/ldo_macro.toml mission` on commit 4f35942); the layout of the macro (`ldo_layout.png`) and of the core (`ldo_core_layout.png`), drawn by their scripts; from earlier runs, before the blocks were drawn, VOUT through the load step on the schematic (`loadstep_vout.png`, commit 4ce386f), and, with the extracted core, the loop gain at the eight loads (`loop_gain.png`) and start-up from enable (`startup_vout.png`) from runs of commit c3cbdf4, the supply rejection of the model against the transistors (`psr_model.png`, model bench on commit c3cbdf4) and the output noise density (`noise_density.png`, noise bench on commit b54e53a). `make plots` remakes them from new runs.
 
-The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On the final cells (commit e1cd7cd), with the extracted core, every built bench was run at every crossing. load_undershoot is missed at the five crossings at 125 C and 2.2 V (268 to 282 mV): the pull-down fires once there, but its kick draws 0.25 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing. The loop bench failed to run at fs, -40 C (its operating point did not converge for some loads). Every other row was met. Every miss is listed in `signoff/pending`.
+The crossings of the specification's ranges (fast_hot at 2.2 V; ss at 125 C; sf and fs at -40 C and 125 C; ff MOS with wcs passives; ss MOS with bcs passives) are run by `make crossings`, outside CI, and tabulated in `doc/crossings.rst`, which names its run and commit. On commit 1c3cc86, with every block extracted, every built bench ran at every crossing in 19 minutes (6 runs at a time). load_undershoot is missed at the five crossings at 125 C and 2.2 V (217.4 to 224.6 mV, against 268 to 282 mV before the blocks were drawn and the pass device gained its Miller capacitor): the pull-down fires once there, but its kick draws 0.2 pF times VIN from the gate, and at 2.2 V that is too little for the gate swing that 125 C needs. load_overshoot is met at every crossing (125.1 mV at most). The phase margin is 58.2 deg at the lowest, with no operating point from the transient fallback, and the lockout's thresholds lie between 1.721 and 2.103 V rising and 1.587 and 1.965 V falling, with 124 to 162 mV of hysteresis. The stretch row psrr_1m_stretch is missed at slow_hot, fs_hot and ff_wcs_hot (19.25 to 19.90 dB), and load_undershoot_stretch at every crossing. Every other row was met. Every miss is listed in `signoff/pending`.
 
 ### Layout
 
@@ -181,5 +183,5 @@ The reference design regulates 1.8 V at up to 100 mA in a 0.18 um process. The t
 | adaptive bias | none | tail and folding sinks grow with two replicas of 1/500 of the pass width, about 40 uA at 20 mA | slew current for the load edge and gm_in where supply rejection is specified, with the no-load loop unchanged |
 | transient path | the differentiator MF only | ldo_slew: detectors coupled to VOUT, a pull-down that fires a bounded kick through 0.2 pF with a one-shot and a follow-on sink, a pull-up that stops at a replica's no-load gate level, load window, cross hold, hold-off after enable | the differentiator moves Cc times the VOUT swing into a gate that needs about eight times that, so alone it left 616 mV of undershoot; a kick of bounded charge fires once whatever the wiring on the driver's gate |
 | disabled state | not stated | gate clamp held on by an RC from VIN through a fast supply ramp, output discharge while ENA is low | a supply ramp with EN low carried VOUT to 0.5 V before the bias logic existed |
-| lockout | not stated | VIN lockout with a switched tap, 110 to 160 mV of hysteresis | a slow, noisy battery near the threshold must not restart the regulator |
+| lockout | not stated | VIN lockout with a switched tap, 120 to 170 mV of hysteresis | a slow, noisy battery near the threshold must not restart the regulator |
 | boosters | one gain booster per cascode | 10 uA each, and 1 pF from each booster's source node to VSS (lead-lag) | on the extracted core the booster loops had 25 to 27 deg and shared the main loop's crossing at 20 mA (failure notes, section 16) |
