@@ -83,7 +83,7 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 |---|---|---|---|---|
 | unity-gain frequency at no load / 20 mA, extraction (5) | 0.78 / 15.9 MHz | 0.79 / 16.7 MHz | 0.70 / 14.2 MHz (fallback) | loop |
 | phase margin at no load / 20 mA, extraction (5) | 61.9 / 82.5 deg | 68.4 / 78.6 deg | 55.8 (fallback) / 86.3 deg | loop |
-| VIN - V(GATE), lowest case, extraction of the core (6) | 0.50 V | 0.65 V | 0.28 V | dc |
+| VIN - V(GATE), lowest case, extraction (6) | 0.50 V | 0.65 V | 0.28 V | dc |
 | lockout rising / falling threshold, extraction of the bias block | 1.930 / 1.784 V | 2.026 / 1.904 V | 1.857 / 1.688 V | lockout (7) |
 | ENA toggles up / down on a rippled ramp, extraction of the bias block | 1 / 1 | 1 / 1 | 1 / 1 | lockout (7) |
 | output noise at 1 kHz / 100 kHz, 20 mA (.noise result, extraction of the core) | 260 / 90 nV/rtHz | 238 / 71 nV/rtHz | 291 / 105 nV/rtHz | noise (3) |
@@ -97,7 +97,7 @@ Recorded figures of the other benches, from the schematic run of commit 5f7a986 
 
 (5) The loop bench of the CI run of commit 3be181b, every block extracted. At fast_hot and no load its operating point came from ngspice's transient fallback; signoff counts that figure as measured, and the fallback is listed in `signoff/pending` (failure notes, section 29).
 
-(6) The dc bench of the CI run of commit f1b9f33, before the other blocks were drawn.
+(6) The dc bench of the clean-clone CI run of commit f6391ee, every block extracted.
 
 (7) `signoff sim signoff/ldo.toml lockout` at each corner on commit 1c3cc86, with the bias and soft-start blocks as their extractions.
 
@@ -146,7 +146,7 @@ Both build what they need from a fresh clone: `make setup`, a prerequisite of bo
 
 `make layout` draws every block and the macro and writes `build/gds/*.gds` and `build/lef/ldo.lef`, then the pass device's merged extraction (`make merged`, `build/merged/ldo_pass.spice`); neither GDS, LEF nor extraction is committed. `make signoff` runs the three sign-off configurations: `signoff/ldo_core.toml` (the drawn core: DRC, LVS, extraction, the booster row and a planted layout fault), `signoff/ldo.toml` (every locked row on the blocks' extractions with the estimated wiring between them, the model bench, and two planted circuit faults: a divider unit of the wrong length, which output_accuracy must catch, and Rf returned to XA, which phase_margin must catch) and `signoff/ldo_macro.toml` (every block and the macro: DRC, LVS, extraction, the LEF abstract, the mission bench on the extraction of the whole macro for the row macro_regulation, and the planted layout fault of the divider). `make tables` writes the gm/ID tables that the device sizes cite. `make guess` remakes the operating-point guesses that the AC and DC benches include (`benches/op_guess*.inc`, generated and committed); `scripts/opguess.py --prune` renames the committed guesses for the drawn blocks' extracted node names and drops those that an extraction does not hold, and `--fill` adds guesses for the drawn blocks' other nodes from power-ups of their extractions, which is how the committed set was made after the blocks were drawn (failure notes, sections 24 and 27). Because of the extracted names, a regulator bench run with `signoff sim --schematic` fails on the guesses; the ota and slew benches, which build the regulator from the blocks, run the core's blocks as schematics. `make wires` prints the wire loads between the blocks for `benches/ldo_reg.inc`. `make crossings` runs the crossing corners and `make replica` the replica ratios, both outside CI.
 
-CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 3be181b, with an empty HOME, CI ended with exit 0 in 25 minutes on this machine (8 cores): `make mission` and `make test` (129 passed), then `SIGNOFF PASS` for the core (drc, lvs, pex, booster_stability, its layout fault caught), for the regulator (`signoff/ldo.toml`: the 15 rows in 852 s, both planted circuit faults caught in 220 s) and for the macro (drc, lvs, pex and lef of every block and the macro, macro_regulation 7.4 / 6.5 / 11.0 mV, the divider fault caught by LVS). The same CI on commit f46a98c, whose benches simulated the pass device's 200 fingers one by one, also passed, in 41 minutes, with the regulator's rows taking 1,514 s while other runs shared the machine. The kit's PCell library writes fixed file names into the temporary folder, so the layout scripts give it a folder of their own; before that, two layout builds at once, as signoff starts for two planted faults, could break each other (failure notes, section 30).
+CI (`.ci/run`) installs what it uses, builds the tables and the layouts, runs the README's two commands (`make mission` and `make test`), runs the three sign-off configurations whole, and prints `signoff/pending`. On a clean clone of commit 3be181b, with an empty HOME, CI ended with exit 0 in 25 minutes on this machine (8 cores): `make mission` and `make test` (129 passed), then `SIGNOFF PASS` for the core (drc, lvs, pex, booster_stability, its layout fault caught), for the regulator (`signoff/ldo.toml`: the 15 rows in 852 s, both planted circuit faults caught in 220 s) and for the macro (drc, lvs, pex and lef of every block and the macro, macro_regulation 7.4 / 6.5 / 11.0 mV, the divider fault caught by LVS). On commit f6391ee (the wire loads remade by `scripts/wire_loads.py`, the lockout bench's lower ramp, one reader of SPICE numbers) CI again ended with exit 0, in 23 minutes, with 145 tests passed, every verdict as above and every figure of the regulator's rows within 0.05 mV, 0.01 deg and 0.001 us of the run of 3be181b, so the tables of section 2 hold for it. The same CI on commit f46a98c, whose benches simulated the pass device's 200 fingers one by one, also passed, in 41 minutes, with the regulator's rows taking 1,514 s while other runs shared the machine. The kit's PCell library writes fixed file names into the temporary folder, so the layout scripts give it a folder of their own; before that, two layout builds at once, as signoff starts for two planted faults, could break each other (failure notes, section 30).
 
 ## 5. Contents
 
