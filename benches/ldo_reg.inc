@@ -24,11 +24,11 @@ Cw_gate  GATE VSS 20f       $ 196 um
 Cw_vout  VOUT VSS 128f      $ 923 um
 Cw_vfb   VFB  VSS 18f       $ 163 um
 Cw_reff  REFF VSS 27f       $ 231 um
-Cw_vbp   VBP  VSS 103f      $ 686 um
-Cw_vbn   VBN  VSS 82f       $ 649 um
-Cw_ena   ENA  VSS 109f      $ 804 um
-Cw_enb   ENB  VSS 93f       $ 896 um
-Cw_vin   VIN  VSS 82f       $ 1048 um
+Cw_vbp   VBP  VSS 109f      $ 724 um
+Cw_vbn   VBN  VSS 87f       $ 687 um
+Cw_ena   ENA  VSS 114f      $ 842 um
+Cw_enb   ENB  VSS 97f       $ 934 um
+Cw_vin   VIN  VSS 87f       $ 1086 um
 Cw_en    EN   VSS 10f       $ 100 um
 Cw_vref  VREF VSS 7f        $ 75 um
 .ends ldo_reg

@@ -39,32 +39,63 @@ XMNB6 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMNB7 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XMNB8 B    VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 
-* kick: B empties K, which idles at VIN behind CK, so one firing draws at
-* most CK times VIN (0.45 to 0.7 pC) from the gate however long B stays up
-* or however much wiring B carries. The gate needs about 0.2 V, some 1 pC,
-* within 30 ns of the edge. At 0.6 pF the kick overdrove the gate and VOUT
-* rose to 2 V; 0.25 pF suited the gate of the schematic's pass device, but
-* the drawn one has 1.5 pF less, and a 10 mA step then drove VOUT from 0.98
-* to 1.43 V (failure notes).
-* 8u/0.5u empties the 0.2 pF of K from VIN in a few ns once B passes
-* its threshold
-XMK   K    B    VSS VSS sg13_hv_nmos w=8u l=0.5u
-* bottom plate on K, so that the plate's capacitance to the substrate does
-* not load the gate
-XCK   GATE K            cap_cmim w=11.5u l=11.5u
+* kick: B empties K, which idles at VIN behind CK, down to a floor about
+* VSW below VIN, so one firing draws a charge that follows temperature, as
+* the pass device's gate swing does, and not VIN. A kick from VIN to ground
+* drew 0.2 pF times VIN, too little at 2.2 V and 125 C and too much at
+* -40 C once sized for that case (failure notes).
+* 8u/0.5u empties K to the floor in a few ns once B passes its threshold
+XMK   KD   B    VSS VSS sg13_hv_nmos w=8u l=0.5u
+* XMKC stops the fall once its source-gate voltage is below XKD's. It has
+* its own well on K, so it carries no body effect against XKD, and twice
+* XKD's width, so that the floor is reached within the pulse. With VF's
+* dip and the subthreshold tail K falls 1.03 V at slow_cold, 1.28 V at tt,
+* 1.48 to 1.53 V at 125 C and 2.2 V and 1.68 V at fast_hot.
+XMKC  KD   VF   K   K   sg13_hv_pmos w=16u l=0.5u
+* 0.66 pF, so that a firing draws 0.68 pC at slow_cold, 0.85 pC at tt and
+* 1.0 pC at 125 C and 2.2 V, where the kick from VIN drew 0.44 pC; bottom
+* plate on K, so that the plate's capacitance to the substrate does not
+* load the gate
+XCK   GATE K            cap_cmim w=21u l=21u
+
+* floor reference: VSW is four bias units through nine rppd units of the
+* bias block's Rs (36 x 27.6 mV, 1.0 V at tt), and the unit current
+* follows T over the rppd, so VSW is 0.80 V at slow_cold and 1.19 to 1.32 V
+* at 125 C. XKD, XMKC's replica, has its source on VIN, so that VF keeps
+* 0.35 V for the sinks at 125 C and 2.2 V.
+XKD   VD   VD   VIN VIN sg13_hv_pmos w=8u l=0.5u
+XRW1  VD   RW1  VSS rppd w=0.5u l=54u
+XRW2  RW1  RW2  VSS rppd w=0.5u l=54u
+XRW3  RW2  RW3  VSS rppd w=0.5u l=54u
+XRW4  RW3  RW4  VSS rppd w=0.5u l=54u
+XRW5  RW4  RW5  VSS rppd w=0.5u l=54u
+XRW6  RW5  RW6  VSS rppd w=0.5u l=54u
+XRW7  RW6  RW7  VSS rppd w=0.5u l=54u
+XRW8  RW7  RW8  VSS rppd w=0.5u l=54u
+XRW9  RW8  VF   VSS rppd w=0.5u l=54u
+XKS1  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XKS2  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XKS3  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+XKS4  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
+* VF sits at the bottom of 248 kOhm; 1 pF to VIN makes it follow the
+* supply and limits its dip to 0.12 to 0.22 V while K falls
+XCVF  VF   VIN          cap_cmim w=26u l=26u
 
 * recharge of K, 0.5 uA from one VBP half unit; the charge taken from the
-* gate returns over 0.9 to 1.4 us (0.2 pF times VIN at 0.5 uA), which the
-* loop follows. With twice this the
-* charge came back fast enough to fire the pull-down again on a 10 mA step.
+* gate returns over 1.5 to 1.9 us, which the loop follows
 XMKR1 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
-* one-shot: KL rises once K is below about 0.9 V and holds B low until the
-* recharge brings K back over it, 0.2 pF over some 0.9 V at 0.5 uA, so the
-* detector is re-armed about 400 ns after a firing at every supply
+* one-shot: B empties the timer T, KL rises once T is below about 0.9 V
+* and holds B low until T has recharged over it, 0.2 pF over some 0.9 V at
+* 0.5 uA, so the detector is re-armed about 400 ns after a firing. The
+* 2u/0.5u discharge empties T more slowly than XMK empties K, so that B
+* stays up until K has reached its floor (32 ns at tt).
+XMT   T    B    VSS VSS sg13_hv_nmos w=2u l=0.5u
+XTR   T    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
+XCT   T    VSS          cap_cmim w=11.5u l=11.5u
 * weak long PMOS against a wide NMOS puts the threshold low
-XKLP  KL   K    VIN VIN sg13_hv_pmos w=0.5u l=4u
-XKLN  KL   K    VSS VSS sg13_hv_nmos w=4u l=0.5u
+XKLP  KL   T    VIN VIN sg13_hv_pmos w=0.5u l=4u
+XKLN  KL   T    VSS VSS sg13_hv_nmos w=4u l=0.5u
 * 2u/0.5u sinks far more than the mirror's 6 uA into B at rest, so B
 * falls within a few ns of KL
 XKB   B    KL   VSS VSS sg13_hv_nmos w=2u l=0.5u
@@ -229,6 +260,7 @@ XRA   A    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRC   C    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XRB   B    ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XRK   K    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XRT   T    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRD   D    ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRHB  HB   ENS  VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XRHD  HD   ENSN VSS VSS sg13_hv_nmos w=0.5u l=0.5u

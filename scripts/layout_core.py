@@ -24,6 +24,9 @@ block:
   its twin, M3/M4 and M7/M8 are split in two and interdigitated (ABBA).
 * The pass device's replicas (XMRT, XMRS, XMGD, XMHE, XMHU) have the pass
   array's L and fingers as close to its 20 um as their widths allow.
+* The kick's floor cascode XMKC has its own NWell on its source K, in the
+  bottom row under the floor string, so that it has no body effect against
+  its replica XKD.
 
 Every port rises from its Metal4 line to a TopMetal1 pad above the rows,
 labelled in the top cell.
@@ -54,7 +57,8 @@ PORTS = ["VIN", "REFF", "VFB", "GATE", "VOUT", "VBP", "VBN", "ENA", "VSS"]
 # 150 to 400 fF on XA, XB, B1 and B2 and cost 48 deg of phase margin at
 # 20 mA (failure notes).
 QUIET = {"VIN", "VSS", "ENA"} | {f"xslew.xdrv.{net}" for net in
-                                 ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL", "KL", "FS")}
+                                 ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL", "KL", "FS",
+                                  "T", "VD", "VF", *(f"RW{k}" for k in range(1, 9)))}
 
 
 def spaced(nets):
@@ -92,10 +96,10 @@ def plan(devices):
     # ran beside their own source and drain up to the channel, and GATE
     # gained 25 fF.
     slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")
-            and n != "xslew.xdrv.xmgd"]
+            and n not in ("xslew.xdrv.xmgd", "xslew.xdrv.xmkc")]
     # the drivers' gates and detectors at the right, next to the spine: their
     # nets are the ones whose capacitance the transient path feels
-    fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K")} | {"xslew.A", "xslew.C"}
+    fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K", "KD")} | {"xslew.A", "xslew.C"}
     late = lambda d: sum(net in fast for net in d[2][:3])
     slew_n = sorted((d for d in slew if "nmos" in d[1]), key=late)
     slew_p = sorted((d for d in slew if "pmos" in d[1]), key=late)
@@ -103,13 +107,20 @@ def plan(devices):
     n3, n4 = half(slew_n)
     p2, p3 = half(slew_p)
     resistors = take("xcomp.xrt", "xcomp.xrf", "xota.xr1", "xota.xr2")
+    # the kick's floor string, three units a row so that no row is wider
+    # than the slew rows
+    string = [d for n, d in devices.items() if n.startswith("xslew.xdrv.xrw")]
+    string_rows = [("RES", 0, string[k:k + 3]) for k in range(0, len(string), 3)]
     # (well net, finger limit in um, devices), bottom to top
     # Rows in groups, so that each high-impedance net has short lines: the
-    # rows of ldo_slew together (A, C, B, D) with the no-load replica, then
+    # kick cascode and the floor string, the rows of ldo_slew together (A,
+    # C, B, D) with the no-load replica, then
     # the amplifier's PMOS row next to the resistors (T1, T2), the boosters
     # and cascodes next to them (B1, B2), and the input pair on top (XA, XB).
     # Rows end at the spine.
     return [
+        ("KICK", 4, take("xslew.xdrv.xmkc")),
+        *string_rows,
         ("VSS", 4, n3),
         ("VSS", 4, n4),
         ("VIN", 4, p2),
@@ -159,7 +170,7 @@ def build():
     y = 0.0
     x_right = 2.0 + max(row_width(*row) for row in rows)
     channels = []                   # (tracks, x_right)
-    wells = {"VIN": [], "TAIL": []}
+    wells = {"VIN": [], "TAIL": [], "KICK": []}
     ring = None                     # extent of the TAIL rows, for the guard ring
     for well, most, row in rows:
         x0 = x_right - row_width(well, most, row)
@@ -169,7 +180,7 @@ def build():
         if well == "VIN" and ring is not None and ring[1] == y:
             y += 5.0                # past the ring, its well and the well spacing
         first = len(draw.risers)
-        net_of_well = {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "RES": None}[well]
+        net_of_well = {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "KICK": "xslew.xdrv.K", "RES": None}[well]
         if well == "RES":
             x, height = x0, 0.0
             for _, model, nets, params in row:
@@ -230,7 +241,8 @@ def build():
         draw.rect(METAL1, rx0 + 0.05, ry0 + 0.05, rx1 - 0.05, ry1 - 0.05)
     wells["TAIL"].append((left - 1.0, y_lo - 3.0, right + 2.0, y_hi + 2.0))
 
-    # NWells: one over the VIN rows, one over the TAIL rows, each with its ring
+    # NWells: one over the VIN rows, one over the TAIL rows with its ring,
+    # and the kick cascode's own
     for well, boxes in wells.items():
         bx0 = min(b[0] for b in boxes); by0 = min(b[1] for b in boxes)
         bx1 = max(b[2] for b in boxes); by1 = max(b[3] for b in boxes)
@@ -271,11 +283,15 @@ def build():
         cy += l + 2.0 + 4.0
     lib.add(*top.dependencies(True))
 
+    # the pad band rises with the MIM column, so that no lane crosses a
+    # plate's strap
+    lift = max(0.0, cy - 4.0 + 5.0 - LANE_Y, y + 2.0 - (PAD_Y - PAD / 2))
+
     for net, lx, ys in lines:
         y0, y1 = min(ys), max(ys)
         y1 = max(y1, y0 + 1.0)
         draw.rect(METAL4, lx - WIRE / 2, y0 - 0.145, lx + WIRE / 2, y1 + 0.145)
-    port_pads(draw, [(net, lx, max(ys)) for net, lx, ys in lines if net in PORTS])
+    port_pads(draw, [(net, lx, max(ys)) for net, lx, ys in lines if net in PORTS], lift)
     return lib
 
 
@@ -287,6 +303,7 @@ PAD = 8.0
 PAD_PITCH = 16.0
 PAD_Y = 336.0       # pad centres, in the empty band above the rows
 LANE_Y = 344.0      # lowest Metal5 lane, above the MIM column
+# both are raised together where the rows or the column reach higher
 LANE_PITCH = 2.3    # 2 um of space: 0.6 um lanes side by side put 32 fF from GATE on REFF
 # Pads from left to right. Adjacent pads have adjacent lanes: the filtered
 # reference and the feedback lie at one end, apart from the bias lines and
@@ -295,20 +312,21 @@ LANE_PITCH = 2.3    # 2 um of space: 0.6 um lanes side by side put 32 fF from GA
 PAD_ORDER = ("VFB", "REFF", "VSS", "VBP", "VBN", "ENA", "VIN", "VOUT", "GATE")
 
 
-def port_pads(draw, ports):
+def port_pads(draw, ports, lift=0.0):
     """Each port's spine line rises to a Metal5 lane that runs left to its
     TopMetal1 pad above the rows. The leftmost pad takes the highest lane,
     so that no pad's drop crosses another lane."""
     ports = sorted(ports, key=lambda port: PAD_ORDER.index(port[0]))
+    pad_y, lane_y = PAD_Y + lift, LANE_Y + lift
     lanes = {}
     for k, (net, lx, y_end) in enumerate(ports):
         px = 10.0 + k * PAD_PITCH
-        lane = LANE_Y + (len(ports) - 1 - k) * LANE_PITCH
+        lane = lane_y + (len(ports) - 1 - k) * LANE_PITCH
         draw.rect(METAL4, lx - WIRE / 2, y_end, lx + WIRE / 2, lane + 0.15)
         draw.square(VIA4, lx, lane, VIA_W)
         draw.rect(METAL5, px - 0.15, lane - 0.15, lx + 0.15, lane + 0.15)
-        draw.rect(METAL5, px - 0.15, PAD_Y, px + 0.15, lane + 0.15)
-        draw.port_pad(net, px, PAD_Y, PAD)
+        draw.rect(METAL5, px - 0.15, pad_y, px + 0.15, lane + 0.15)
+        draw.port_pad(net, px, pad_y, PAD)
         lanes[net] = (lx, y_end, lane)
 
     # VSS shields on both sides of REFF's riser and between VBP and VFB,
