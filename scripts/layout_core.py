@@ -158,7 +158,11 @@ def build():
     subckts = read_subckts(CELLS)
     flat = flatten(subckts, "ldo_core", PORTS)
     devices = {name: (name, model, nets, params) for name, model, nets, params in flat}
+    # the tallest plate at the top of the column, so that the pad band,
+    # which must clear the highest strap, lies low
     caps = [d for d in flat if d[1] == "cap_cmim"]
+    tallest = max(um(cap[3]["l"]) for cap in caps)
+    caps.sort(key=lambda cap: um(cap[3]["l"]) == tallest)
     rows = plan(devices)
 
     kit = Kit("core_")
@@ -263,6 +267,7 @@ def build():
     # MIM capacitors in a column right of the spine; plates to their lines on Metal5
     cx = spine_x0 + len(nets) * PITCH + 6.0
     cy = 0.0
+    straps = []
     for name, _, (plate_top, plate_bottom), params in caps:
         w, l = um(params["w"]), um(params["l"])
         cell = kit.cell("cmim", w=f"{w:.4g}u", l=f"{l:.4g}u")
@@ -280,12 +285,13 @@ def build():
         draw.rect(METAL5, spine[plate_top] - 0.3, yt - 0.31, land + 0.31, yt + 0.31)
         draw.square(VIA4, spine[plate_top], yt, VIA_W)
         points[plate_top].append(yt)
+        straps += [yb, yt]
         cy += l + 2.0 + 4.0
     lib.add(*top.dependencies(True))
 
-    # the pad band rises with the MIM column, so that no lane crosses a
-    # plate's strap
-    lift = max(0.0, cy - 4.0 + 5.0 - LANE_Y, y + 2.0 - (PAD_Y - PAD / 2))
+    # the pad band rises above the highest strap of the MIM column, so that
+    # no lane crosses one, and above the rows
+    lift = max(0.0, max(straps) + 5.0 - LANE_Y, y + 2.0 - (PAD_Y - PAD / 2))
 
     for net, lx, ys in lines:
         y0, y1 = min(ys), max(ys)
