@@ -414,16 +414,41 @@ def bias_guesses():
     return "\n".join(lines)
 
 
+# ends of the kick's floor string in ldo_slew, whose inner nets the
+# extraction leaves unnamed
+STRING = ("xslew_xdrv_vd", "xslew_xdrv_vf")
+
+
 def resistor_labels(resistors):
-    """r1, r2, rf, rt by the nets of each resistor of the core."""
+    """r1, r2, rf, rt by the nets of each resistor of the core, and rw1,
+    rw2, ... along the floor string. The string must be one chain of
+    resistors from one of its ends to the other through nets that no other
+    resistor touches."""
     names = {frozenset(("b1", "t1")): "r1", frozenset(("b2", "t2")): "r2",
              frozenset(("xb", "ncc")): "rf", frozenset(("xb", "gt")): "rt"}
-    labels = []
-    for _, a, b, _ in resistors:
+    labels, rest = [], []
+    for k, (_, a, b, _) in enumerate(resistors):
         key = frozenset((regulator.net_name(a), regulator.net_name(b)))
+        labels.append(names.get(key))
         if key not in names:
+            rest.append(k)
+
+    # the floor string, from VD to VF
+    net = STRING[0]
+    for step in range(1, len(rest) + 1):
+        here = [k for k in rest if labels[k] is None
+                and net in (regulator.net_name(resistors[k][1]), regulator.net_name(resistors[k][2]))]
+        if len(here) != 1 or net in STRING[1:]:
+            break
+        k = here[0]
+        labels[k] = f"rw{step}"
+        a, b = (regulator.net_name(n) for n in resistors[k][1:3])
+        net = b if a == net else a
+    if net != STRING[1] and any(label and label.startswith("rw") for label in labels):
+        raise MeasurementError(f"the floor string from {STRING[0]} does not end at {STRING[1]}")
+    for (_, a, b, _), label in zip(resistors, labels):
+        if label is None:
             raise MeasurementError(f"resistor between {a} and {b} fits no place in the model")
-        labels.append(names[key])
     return labels
 
 

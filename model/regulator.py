@@ -14,8 +14,9 @@ and Rf into XB, so the output current of the Cc branch reaches GATE
 through the boosted cascode M6 (current-buffer compensation), and MF
 mirrors NCC into XA (the differentiator). The replicas MRT and MRS, gated
 by GATE, add the adaptive tail and, through the NAD diode, the added sinks
-MAA/MAB. The class-B path ldo_slew is off at rest and enters as its
-devices' small-signal parameters and capacitances.
+MAA/MAB. The class-B path ldo_slew is off at rest, but for the floor
+reference of its kick, and enters as its devices' small-signal parameters
+and capacitances.
 
 Every device is taken at its operating point from block simulations, as
 the sum of its drawn fingers, and every wiring capacitance of the

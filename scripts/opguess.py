@@ -190,11 +190,15 @@ def fill(results):
     for path, prefix in FILES.items():
         lines = (ROOT / path).read_text().splitlines()
         known = {re.match(r"\.nodeset v\(([^)]+)\)", line)[1] for line in lines if line.startswith(".nodeset")}
-        # the core's nodes have their guesses; the ota and slew benches
-        # simulate its blocks as schematics
+        # The ota and slew benches (no prefix) simulate the core's blocks as
+        # schematics, so only the others get the core's extracted names. A
+        # net that Magic names by its position moves with the layout and
+        # gets no guess.
+        blocks = "bias|pass|soft|div|cout" + ("|core" if prefix else "")
         new = [line for line in guesses(results, prefix)
                if re.match(r"\.nodeset v\(([^)]+)\)", line)[1] not in known
-               and re.match(rf"\.nodeset v\({re.escape(prefix)}x(bias|pass|soft|div|cout)\.", line)]
+               and re.match(rf"\.nodeset v\({re.escape(prefix)}x({blocks})\.", line)
+               and not re.match(r"\.nodeset v\([^)]*\.net_", line)]
         (ROOT / path).write_text("\n".join(lines + new) + "\n")
         print(f"{path}: {len(new)} guesses added")
 
