@@ -421,9 +421,9 @@ STRING = ("xslew_xdrv_vd", "xslew_xdrv_vf")
 
 def resistor_labels(resistors):
     """r1, r2, rf, rt by the nets of each resistor of the core, and rw1,
-    rw2, ... along the floor string. The string must be one chain of
-    resistors from one of its ends to the other through nets that no other
-    resistor touches."""
+    rw2, ... along the floor string from VD to VF. The string must be one
+    chain of resistors from one of its ends to the other through nets that
+    no other resistor touches."""
     names = {frozenset(("b1", "t1")): "r1", frozenset(("b2", "t2")): "r2",
              frozenset(("xb", "ncc")): "rf", frozenset(("xb", "gt")): "rt"}
     labels, rest = [], []

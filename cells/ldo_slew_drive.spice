@@ -49,19 +49,20 @@ XMK   KD   B    VSS VSS sg13_hv_nmos w=8u l=0.5u
 * XMKC stops the fall once its source-gate voltage is below XKD's. It has
 * its own well on K, so it carries no body effect against XKD, and twice
 * XKD's width, so that the floor is reached within the pulse. With VF's
-* dip and the subthreshold tail K falls 1.03 V at slow_cold, 1.28 V at tt,
-* 1.48 to 1.53 V at 125 C and 2.2 V and 1.68 V at fast_hot.
+* dip and the subthreshold tail K falls 1.01 V at slow_cold, 1.25 V at tt,
+* 1.47 to 1.54 V at 125 C and 2.2 V and 1.62 V at fast_hot.
 XMKC  KD   VF   K   K   sg13_hv_pmos w=16u l=0.5u
-* 0.66 pF, so that a firing draws 0.68 pC at slow_cold, 0.85 pC at tt and
-* 1.0 pC at 125 C and 2.2 V, where the kick from VIN drew 0.44 pC; bottom
-* plate on K, so that the plate's capacitance to the substrate does not
-* load the gate
-XCK   GATE K            cap_cmim w=21u l=21u
+* 0.63 pF, so that a firing draws 0.64 pC at slow_cold, 0.79 pC at tt and
+* 0.93 to 0.97 pC at 125 C and 2.2 V, where the kick from VIN drew 0.44 pC;
+* bottom plate on K, so that the plate's capacitance to the substrate does
+* not load the gate
+XCK   GATE K            cap_cmim w=20.5u l=20.5u
 
 * floor reference: VSW is four bias units through nine rppd units of the
-* bias block's Rs (36 x 27.6 mV, 1.0 V at tt), and the unit current
-* follows T over the rppd, so VSW is 0.80 V at slow_cold and 1.19 to 1.32 V
-* at 125 C. XKD, XMKC's replica, has its source on VIN, so that VF keeps
+* bias block's Rs (36 x 27.6 mV), and the unit current follows T over the
+* rppd, so VSW follows T as the gate swing between no load and a few mA
+* does: 0.80 V at slow_cold, 1.00 V at tt, 1.19 to 1.26 V at 125 C and
+* 2.2 V. XKD, XMKC's replica, has its source on VIN, so that VF keeps
 * 0.35 V for the sinks at 125 C and 2.2 V.
 XKD   VD   VD   VIN VIN sg13_hv_pmos w=8u l=0.5u
 XRW1  VD   RW1  VSS rppd w=0.5u l=54u
@@ -77,22 +78,28 @@ XKS1  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XKS2  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XKS3  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
 XKS4  VF   VBN  VSS VSS sg13_hv_nmos w=2u l=8u
-* VF sits at the bottom of 248 kOhm; 1 pF to VIN makes it follow the
-* supply and limits its dip to 0.12 to 0.22 V while K falls
-XCVF  VF   VIN          cap_cmim w=26u l=26u
+* VF sits at the bottom of 248 kOhm, and XMKC's gate charge drags it down
+* while K falls, which deepens the floor most at high VIN. About 1 pF of
+* PMOS gate to VIN (4.4 fF/um2 at 1.6 V and more of source-gate voltage)
+* holds its dip to 0.10 to 0.15 V and makes it follow the supply; a MIM
+* capacitor of that size would pass the kit's recommended MIM area per
+* chip, which the macro's MIM fills to within 0.1 %.
+XCVF  VIN  VF   VIN VIN sg13_hv_pmos w=24u l=10u
 
 * recharge of K, 0.5 uA from one VBP half unit; the charge taken from the
-* gate returns over 1.5 to 1.9 us, which the loop follows
+* gate returns over 1.4 to 1.8 us, which the loop follows
 XMKR1 K    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
 
 * one-shot: B empties the timer T, KL rises once T is below about 0.9 V
-* and holds B low until T has recharged over it, 0.2 pF over some 0.9 V at
-* 0.5 uA, so the detector is re-armed about 400 ns after a firing. The
-* 2u/0.5u discharge empties T more slowly than XMK empties K, so that B
-* stays up until K has reached its floor (32 ns at tt).
+* and holds B low until an eighth of a VBP unit has recharged T over it.
+* T's 37 fF and some 0.1 pF of its wiring re-arm the detector 0.6, 1.0
+* and 1.4 us after a firing at fast_hot, tt and slow_cold, so that a 0 to
+* 10 mA step fires it once. The 2u/0.5u discharge empties T more slowly
+* than XMK empties K, so that B stays up until K has reached its floor
+* (25 to 39 ns).
 XMT   T    B    VSS VSS sg13_hv_nmos w=2u l=0.5u
-XTR   T    VBP  VIN VIN sg13_hv_pmos w=2u l=4u
-XCT   T    VSS          cap_cmim w=11.5u l=11.5u
+XTR   T    VBP  VIN VIN sg13_hv_pmos w=1u l=8u
+XCT   T    VSS          cap_cmim w=5u l=5u
 * weak long PMOS against a wide NMOS puts the threshold low
 XKLP  KL   T    VIN VIN sg13_hv_pmos w=0.5u l=4u
 XKLN  KL   T    VSS VSS sg13_hv_nmos w=4u l=0.5u

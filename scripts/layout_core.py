@@ -24,9 +24,9 @@ block:
   its twin, M3/M4 and M7/M8 are split in two and interdigitated (ABBA).
 * The pass device's replicas (XMRT, XMRS, XMGD, XMHE, XMHU) have the pass
   array's L and fingers as close to its 20 um as their widths allow.
-* The kick's floor cascode XMKC has its own NWell on its source K, in the
-  bottom row under the floor string, so that it has no body effect against
-  its replica XKD.
+* The kick's floor cascode XMKC has an NWell of its own on its source K, in
+  the bottom row under the floor string, so that it carries no body effect
+  against its replica XKD.
 
 Every port rises from its Metal4 line to a TopMetal1 pad above the rows,
 labelled in the top cell.
@@ -119,7 +119,7 @@ def plan(devices):
     # and cascodes next to them (B1, B2), and the input pair on top (XA, XB).
     # Rows end at the spine.
     return [
-        ("KICK", 4, take("xslew.xdrv.xmkc")),
+        ("OWN", 4, take("xslew.xdrv.xmkc")),
         *string_rows,
         ("VSS", 4, n3),
         ("VSS", 4, n4),
@@ -174,17 +174,22 @@ def build():
     y = 0.0
     x_right = 2.0 + max(row_width(*row) for row in rows)
     channels = []                   # (tracks, x_right)
-    wells = {"VIN": [], "TAIL": [], "KICK": []}
+    wells = {"VIN": [], "TAIL": []}
     ring = None                     # extent of the TAIL rows, for the guard ring
-    for well, most, row in rows:
+    for index, (well, most, row) in enumerate(rows):
         x0 = x_right - row_width(well, most, row)
+        # a row of its own well takes its device's bulk net
+        if well == "OWN":
+            well = f"OWN{index}"
+            wells[well] = []
         if well == "TAIL" and ring is None:
             y += 3.0                # room for the ring and the well spacing
             ring = [y, y, x0, x0]
         if well == "VIN" and ring is not None and ring[1] == y:
             y += 5.0                # past the ring, its well and the well spacing
         first = len(draw.risers)
-        net_of_well = {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "KICK": "xslew.xdrv.K", "RES": None}[well]
+        net_of_well = row[0][2][3] if well.startswith("OWN") else \
+            {"VSS": "VSS", "VIN": "VIN", "TAIL": tail_net, "RES": None}[well]
         if well == "RES":
             x, height = x0, 0.0
             for _, model, nets, params in row:
@@ -246,7 +251,7 @@ def build():
     wells["TAIL"].append((left - 1.0, y_lo - 3.0, right + 2.0, y_hi + 2.0))
 
     # NWells: one over the VIN rows, one over the TAIL rows with its ring,
-    # and the kick cascode's own
+    # and one for each row of its own
     for well, boxes in wells.items():
         bx0 = min(b[0] for b in boxes); by0 = min(b[1] for b in boxes)
         bx1 = max(b[2] for b in boxes); by1 = max(b[3] for b in boxes)
