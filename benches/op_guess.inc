@@ -197,7 +197,3 @@
 .nodeset v(xdut.xreg.xdiv.net_21_2_3_51)={0.0069}
 .nodeset v(xdut.xreg.xdiv.net_27_2_3_51)={0.0005}
 .nodeset v(xdut.xreg.xdiv.net_9_2_3_51)={0.0157}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_vf)={0.5950+0.9677*(vdd-2.2)+sqrt(iload/20m)*(-0.0096-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_vd)={1.3916+0.9976*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_t)={2.2000+1.0001*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_kd)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}

@@ -191,13 +191,4 @@
 .nodeset v(xdut.xdiv.net_27_2_3_51)={0.0005}
 .nodeset v(xdut.xdiv.net_9_2_3_51)={0.0157}
 .nodeset v(xdut.xcore.xslew_xdrv_cs)={0.6350+0.8377*(vdd-2.2)+sqrt(iload/20m)*(-0.0427-0.0051*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_ux)={1.5300+1.3627*(vdd-2.2)+sqrt(iload/20m)*(-0.1978-0.3645*(vdd-2.2))}
 .nodeset v(xdut.xcore.xslew_xdrv_g0)={1.5525+0.9989*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_um)={2.2000+1.0579*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0579*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_kl)={0.0000}
-.nodeset v(xdut.xcore.xslew_xdrv_vf)={0.5950+0.9677*(vdd-2.2)+sqrt(iload/20m)*(-0.0096-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_fs)={0.0000}
-.nodeset v(xdut.xcore.xslew_xdrv_vd)={1.3916+0.9976*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_k)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_t)={2.2000+1.0001*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
-.nodeset v(xdut.xcore.xslew_xdrv_kd)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}

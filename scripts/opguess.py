@@ -44,6 +44,11 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 SUPPLIES = (2.2, 3.6)
 LOADS = (0.0, 20e-3)
+# Nets of the drawn core that --fill gives a guess: without those two the
+# core bench's no-load point at fast_hot needs the transient fallback, and
+# with UX or the kick's nets as well the loop bench's points at tt do not
+# converge (failure notes, section 32).
+CORE_FILL = ("xslew_xdrv_g0", "xslew_xdrv_cs")
 FILES = {                           # bench file, prefix of the regulator
     "benches/op_guess.inc":     "xdut.xreg.",
     "benches/op_guess_reg.inc": "xdut.",
@@ -190,15 +195,15 @@ def fill(results):
     for path, prefix in FILES.items():
         lines = (ROOT / path).read_text().splitlines()
         known = {re.match(r"\.nodeset v\(([^)]+)\)", line)[1] for line in lines if line.startswith(".nodeset")}
-        # The ota and slew benches (no prefix) simulate the core's blocks as
-        # schematics, so only the others get the core's extracted names. A
-        # net that Magic names by its position moves with the layout and
-        # gets no guess.
-        blocks = "bias|pass|soft|div|cout" + ("|core" if prefix else "")
+        # The core's nodes keep their guesses, but for those of CORE_FILL,
+        # in the files whose benches simulate the core's extraction (the
+        # ota and slew benches, no prefix, simulate its blocks as
+        # schematics).
+        core = "|".join(rf"xcore\.{re.escape(net)}" for net in CORE_FILL) if prefix else None
         new = [line for line in guesses(results, prefix)
                if re.match(r"\.nodeset v\(([^)]+)\)", line)[1] not in known
-               and re.match(rf"\.nodeset v\({re.escape(prefix)}x({blocks})\.", line)
-               and not re.match(r"\.nodeset v\([^)]*\.net_", line)]
+               and (re.match(rf"\.nodeset v\({re.escape(prefix)}x(bias|pass|soft|div|cout)\.", line)
+                    or core and re.match(rf"\.nodeset v\({re.escape(prefix)}({core})\)", line))]
         (ROOT / path).write_text("\n".join(lines + new) + "\n")
         print(f"{path}: {len(new)} guesses added")
 
