@@ -12,7 +12,7 @@
 * sources with their impedances; the run starts from every node at zero
 * (uic) with the supply ramping in, because the operating point with the
 * bias disabled does not converge at slow_cold
-Vsup  VSUP 0 pwl(0 0 0.5u {vdd} 70u {vdd} 71u {vother})
+Vsup  VSUP 0 pwl(0 0 0.5u {vdd} 100u {vdd} 101u {vother})
 Rsup  VSUP VS1 0.5
 Lsup  VS1  VIN 1n
 * pad capacitance of the supply feed, as in the startup bench; without it
@@ -21,40 +21,44 @@ Lsup  VS1  VIN 1n
 Cpad  VS1  0   1p
 Vref  VREFS 0 0.6
 Rref  VREFS VREF 1k
-Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd} 70u {vdd} 71u {vother})
+Ven   ENS 0 pwl(0 0 1u 0 1.01u {vdd} 100u {vdd} 101u {vother})
 Ren   ENS EN 1k
 
-* load 0 / 10 / 20 / 0 mA with 1 us edges
-Iload VOUT 0 pwl(0 0 30u 0 31u 10m 50u 10m 51u 20m 90u 20m 91u 0)
+* load with 1 us edges: a 0-20-0 mA pulse 30 to 40 us after EN, soon after
+* the transient path's hold-off, then 0 / 10 / 20 / 0 mA
+Iload VOUT 0 pwl(0 0 31u 0 32u 20m 41u 20m 42u 0 60u 0 61u 10m 80u 10m
++ 81u 20m 120u 20m 121u 0)
 
 .control
 set num_threads=1
 save v(vout)
-tran 20n 110u 0 50n uic
+tran 20n 140u 0 50n uic
 
 * settled level at the end of each phase
 meas tran v_noload  avg v(vout) from=28u  to=30u
-meas tran v_10m     avg v(vout) from=48u  to=50u
-meas tran v_20m     avg v(vout) from=68u  to=70u
-meas tran v_supply  avg v(vout) from=88u  to=90u
-meas tran v_release avg v(vout) from=108u to=110u
+meas tran v_pulse   avg v(vout) from=58u  to=60u
+meas tran v_10m     avg v(vout) from=78u  to=80u
+meas tran v_20m     avg v(vout) from=98u  to=100u
+meas tran v_supply  avg v(vout) from=118u to=120u
+meas tran v_release avg v(vout) from=138u to=140u
 
-let errors = abs(vector(5))
+let errors = abs(vector(6))
 let errors[0] = abs(v_noload - 1.2)
-let errors[1] = abs(v_10m - 1.2)
-let errors[2] = abs(v_20m - 1.2)
-let errors[3] = abs(v_supply - 1.2)
-let errors[4] = abs(v_release - 1.2)
+let errors[1] = abs(v_pulse - 1.2)
+let errors[2] = abs(v_10m - 1.2)
+let errors[3] = abs(v_20m - 1.2)
+let errors[4] = abs(v_supply - 1.2)
+let errors[5] = abs(v_release - 1.2)
 let vout_error_mv = 1000 * vecmax(errors)
-print v_noload v_10m v_20m v_supply v_release
+print v_noload v_pulse v_10m v_20m v_supply v_release
 print vout_error_mv
 
 * range after start-up, from EN at 1 us plus the 20 us settling limit; each
 * measure starts from -1, because a failed meas keeps its old value
 let vout_low_v = -1
 let vout_high_v = -1
-meas tran vout_low_v  min v(vout) from=21u to=110u
-meas tran vout_high_v max v(vout) from=21u to=110u
+meas tran vout_low_v  min v(vout) from=21u to=140u
+meas tran vout_high_v max v(vout) from=21u to=140u
 if vout_low_v > 0 & vout_high_v > 0
   print vout_low_v vout_high_v
 else

@@ -130,7 +130,7 @@ def test_config_holds_the_crossings():
     corners, benches, stretch = crossings.read_config(crossings.CONFIG)
     assert len(corners) == 9
     assert all(corner["vdd"] == 2.2 for corner in corners)
-    assert {"bias_start", "startup", "ota", "loop", "dc", "loadstep", "psr"} <= set(benches)
+    assert {"bias_start", "startup", "ota", "loop", "dc", "loadstep", "mission", "psr"} <= set(benches)
     assert stretch == STRETCH
 
 
