@@ -197,3 +197,8 @@
 .nodeset v(xdut.xreg.xdiv.net_21_2_3_51)={0.0069}
 .nodeset v(xdut.xreg.xdiv.net_27_2_3_51)={0.0005}
 .nodeset v(xdut.xreg.xdiv.net_9_2_3_51)={0.0157}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_lo)={2.2000+1.0001*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_fo)={0.0000}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_ln2)={0.0721+0.0015*(vdd-2.2)+sqrt(iload/20m)*(-0.0068-0.0001*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_ln1)={0.8594+0.0056*(vdd-2.2)+sqrt(iload/20m)*(0.0031+0.0000*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_lc)={1.6423+0.2653*(vdd-2.2)+sqrt(iload/20m)*(-0.0044+0.0002*(vdd-2.2))}

@@ -17,7 +17,7 @@ Xbias VIN EN VBP VBN ENA ENB 0               ldo_bias
 Xsoft VREF REFF ENB 0                        ldo_softstart
 Xota  VIN VFB REFF GATE XA XB VBP VBN 0      ldo_ota
 Xcomp VOUT XA XB 0                           ldo_comp
-Xdrv  VIN A C GATE VBP VBN ENA 0             ldo_slew_drive
+Xdrv  VIN A C GATE REFF VFB VBP VBN ENA 0   ldo_slew_drive
 XCD   VOUT A      cap_cmim w=31.6u l=31.6u
 XCU   VOUT C      cap_cmim w=36.5u l=36.5u
 Xpass VIN GATE VOUT ENA 0                    ldo_pass

@@ -20,7 +20,7 @@ Xbias VIN EN VBP VBN ENA ENB 0               ldo_bias
 Xsoft VREF REFF ENB 0                        ldo_softstart
 Xota  VIN VFB REFF GATE XA XB VBP VBN 0      ldo_ota
 Xcomp VOUT XA XB 0                           ldo_comp
-Xdrv  VIN A C GATE VBP VBN ENA 0             ldo_slew_drive
+Xdrv  VIN A C GATE REFF VFB VBP VBN ENA 0   ldo_slew_drive
 Xpass VIN GATE VOUT ENA 0                    ldo_pass
 Xdiv  VOUT VFB 0                             ldo_divider
 Xcout VOUT 0                                 ldo_cout

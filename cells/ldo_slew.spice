@@ -2,7 +2,7 @@
 * ldo_slew.spice   class-B transient path on the pass gate
 * ---------------------------------------------------------------------------
 
-.subckt ldo_slew VIN VOUT GATE VBP VBN ENA VSS
+.subckt ldo_slew VIN VOUT GATE REFF VFB VBP VBN ENA VSS
 
 * coupling capacitors at 1.5 fF/um2
 * 3 pF to the pull-down detector, ten times the 0.3 pF of detector gates
@@ -13,6 +13,6 @@
 XCD   A    VOUT         cap_cmim w=44.7u l=44.7u
 XCU   VOUT C            cap_cmim w=73u l=73u
 
-Xdrv  VIN A C GATE VBP VBN ENA VSS ldo_slew_drive
+Xdrv  VIN A C GATE REFF VFB VBP VBN ENA VSS ldo_slew_drive
 
 .ends ldo_slew

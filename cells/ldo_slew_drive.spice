@@ -4,7 +4,7 @@
 * Sizes from build/gmid/summary.txt (scripts/gmid.py), tt_27. A bias unit
 * is 1 uA at tt_27 (0.72 uA at slow_cold, 1.44 uA at fast_hot).
 
-.subckt ldo_slew_drive VIN A C GATE VBP VBN ENA VSS
+.subckt ldo_slew_drive VIN A C GATE REFF VFB VBP VBN ENA VSS
 
 * ---------------------------------------------------------------------------
 * Pull-down on a falling VOUT
@@ -110,8 +110,12 @@ XKB   B    KL   VSS VSS sg13_hv_nmos w=2u l=0.5u
 * follow-on sink, 3 uA on the gate while KL is high, for the part of the
 * edge where the adaptive tail still lags the gate (6 VBN half units).
 * Twice this current overdrove the gate at tt and fired the pull-down again.
+* XFL opens it once VOUT is above its target (LO low), so that it never
+* holds the gate below the no-load level against the amplifier's 2 uA
+* while VOUT is high.
 XFS   GATE KL   FS  VSS sg13_hv_nmos w=2u l=0.5u
-XFO   FS   VBN  VSS VSS sg13_hv_nmos w=6u l=8u
+XFL   FS   LO   FO  VSS sg13_hv_nmos w=2u l=0.5u
+XFO   FO   VBN  VSS VSS sg13_hv_nmos w=6u l=8u
 
 * ---------------------------------------------------------------------------
 * Pull-up on a rising VOUT
@@ -197,6 +201,41 @@ XHD1  HD   D    VIN VIN sg13_hv_pmos w=8u l=0.5u
 XHD2  HD   VBN  VSS VSS sg13_hv_nmos w=1u l=8u
 XHDC  HD   VSS          cap_cmim w=7u l=7u
 XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
+* HD is also held up while VOUT is above its target (LO low), so the
+* pull-down stays off through an overshoot and the hold time after it
+XHL   HD   LO   VIN VIN sg13_hv_pmos w=1u l=0.5u
+
+* ---------------------------------------------------------------------------
+* Level of VOUT
+* ---------------------------------------------------------------------------
+
+* LO is high while VOUT is below its target plus 40 to 65 mV. After a large
+* overshoot the amplifier drives the gate past its no-load level, and with
+* the pass device off the divider's 40 uA draws VOUT down at up to
+* 0.4 V/us, which the pull-down's detector takes for a load edge. Its kick
+* and follow-on sink then took the gate below the no-load level, VOUT rose
+* again, and the loop kept firing with VOUT up to 2.2 V (failure notes).
+* While LO is low the pull-down is held off (XHL) and the follow-on sink
+* open (XFL), and the amplifier alone brings VOUT down.
+* Three 4u/2u inputs on VFB against two on REFF put the threshold 19 to
+* 33 mV above REFF at VFB (ss at -40 C to ff at 125 C) with 2 mV of 1 sigma
+* of mismatch (30 seeds of the kit's mismatch models, scratch DC runs of
+* the comparator alone). The lowest seed, 14.8 mV at ss and -40 C, stays
+* above the 9.4 mV at most between VFB and REFF that the worst sample of
+* output_accuracy_mismatch (1.57 %) leaves, so LO is high at rest.
+* tail, one VBP unit
+XLT   LC   VBP  VIN VIN sg13_hv_pmos w=4u l=4u
+XLP1  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
+XLP2  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
+XLP3  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
+XLR1  LN2  REFF LC  VIN sg13_hv_pmos w=4u l=2u
+XLR2  LN2  REFF LC  VIN sg13_hv_pmos w=4u l=2u
+XLM1  LN1  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
+XLM2  LN2  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
+* weak long PMOS against a wide NMOS puts the threshold low, under the
+* highest level of LN2, about a source-gate voltage above REFF
+XLIP  LO   LN2  VIN VIN sg13_hv_pmos w=0.5u l=4u
+XLIN  LO   LN2  VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * ---------------------------------------------------------------------------
 * Load window

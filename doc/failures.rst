@@ -804,3 +804,142 @@ each way (2.3 to 5.5 mV/us, against 2 to 5.7 before), and the bench finds
 1.721 V rising and 1.587 V falling there (``signoff sim
 crossings/ldo_crossings.toml lockout --corner ff_wcs_hot`` on the tree of
 commit 1c3cc86), one toggle each way.
+
+32. Kick charge at 125 C and 2.2 V
+==================================
+
+The tt crossing at 125 C and 2.2 V with typical passives, added to the
+crossings, missed load_undershoot with 223.1 mV as the five skewed hot
+crossings did (``signoff sim crossings/ldo_crossings.toml loadstep
+--corner tt_hot`` on commit 2c5c4ce). The pull-down fired once, but its
+kick switched K from VIN to ground behind 0.2 pF, so it drew 0.2 pF times
+VIN, 0.44 pC at 2.2 V. The gate swing that the pass device needs between
+no load and a few mA grows with temperature, and a kick that follows VIN
+is smallest at the lowest supply. The runs below are ``signoff sim
+loadstep`` (and ``mission`` where named) on scratch copies of the tree
+from commit 2c5c4ce on, with the cell changed as stated and every block
+extracted.
+
+Attempt 1 scaled CK in the old kick. At tt, 125 C, 2.2 V, 0.28, 0.33 and
+0.40 pF gave 173.5, 146.4 and 122.0 mV (127.6 mV at ss, 116.7 mV at ff,
+both 125 C and 2.2 V, with 0.40 pF), but at -40 C and 2.2 V the same
+0.40 pF overdrove the gate: VOUT rose 88 mV above its level after the
+rising edge at slow_cold and 72 mV at sf_cold, with no gain in
+undershoot (95.4 and 92.0 mV), because there the dip is set by the
+detector's latency. A charge that follows VIN cannot serve both ends of
+the temperature range at one supply.
+
+Attempt 2 stopped K at a floor: a PMOS cascode XMKC between K and the
+switch, its gate on a replica diode that sat below a string of rppd units
+carrying four bias units, so that the floor lies VSW below VIN and VSW
+follows T as the bias current does. With both devices in the VIN well the
+replica carried its body effect, which left its sinks 0.15 V at ss,
+125 C, 2.2 V: the floor was squeezed at 2.2 V but not at 3.3 V, where K
+fell further (1.1 V at tt, 125 C, 2.2 V, 1.45 V at fast_hot). With
+0.79 pF, tt, 125 C, 2.2 V gave 150.1 mV; with 1.0 pF it gave 126.8 mV and
+slow_hot 133.8 mV, but at tt VOUT rose 47.7 mV above its level after the
+rising edge.
+
+Attempt 3 put the replica XKD on VIN above the string, so that VF keeps
+0.35 to 0.47 V for the sinks. The 0 to 20 mA edge was no longer
+overdriven at any corner run, and with 1.2 pF and nine units slow_hot
+gave 134.0 mV (102.2, 99.3 and 111.6 mV at tt, slow_cold and fast_hot).
+On the mission bench's 0 to 10 mA step, however, the pull-down fired twice
+at tt with VOUT 71 mV above its level, and three times at fast_hot, where
+it had fired once and twice. VF sits at the bottom of 248 kOhm, and the
+cascode's gate capacitance dragged it down with K (by 0.8 V at tt with a
+16 um cascode), so the floor fell with the kick and the charge grew at the
+higher supplies; a 16 um cascode with 0.86 or 1.0 pF gave 119 or 160 mV
+of rise on that step at tt.
+
+Attempt 4 put XMKC, 16 um, in a well of its own on K, so that it has no
+body effect against XKD, held VF by a 1 pF MIM capacitor to VIN and took
+CK to 0.66 pF. It met every load-step row (126.7 to 133.2 mV at the hot
+crossings, 102.3, 99.2 and 112.4 mV at the CI corners) and fired once on
+the mission's 10 mA step at tt, but the macro's DRC failed MIM.gR, the
+kit's recommended MIM area per chip: the rule counted 176,325 um2 against
+174,800 um2, where the design before had stood 710 um2 below it. The rule
+counts twice the area of the MIM layer, so new plates may add at most
+355 um2.
+
+Attempt 5 left out the MIM on VF and shrank the timer's capacitor to
+5 x 5 um at an eighth of a VBP unit. Without the capacitor VF followed K
+down, most at high VIN: K fell 2.23 V at tt and 2.68 V at fast_hot, and
+VOUT rose 242 and 175 mV above its level after the rising edge (``signoff
+sim loadstep``). Attempt 6 hung XKD below the string in a well of its own,
+so that VF was its diode node, but the string above it is 275 kOhm, and VF
+still fell from 1.48 to 0.10 V at tt (299 mV of rise).
+
+Attempt 7 is the cell as committed: the replica on VIN above the string as
+in attempt 3, XMKC in its own well as in attempt 4, CK 0.63 pF, the timer
+of attempt 5, and VF held by about 1 pF of PMOS gate (24 x 10 um) to VIN
+instead of a MIM. K falls 1.01 V at slow_cold, 1.25 V at tt, 1.47 to
+1.54 V at 125 C and 2.2 V and 1.62 V at fast_hot. The hot crossings at
+2.2 V gave 127.2 mV (tt), 133.5 mV (ss), 128.0 mV (sf), 126.3 mV (fs) and
+120.9 mV (ff), the CI corners 102.4, 99.1 and 112.7 mV, with 128.5 mV of
+overshoot at most, and the pull-down fires once on the rising edge in
+every one of these runs. The timer re-arms the detector 0.6 to 1.4 us after
+a firing, so on the mission's 0 to 10 mA step it fires once at tt (VOUT
+29 mV above its level, 18 mV before) and once at fast_hot, where it fired
+twice before. The macro's MIM stands 83 um2 below MIM.gR's limit as the
+rule counts it (a KLayout sum of the MIM layer of the macro's GDS).
+
+The core bench's no-load operating point at fast_hot needed ngspice's
+transient fallback with the new cell, which the bench refuses. A scratch
+search on that deck found that guesses for nodes of ldo_slew that the
+core bench's guess file lacked (CS, G0, UM, UX and the like) were enough.
+Guesses for all of the core's named nets broke the loop bench at tt, so
+``opguess.py --fill`` adds those of G0 and CS alone. The loop bench's
+operating point still needs the fallback at two crossings (2 mA at
+fast_hot_2v2, 0.2 mA at ff_wcs_hot); they are listed in signoff/pending.
+
+At slow_cold the mission's 0 to 10 mA step, 29 us after EN, comes as the
+transient path's hold-off ends, so the kick fires late and partly and VOUT
+falls to 0.994 V (1.074 V before, when the hold-off had ended 0.3 us
+before the step). The hold-off capacitor charged about 4 % more slowly in
+these runs; which change of the cell or layout caused that was not traced.
+
+33. Repeated firings after an early release
+===========================================
+
+The mission profile's 0 to 20 to 0 mA pulse, 30 to 40 us after EN, left
+VOUT at 1.615 V 17 us after the release at slow_cold (regulation 414.8 mV
+on the block-by-block regulator, 422.9 mV on the extracted macro; ``signoff
+sim mission`` on commit 8407c09). The release came 14 us after the
+transient path's hold-off ended, while the pull-up's detector was still
+recharging, so the pull-up acted only at the end of the edge and VOUT rose
+205 mV. The amplifier then drove the gate past its no-load level G0, the
+pass device turned off, and the divider drew VOUT down at 0.22 V/us. The
+pull-down's detector, biased at one unit, fires on a steady fall of about
+0.08 V/us, so it fired as the cross hold ended; the kick and then the
+follow-on sink (3 uA for 1.4 us against the amplifier's 1.6 uA) took the
+gate below G0, VOUT rose again, and the cycle repeated every 1.7 us while
+VOUT drifted up. At tt a pulse with 0.1 us edges held VOUT at 1.34 to
+1.41 V with a firing every 0.9 us. The runs below are scratch ngspice runs
+of the mission and loadstep decks, with ldo_core as its schematic and the
+other blocks extracted unless said otherwise; in that form the loadstep
+bench's release at tt and slow_cold fired the pull-down once or twice after
+the release edge as well.
+
+Attempt 1 opened the follow-on sink while VOUT was above its target, by a
+comparator of VFB and REFF (LO). At slow_cold VOUT still cycled between
+1.20 and 1.29 V: the kick alone took the gate about 25 mV below G0.
+
+Attempt 2 biased the detector diode at eight units, so that a steady fall
+must exceed 0.63 V/us at slow_cold, above the 0.4 V/us at most that the
+divider draws. Every stuck case returned to 1.2 V, but on the drawn core
+the loadstep undershoot rose to 135.7, 129.3 and 153.9 mV at tt, slow_cold
+and fast_hot (102.4, 99.1 and 112.7 mV before; ``signoff sim loadstep``):
+with the higher conductance A follows VOUT for only about 15 ns, B's drive
+grows with the slope instead of exponentially with A's fall, and the kick
+came 7 ns later.
+
+Attempt 3 is the cell as committed: the one-unit diode, and LO holds the
+pull-down off through HD while VOUT is above its target plus 40 to 65 mV
+(and for the cross-hold time after), besides opening the follow-on sink.
+Every stuck case returned to 1.2 V. A first layout put the comparator's
+PMOS row in the VIN well, whose one rectangle spans the rows between, and
+shorted VIN to VSS through the NMOS rows; the row has a well of its own.
+Without guesses for the comparator's nodes the core and loop benches
+needed ngspice's transient fallback at tt, and ``opguess.py --fill`` adds
+them.

@@ -58,7 +58,8 @@ PORTS = ["VIN", "REFF", "VFB", "GATE", "VOUT", "VBP", "VBN", "ENA", "VSS"]
 # 20 mA (failure notes).
 QUIET = {"VIN", "VSS", "ENA"} | {f"xslew.xdrv.{net}" for net in
                                  ("ENAN", "Q", "QN", "ENS", "ENSN", "HE", "HEN", "HU", "HUN", "HL", "KL", "FS",
-                                  "T", "VD", "VF", *(f"RW{k}" for k in range(1, 9)))}
+                                  "T", "VD", "VF", *(f"RW{k}" for k in range(1, 9)),
+                                  "FO", "LO", "LC", "LN1", "LN2")}
 
 
 def spaced(nets):
@@ -95,8 +96,14 @@ def plan(devices):
     # their whole width in shorter rows: in the 24 um row their gate risers
     # ran beside their own source and drain up to the channel, and GATE
     # gained 25 fF.
+    # the level comparator of VOUT in rows of its own beside the input pair,
+    # which shares its inputs, so that the slew rows keep their width; its
+    # PMOS row has a well of its own, as the VIN well spans the lower rows
+    comparator = [d for n, d in devices.items() if n.startswith("xslew.xdrv.xl")]
+    comp_p = [d for d in comparator if "pmos" in d[1]]
+    comp_n = [d for d in comparator if "nmos" in d[1]]
     slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")
-            and n not in ("xslew.xdrv.xmgd", "xslew.xdrv.xmkc")]
+            and n not in ("xslew.xdrv.xmgd", "xslew.xdrv.xmkc") and d not in comparator]
     # the drivers' gates and detectors at the right, next to the spine: their
     # nets are the ones whose capacitance the transient path feels
     fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K", "KD")} | {"xslew.A", "xslew.C"}
@@ -116,7 +123,8 @@ def plan(devices):
     # kick cascode and the floor string, the rows of ldo_slew together (A,
     # C, B, D) with the no-load replica, then
     # the amplifier's PMOS row next to the resistors (T1, T2), the boosters
-    # and cascodes next to them (B1, B2), and the input pair on top (XA, XB).
+    # and cascodes next to them (B1, B2), the input pair (XA, XB), and on top
+    # the level comparator, whose inputs are the pair's.
     # Rows end at the spine.
     return [
         ("OWN", 4, take("xslew.xdrv.xmkc")),
@@ -136,6 +144,8 @@ def plan(devices):
         ("VSS", 8, [mfa, mta, mtb, mfb, m3a, m4a, m4b, m3b]),
         ("TAIL", 10, [dummy(), *take("xota.xm1", "xota.xm2"), dummy()]),
         ("TAIL", 10, [dummy(), *take("xota.xm2b", "xota.xm1b"), dummy()]),
+        ("OWN", 4, comp_p),
+        ("VSS", 4, comp_n),
     ]
 
 
@@ -185,7 +195,7 @@ def build():
         if well == "TAIL" and ring is None:
             y += 3.0                # room for the ring and the well spacing
             ring = [y, y, x0, x0]
-        if well == "VIN" and ring is not None and ring[1] == y:
+        if (well == "VIN" or well.startswith("OWN")) and ring is not None and ring[1] == y:
             y += 5.0                # past the ring, its well and the well spacing
         first = len(draw.risers)
         net_of_well = row[0][2][3] if well.startswith("OWN") else \

@@ -44,11 +44,13 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 SUPPLIES = (2.2, 3.6)
 LOADS = (0.0, 20e-3)
-# Nets of the drawn core that --fill gives a guess: without those two the
+# Nets of the drawn core that --fill gives a guess: without G0 and CS the
 # core bench's no-load point at fast_hot needs the transient fallback, and
 # with UX or the kick's nets as well the loop bench's points at tt do not
-# converge (failure notes, section 32).
-CORE_FILL = ("xslew_xdrv_g0", "xslew_xdrv_cs")
+# converge (failure notes, section 32); without those of the level
+# comparator the core and loop benches need it at tt (section 33).
+CORE_FILL = ("xslew_xdrv_g0", "xslew_xdrv_cs",
+             "xslew_xdrv_lc", "xslew_xdrv_ln1", "xslew_xdrv_ln2", "xslew_xdrv_lo", "xslew_xdrv_fo")
 FILES = {                           # bench file, prefix of the regulator
     "benches/op_guess.inc":     "xdut.xreg.",
     "benches/op_guess_reg.inc": "xdut.",
