@@ -20,15 +20,15 @@ Xcout VOUT VSS                            ldo_cout
 * as its extraction holds it beyond the blocks' own extractions, printed by
 * scripts/wire_loads.py (make wires), with the length of TopMetal1 track and
 * TopMetal2 line that scripts/layout_ldo.py prints for each net
-Cw_gate  GATE VSS 21f       $ 210 um
-Cw_vout  VOUT VSS 130f      $ 936 um
-Cw_vfb   VFB  VSS 19f       $ 177 um
-Cw_reff  REFF VSS 28f       $ 244 um
-Cw_vbp   VBP  VSS 110f      $ 738 um
-Cw_vbn   VBN  VSS 88f       $ 701 um
-Cw_ena   ENA  VSS 115f      $ 856 um
-Cw_enb   ENB  VSS 97f       $ 934 um
-Cw_vin   VIN  VSS 88f       $ 1100 um
+Cw_gate  GATE VSS 20f       $ 196 um
+Cw_vout  VOUT VSS 128f      $ 923 um
+Cw_vfb   VFB  VSS 18f       $ 163 um
+Cw_reff  REFF VSS 27f       $ 231 um
+Cw_vbp   VBP  VSS 110f      $ 729 um
+Cw_vbn   VBN  VSS 88f       $ 692 um
+Cw_ena   ENA  VSS 114f      $ 847 um
+Cw_enb   ENB  VSS 97f       $ 939 um
+Cw_vin   VIN  VSS 87f       $ 1091 um
 Cw_en    EN   VSS 10f       $ 100 um
 Cw_vref  VREF VSS 7f        $ 75 um
 .ends ldo_reg
