@@ -4,7 +4,9 @@
 * Written by scripts/opguess.py from power-up transients at slow_cold, with
 * the inner nodes of the drawn ldo_core named as in its flat extraction; do not
 * edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
-* sets the parameter iload and changes it with alterparam and reset.
+* sets the parameter iload and changes it with alterparam and reset. The
+* nodes of REFIT in scripts/opguess.py take the mean of slow_cold and
+* fast_hot (--refit).
 
 .nodeset v(xdut.xreg.xbias.vgn)={0.7793+0.0019*(vdd-2.2)}
 .nodeset v(xdut.xreg.xbias.vgp)={1.2935+0.9981*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}
@@ -65,7 +67,7 @@
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_dm)={0.1617+0.0061*(vdd-2.2)}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_d)={2.1838+1.0015*(vdd-2.2)+sqrt(iload/20m)*(-0.0093-0.0004*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_um)={2.2000+1.0516*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0516*(vdd-2.2))}
-.nodeset v(xdut.xreg.xcore.xslew_xdrv_ux)={1.5272+1.3621*(vdd-2.2)+sqrt(iload/20m)*(-0.1950-0.3639*(vdd-2.2))}
+.nodeset v(xdut.xreg.xcore.xslew_xdrv_ux)={1.7656+1.1897*(vdd-2.2)+sqrt(iload/20m)*(-0.3297-0.1915*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_cs)={0.6350+0.8377*(vdd-2.2)+sqrt(iload/20m)*(-0.0427-0.0051*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_g0)={1.5527+0.9989*(vdd-2.2)+sqrt(iload/20m)*(-0.0100-0.0000*(vdd-2.2))}
 .nodeset v(xdut.xreg.xcore.xslew_xdrv_hb)={2.2000+1.0000*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}

@@ -4,7 +4,9 @@
 * Written by scripts/opguess.py from power-up transients at slow_cold, with
 * the inner nodes of the drawn ldo_core named as in its flat extraction; do not
 * edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
-* sets the parameter iload and changes it with alterparam and reset.
+* sets the parameter iload and changes it with alterparam and reset. The
+* nodes of REFIT in scripts/opguess.py take the mean of slow_cold and
+* fast_hot (--refit).
 
 .nodeset v(xdut.xbias.vgn)={0.7793+0.0019*(vdd-2.2)}
 .nodeset v(xdut.xbias.vgp)={1.2935+0.9981*(vdd-2.2)+sqrt(iload/20m)*(-0.0100+0.0000*(vdd-2.2))}

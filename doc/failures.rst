@@ -943,3 +943,19 @@ shorted VIN to VSS through the NMOS rows; the row has a well of its own.
 Without guesses for the comparator's nodes the core and loop benches
 needed ngspice's transient fallback at tt, and ``opguess.py --fill`` adds
 them.
+
+On the committed cell, one of the 30 mismatch samples of the dc bench at
+tt (sample 3) found no operating point at 2.2 V and no load; ngspice's
+transient fallback stopped before the hold-off had ended, and each point
+of the bench's supply sweep fell back again (19 fallbacks in 25 minutes of
+``signoff run``). The same deck converged from the final node voltages of
+a power-up transient, and from them with only UX, the pull-up's stop node,
+taken from the transient (2.06 V) and every other guess as committed.
+UX lies at a balance at rest: with the gate at G0 its diode carries almost
+no current, so its level moves by half a volt with the corner (1.53 V at
+slow_cold, 2.00 V at fast_hot, 2.2 V, no load) and with mismatch, and the
+committed guess came from slow_cold alone. A guess from 1.7 to 2.0 V let
+sample 3 converge, and ``opguess.py --refit`` gives UX the mean of
+power-ups at slow_cold and fast_hot (1.77 V there). Inserting the
+comparator's devices had moved the mismatch draws of every device, so the
+samples were new ones.

@@ -10,6 +10,9 @@
     python3 scripts/opguess.py --fill     add guesses, from power-ups of the
                                           drawn blocks' extractions, for the
                                           nodes that have none
+    python3 scripts/opguess.py --refit    give the nodes of REFIT the mean of
+                                          power-ups of the drawn blocks at
+                                          slow_cold and fast_hot
 
 The regulator is powered up four times in ngspice at slow_cold (VIN 2.2 V
 and 3.6 V, 0 and 20 mA) from all nodes at zero with `uic`, so no operating
@@ -51,6 +54,18 @@ LOADS = (0.0, 20e-3)
 # comparator the core and loop benches need it at tt (section 33).
 CORE_FILL = ("xslew_xdrv_g0", "xslew_xdrv_cs",
              "xslew_xdrv_lc", "xslew_xdrv_ln1", "xslew_xdrv_ln2", "xslew_xdrv_lo", "xslew_xdrv_fo")
+# Nodes of the drawn core whose level at rest lies at a balance and moves by
+# half a volt with the corner and with mismatch: UX, the pull-up's stop
+# node, is 1.53 V at slow_cold and 2.00 V at fast_hot (2.2 V, no load), and
+# a mismatch sample at tt with UX at 2.06 V found no operating point from
+# the slow_cold guess of 1.53 V, but found it from 1.7 to 2.0 V (failure
+# notes, section 33). --refit gives them the mean of both corners.
+REFIT = ("xslew_xdrv_ux",)
+# corner of a power-up: MOS, resistor and capacitor libraries, temperature
+CORNERS = {
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", -40),
+    "fast_hot":  ("mos_ff", "res_bcs", "cap_bcs", 125),
+}
 FILES = {                           # bench file, prefix of the regulator
     "benches/op_guess.inc":     "xdut.xreg.",
     "benches/op_guess_reg.inc": "xdut.",
@@ -63,7 +78,9 @@ HEADER = """\
 * Written by scripts/opguess.py from power-up transients at slow_cold, with
 * the inner nodes of the drawn ldo_core named as in its flat extraction; do not
 * edit. Each guess is bilinear in vdd and sqrt(iload / 20 mA), so a bench
-* sets the parameter iload and changes it with alterparam and reset.
+* sets the parameter iload and changes it with alterparam and reset. The
+* nodes of REFIT in scripts/opguess.py take the mean of slow_cold and
+* fast_hot (--refit).
 """
 
 # ---------------------------------------------------------------------------
@@ -71,19 +88,20 @@ HEADER = """\
 # ---------------------------------------------------------------------------
 
 
-def deck(vdd, iload, drawn=False):
+def deck(vdd, iload, drawn=False, corner="slow_cold"):
     """The power-up deck; with drawn, every drawn block as its extraction."""
+    mos, res, cap, temp = CORNERS[corner]
     extracted = sorted(DRAWN.values()) if drawn else []
     cells = [EXTRACTED / f"{cell}.spice" for cell in extracted]
     cells += [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.stem not in extracted]
     includes = "\n".join(f".include {path}" for path in cells + [ROOT / "benches" / "ldo_reg.inc"])
     load = f"{1.2 / iload:.6g}" if iload > 0 else "1e12"
-    return f"""* power-up at slow_cold, {vdd} V, {iload * 1e3:g} mA
-.lib cornerMOShv.lib mos_ss
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
+    return f"""* power-up at {corner}, {vdd} V, {iload * 1e3:g} mA
+.lib cornerMOShv.lib {mos}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
 .option reltol=1e-4 method=gear
-.temp -40
+.temp {temp}
 {includes}
 Vsup  VSUP 0 pwl(0 0 2u {vdd})
 Rsup  VSUP VIN 0.5
@@ -101,12 +119,15 @@ wrnodev nodes.txt
 """
 
 
-def run_one(case, drawn=False):
+def run_one(case, drawn=False, corner="slow_cold"):
     vdd, iload = case
-    folder = OUT / ("drawn" if drawn else "schematic") / f"vdd{vdd}_load{iload * 1e3:g}m"
+    kind = "drawn" if drawn else "schematic"
+    if corner != "slow_cold":
+        kind += "_" + corner
+    folder = OUT / kind / f"vdd{vdd}_load{iload * 1e3:g}m"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    (folder / "powerup.sp").write_text(deck(vdd, iload, drawn))
+    (folder / "powerup.sp").write_text(deck(vdd, iload, drawn, corner))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(["ngspice", "-b", "powerup.sp"], cwd=folder, env=env,
                             capture_output=True, text=True)
@@ -210,6 +231,29 @@ def fill(results):
         print(f"{path}: {len(new)} guesses added")
 
 
+def refit(results, hot):
+    """Replace the guesses of the nodes of REFIT in every file that names
+    them with the mean of the slow_cold and fast_hot power-ups."""
+    mean = {case: {name: (value + hot[case][name]) / 2 for name, value in values.items() if name in hot[case]}
+            for case, values in results.items()}
+    for path, prefix in FILES.items():
+        if not prefix:
+            continue
+        lines = (ROOT / path).read_text().splitlines()
+        body = lines[next(k for k, line in enumerate(lines) if not line.startswith("*")):]
+        lines = HEADER.format(name=Path(path).name).splitlines() + body
+        fitted = {re.match(r"\.nodeset v\(([^)]+)\)", line)[1]: line for line in guesses(mean, prefix)}
+        names = {f"{prefix}xcore.{net}" for net in REFIT}
+        done = 0
+        for k, line in enumerate(lines):
+            match = re.match(r"\.nodeset v\(([^)]+)\)", line)
+            if match and match[1] in names and match[1] in fitted:
+                lines[k] = fitted[match[1]]
+                done += 1
+        (ROOT / path).write_text("\n".join(lines) + "\n")
+        print(f"{path}: {done} guesses refitted")
+
+
 def guesses(results, prefix):
     """The .nodeset lines for one file's prefix."""
     low, high = SUPPLIES
@@ -263,13 +307,17 @@ def main(argv):
     if argv == ["--prune"]:
         prune()
         return
-    if argv not in ([], ["--fill"]):
+    if argv not in ([], ["--fill"], ["--refit"]):
         raise SystemExit(__doc__)
-    drawn = argv == ["--fill"]
+    drawn = argv in (["--fill"], ["--refit"])
     cases = [(v, i) for v in SUPPLIES for i in LOADS]
     with ThreadPoolExecutor(len(cases)) as pool:
         results = dict(pool.map(lambda case: run_one(case, drawn), cases))
-    if drawn:
+    if argv == ["--refit"]:
+        with ThreadPoolExecutor(len(cases)) as pool:
+            hot = dict(pool.map(lambda case: run_one(case, True, "fast_hot"), cases))
+        refit(results, hot)
+    elif drawn:
         fill(results)
     else:
         write(results)
