@@ -8,7 +8,10 @@
 
 .param iload = 0
 
-Vsup  VSUP 0 {vdd}
+* in the transient, the supply rises from 2.2 V to the corner's own (vmid)
+* and then to 3.6 V
+.param vmid = 2.2
+Vsup  VSUP 0 dc {vdd} pwl(0 2.2 22u 2.2 27u {vmid} 45u {vmid} 47u 3.6)
 Rsup  VSUP VIN 0.5
 Ren   VIN EN 1k
 Vref  VREFS 0 0.6
@@ -17,21 +20,29 @@ Rref  VREFS VREF 1k
 Xdut  VIN VOUT VREF EN 0 ldo_wired
 * load sink: exact at the regulated output, collapsing below 0.3 V so that a
 * disabled output cannot run away while the operating point is searched
-Iset  0 NSET {iload}
+* in the transient, the load falls from 20 mA to none at 1 us
+Iset  0 NSET dc {iload} pwl(0 {iload} 1u {iload} 2u 0)
 Rset  NSET 0 1
 Bload VOUT 0 I = v(NSET) * min(1, max(v(VOUT), 0) / 0.3)
 
-* starting guesses for every node, in vdd and iload; each case changes both
-* parameters and resets, so that the guesses follow it
+* starting guesses for every node, in vdd and iload, for the operating
+* points at 20 mA and 2.2 V that start the sweep and the transient
 .include $ROOT/benches/op_guess.inc
 .nodeset v(VOUT)=1.2
 
 .control
 set num_threads=1
-* both ends of the supply range and the corner's own supply, each load by
-* one supply sweep from 2.2 V (to 3.65 V, so that 3.6 V lies inside it
-* against rounding): only its first point is solved from the
-* guesses, and every later point starts from the one before it
+* both ends of the supply range and the corner's own supply, at 20 mA and
+* at no load. At 20 mA one supply sweep from 2.2 V (to 3.65 V, so that
+* 3.6 V lies inside it against rounding) is solved from the guesses at its
+* first point, and every later point starts from the one before it. No
+* load is taken from a transient that starts at the same first point: the
+* load falls to none at 1 us and the supply steps through the corner's own
+* to 3.6 V, each level settled for 18 us. An operating point at no load
+* solved from the guesses failed in mismatch samples, because there the
+* pull-up's stop node UX sits at a balance whose level moves with
+* mismatch, and a sweep of the load failed where the load windows switch
+* (failure notes, section 33).
 let supply_corner = @vsup[dc]
 set supply_corner = "$&supply_corner"
 let errors = vector(6)
@@ -39,34 +50,64 @@ let headroom = vector(6)
 let down_idle = vector(6)
 let up_idle = vector(6)
 let k = 0
-foreach load 0 20m
-  alterparam vdd = 2.2
-  alterparam iload = $load
-  reset
-* a failed sweep then leaves no vector behind, so the run fails instead of
-* reading the previous load
-  destroy all
-  dc Vsup 2.2 3.65 0.05
-  let gate_margin = v(vin) - v(xdut.xreg.gate)
+alterparam vdd = 2.2
+alterparam iload = 20m
+reset
+* a failed analysis leaves no vector behind, so the run fails instead of
+* reading an earlier one
+destroy all
+dc Vsup 2.2 3.65 0.05
 * inner nets of the drawn core carry the flat names of its extraction
 * (xcore.xslew_xdrv_b for xcore.xslew.xdrv.b)
-  let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
-  let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
-  foreach supply 2.2 3.6 $supply_corner
+let gate_margin = v(vin) - v(xdut.xreg.gate)
+let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
+let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
+foreach supply 2.2 3.6 $supply_corner
 * the sweep's points lie on the 50 mV grid, so each case is read by index
-    let point = floor(($supply - 2.2) / 0.05 + 0.5)
-    let vout_now = v(vout)[$&point]
-    let headroom_now = gate_margin[$&point]
-    let down_now = down_gate[$&point]
-    let up_now = up_gate[$&point]
-    let errors[k] = 100 * abs(vout_now / 1.2 - 1)
-    let headroom[k] = headroom_now
-    let down_idle[k] = down_now
-    let up_idle[k] = up_now
-    echo "vin $supply load $load: vout $&vout_now headroom $&headroom_now"
-    let k = k + 1
-  end
+  let point = floor(($supply - 2.2) / 0.05 + 0.5)
+  let vout_now = v(vout)[$&point]
+  let headroom_now = gate_margin[$&point]
+  let errors[k] = 100 * abs(vout_now / 1.2 - 1)
+  let headroom[k] = headroom_now
+  let down_idle[k] = down_gate[$&point]
+  let up_idle[k] = up_gate[$&point]
+  echo "vin $supply load 20m: vout $&vout_now headroom $&headroom_now"
+  let k = k + 1
 end
+* the transient's operating point at 20 mA and 2.2 V, with the guesses as
+* for the sweep; its supply then ramps to the corner's own
+alterparam vmid = $supply_corner
+reset
+destroy all
+tran 20n 65u 0 50n
+let gate_margin = v(vin) - v(xdut.xreg.gate)
+let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
+let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
+* settled levels over the last 2 us of each step; each measure starts from
+* -1, because a failed meas keeps its old value
+foreach end 22 45 65
+  let vout_now = -1
+  let margin_now = -1
+  let down_now = -1
+  let up_now = -1
+  let from = ($end - 2) * 1e-6
+  let to = $end * 1e-6
+  meas tran vout_now avg v(vout) from=$&from to=$&to
+  meas tran margin_now avg gate_margin from=$&from to=$&to
+  meas tran down_now avg down_gate from=$&from to=$&to
+  meas tran up_now avg up_gate from=$&from to=$&to
+  if vout_now < 0 | margin_now < 0
+    echo "dc: no-load level at $end us not measured"
+    quit 1
+  end
+  let errors[k] = 100 * abs(vout_now / 1.2 - 1)
+  let headroom[k] = margin_now
+  let down_idle[k] = down_now
+  let up_idle[k] = up_now
+  echo "no load, step ending at $end us: vout $&vout_now headroom $&margin_now"
+  let k = k + 1
+end
+
 let vout_error_pct = vecmax(errors)
 let vin_gate_min_v = vecmin(headroom)
 

@@ -959,3 +959,18 @@ sample 3 converge, and ``opguess.py --refit`` gives UX the mean of
 power-ups at slow_cold and fast_hot (1.77 V there). Inserting the
 comparator's devices had moved the mismatch draws of every device, so the
 samples were new ones.
+
+With that guess the dc bench's full run still met samples at slow_cold
+(22 and 27) and fast_hot (3) that found no operating point at no load,
+and no single guess for UX served all four failing samples (scratch runs
+of their decks with UX from VIN less 0.05 V to the old guess, or none).
+Every failure lay at no load, where UX is at its balance; at 20 mA each
+point converged. Reaching no load from 20 mA by a DC sweep of the load
+failed in two other samples at tt, and in the nominal deck at 12 mA,
+where the pull-up's load window switches. The dc bench now takes no load
+from a transient that starts at the converged operating point of 20 mA
+and 2.2 V, drops the load to none and steps the supply through the
+corner's own to 3.6 V, each level settled for 18 us. The 90 samples and
+the three corners then ran with no fallback, with the corners' figures as
+before (0.61, 0.54 and 0.92 % of output error; ``signoff sim dc`` at each
+corner).
