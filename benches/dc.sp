@@ -83,31 +83,42 @@ tran 20n 65u 0 50n
 let gate_margin = v(vin) - v(xdut.xreg.gate)
 let down_gate = v(xdut.xreg.xcore.xslew_xdrv_b)
 let up_gate = v(vin) - v(xdut.xreg.xcore.xslew_xdrv_d)
-* settled levels over the last 2 us of each step; each measure starts from
-* -1, because a failed meas keeps its old value
-foreach end 22 45 65
-  let vout_now = -1
-  let margin_now = -1
-  let down_now = -1
-  let up_now = -1
-  let from = ($end - 2) * 1e-6
-  let to = $end * 1e-6
-  meas tran vout_now avg v(vout) from=$&from to=$&to
-  meas tran margin_now avg gate_margin from=$&from to=$&to
-  meas tran down_now avg down_gate from=$&from to=$&to
-  meas tran up_now avg up_gate from=$&from to=$&to
-  if vout_now < 0 | margin_now < 0
-    echo "dc: no-load level at $end us not measured"
-    quit 1
-  end
-  let errors[k] = 100 * abs(vout_now / 1.2 - 1)
-  let headroom[k] = margin_now
-  let down_idle[k] = down_now
-  let up_idle[k] = up_now
-  echo "no load, step ending at $end us: vout $&vout_now headroom $&margin_now"
-  let k = k + 1
+* settled levels over the last 2 us of each step, each measure under a
+* name of its own and from -1, because a failed meas keeps its old value
+let vout_nl_1 = -1
+let vout_nl_2 = -1
+let vout_nl_3 = -1
+let margin_nl_1 = -1
+let margin_nl_2 = -1
+let margin_nl_3 = -1
+meas tran vout_nl_1 avg v(vout) from=20u to=22u
+meas tran vout_nl_2 avg v(vout) from=43u to=45u
+meas tran vout_nl_3 avg v(vout) from=63u to=65u
+meas tran margin_nl_1 avg gate_margin from=20u to=22u
+meas tran margin_nl_2 avg gate_margin from=43u to=45u
+meas tran margin_nl_3 avg gate_margin from=63u to=65u
+meas tran down_nl_1 avg down_gate from=20u to=22u
+meas tran down_nl_2 avg down_gate from=43u to=45u
+meas tran down_nl_3 avg down_gate from=63u to=65u
+meas tran up_nl_1 avg up_gate from=20u to=22u
+meas tran up_nl_2 avg up_gate from=43u to=45u
+meas tran up_nl_3 avg up_gate from=63u to=65u
+if vout_nl_1 < 0 | vout_nl_2 < 0 | vout_nl_3 < 0 | margin_nl_1 < 0 | margin_nl_2 < 0 | margin_nl_3 < 0
+  echo "dc: a no-load level was not measured"
+  quit 1
 end
-
+let errors[3] = 100 * abs(vout_nl_1 / 1.2 - 1)
+let errors[4] = 100 * abs(vout_nl_2 / 1.2 - 1)
+let errors[5] = 100 * abs(vout_nl_3 / 1.2 - 1)
+let headroom[3] = margin_nl_1
+let headroom[4] = margin_nl_2
+let headroom[5] = margin_nl_3
+let down_idle[3] = down_nl_1
+let down_idle[4] = down_nl_2
+let down_idle[5] = down_nl_3
+let up_idle[3] = up_nl_1
+let up_idle[4] = up_nl_2
+let up_idle[5] = up_nl_3
 let vout_error_pct = vecmax(errors)
 let vin_gate_min_v = vecmin(headroom)
 
