@@ -209,7 +209,7 @@ XHL   HD   LO   VIN VIN sg13_hv_pmos w=1u l=0.5u
 * Level of VOUT
 * ---------------------------------------------------------------------------
 
-* LO is high while VOUT is below its target plus 40 to 65 mV. After a large
+* LO is high while VOUT is below its target plus 40 to 70 mV. After a large
 * overshoot the amplifier drives the gate past its no-load level, and with
 * the pass device off the divider's 40 uA draws VOUT down at up to
 * 0.4 V/us, which the pull-down's detector takes for a load edge. Its kick
@@ -218,18 +218,21 @@ XHL   HD   LO   VIN VIN sg13_hv_pmos w=1u l=0.5u
 * While LO is low the pull-down is held off (XHL) and the follow-on sink
 * open (XFL), and the amplifier alone brings VOUT down.
 * Three 4u/2u inputs on VFB against two on REFF put the threshold 19 to
-* 33 mV above REFF at VFB (ss at -40 C to ff at 125 C) with 2 mV of 1 sigma
+* 35 mV above REFF at VFB (ss at -40 C to ff at 125 C) with 2 mV of 1 sigma
 * of mismatch (30 seeds of the kit's mismatch models, scratch DC runs of
-* the comparator alone). The lowest seed, 14.8 mV at ss and -40 C, stays
+* the comparator alone). The lowest seed, 15.2 mV at ss and -40 C, stays
 * above the 9.4 mV at most between VFB and REFF that the worst sample of
 * output_accuracy_mismatch (1.57 %) leaves, so LO is high at rest.
 * tail, one VBP unit
 XLT   LC   VBP  VIN VIN sg13_hv_pmos w=4u l=4u
-XLP1  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
-XLP2  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
-XLP3  LN1  VFB  LC  VIN sg13_hv_pmos w=4u l=2u
-XLR1  LN2  REFF LC  VIN sg13_hv_pmos w=4u l=2u
-XLR2  LN2  REFF LC  VIN sg13_hv_pmos w=4u l=2u
+* inputs in a well of their own on LC: with the well on VIN, their
+* gate-well capacitance coupled the supply into REFF and cost 2.7 dB of
+* supply rejection at 100 kHz (failure notes)
+XLP1  LN1  VFB  LC  LC  sg13_hv_pmos w=4u l=2u
+XLP2  LN1  VFB  LC  LC  sg13_hv_pmos w=4u l=2u
+XLP3  LN1  VFB  LC  LC  sg13_hv_pmos w=4u l=2u
+XLR1  LN2  REFF LC  LC  sg13_hv_pmos w=4u l=2u
+XLR2  LN2  REFF LC  LC  sg13_hv_pmos w=4u l=2u
 XLM1  LN1  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
 XLM2  LN2  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
 * weak long PMOS against a wide NMOS puts the threshold low, under the

@@ -934,7 +934,8 @@ with the higher conductance A follows VOUT for only about 15 ns, B's drive
 grows with the slope instead of exponentially with A's fall, and the kick
 came 7 ns later.
 
-Attempt 3 is the cell as committed: the one-unit diode, and LO holds the
+Attempt 3 is the cell as committed, but for the well of the comparator's
+inputs (below): the one-unit diode, and LO holds the
 pull-down off through HD while VOUT is above its target plus 40 to 65 mV
 (and for the cross-hold time after), besides opening the follow-on sink.
 Every stuck case returned to 1.2 V. A first layout put the comparator's
@@ -974,3 +975,15 @@ corner's own to 3.6 V, each level settled for 18 us. The 90 samples and
 the three corners then ran with no fallback, with the corners' figures as
 before (0.61, 0.54 and 0.92 % of output error; ``signoff sim dc`` at each
 corner).
+
+With the comparator's inputs in the VIN well, ``signoff run`` gave supply
+rejection at 100 kHz of 39.5, 40.2 and 39.0 dB at tt, slow_cold and
+fast_hot (42.2 dB at tt before the comparator), and model_psr_agreement
+rose to 2.95, 2.98 and 2.25 dB (limit 3 dB). The inputs' gate-well
+capacitance coupled the supply into REFF, which sits behind the
+soft-start's 200 kOhm. With the inputs in a well of their own on their
+sources, as the amplifier's input pair has, ``signoff sim psr`` gave
+42.0, 42.6 and 41.1 dB and ``signoff sim model`` 0.04, 0.16 and 0.19 dB.
+The comparator's threshold, with 30 mismatch seeds a corner as before,
+lies 19 to 35 mV above REFF at VFB (lowest seed 15.2 mV, at ss and
+-40 C).

@@ -98,12 +98,13 @@ def plan(devices):
     # gained 25 fF.
     # the level comparator of VOUT in rows of its own beside the input pair,
     # which shares its inputs, so that the slew rows keep their width; its
-    # PMOS row has a well of its own, as the VIN well spans the lower rows
+    # inputs have a well of their own on their sources, and its tail and
+    # inverter stand in the slew rows
     comparator = [d for n, d in devices.items() if n.startswith("xslew.xdrv.xl")]
-    comp_p = [d for d in comparator if "pmos" in d[1]]
+    comp_p = [d for d in comparator if "pmos" in d[1] and d[2][3] != "VIN"]
     comp_n = [d for d in comparator if "nmos" in d[1]]
     slew = [d for n, d in devices.items() if n.startswith("xslew.xdrv.") and d[1].startswith("sg13")
-            and n not in ("xslew.xdrv.xmgd", "xslew.xdrv.xmkc") and d not in comparator]
+            and n not in ("xslew.xdrv.xmgd", "xslew.xdrv.xmkc") and (d not in comparator or d[2][3] == "VIN")]
     # the drivers' gates and detectors at the right, next to the spine: their
     # nets are the ones whose capacitance the transient path feels
     fast = {f"xslew.xdrv.{net}" for net in ("B", "D", "DM", "K", "KD")} | {"xslew.A", "xslew.C"}
