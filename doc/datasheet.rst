@@ -26,10 +26,14 @@ of the pass device (1/500 of its width) raises the amplifier's tail from
 2.25 uA at no load to 46 uA at 20 mA. A class-B path (ldo_slew) senses
 VOUT through MIM capacitors and drives the pass gate with a pull-down and a
 pull-up that are off at rest. The pull-down fires a kick of bounded charge
-through 0.2 pF, and the pull-up stops as the gate reaches the no-load
-level of a replica of the pass device. While the regulator is disabled, a
-clamp keeps the pass gate at VIN through a fast supply ramp and an output
-discharge holds VOUT at 0 V.
+through 0.63 pF: its node falls from VIN to a floor whose depth follows
+temperature, as the gate swing does, and not VIN. The pull-up stops as the
+gate reaches the no-load level of a replica of the pass device. A
+comparator of VFB against REFF holds the pull-down off while VOUT is more
+than 40 to 70 mV above its target, so that the fall of VOUT after an
+overshoot, with the pass device turned off, does not fire it. While the
+regulator is disabled, a clamp keeps the pass gate at VIN through a fast
+supply ramp and an output discharge holds VOUT at 0 V.
 
 The block diagram below shows the signal path.
 
@@ -42,6 +46,7 @@ The block diagram below shows the signal path.
                  |     +--- Rf --NCC-- Cc --------------+   |
                  +--- MF (gate NCC), twin of MF on XB       |
                 ldo_slew: pull-down and pull-up on GATE <---+
+                  (held by a comparator of VFB against REFF)
 
 The error amplifier with its boosters, the compensation and ldo_slew form
 ldo_core. Every block is drawn, and the macro places them and wires them
@@ -67,13 +72,18 @@ The pins of the macro are listed in the table below.
      - battery rail, 2.2 to 3.6 V
    * - VOUT
      - output
-     - 1.2 V core rail, 0 to 20 mA, 100 pF on die
+     - 1.2 V core rail, 0 to 20 mA, 100 pF on die. The stability figures
+       are for the macro's own 100 pF alone. Capacitance that the load
+       adds on VOUT lowers the phase margin at light load and is not
+       covered.
    * - VREF
      - input
      - 0.6 V reference, seen through the 2 us soft-start filter
    * - EN
      - input
-     - enable, VIN domain, active high
+     - enable, VIN domain, active high. The macro has no power-good
+       output: the load-step figures hold from 60 us after EN rises
+       (section 3.2). EN low is no low-power shutdown.
    * - VSS
      - supply
      - ground
@@ -81,7 +91,7 @@ The pins of the macro are listed in the table below.
 2.1 Outline and pin positions
 -----------------------------
 
-The macro is a rectangle of 819.1 x 719.5 um (0.589 mm2) with its origin
+The macro is a rectangle of 862.24 x 719.52 um (0.620 mm2) with its origin
 at the lower-left corner. Every pin is a TopMetal2 rectangle at the
 outline, as the table below gives it from the LEF abstract
 (build/lef/ldo.lef, written with the GDS by scripts/layout_ldo.py). The
@@ -99,23 +109,23 @@ macro's free area only.
      - Note
    * - VIN
      - TopMetal2
-     - 0.0, 486.5 to 10.0, 493.7
+     - 0.00, 486.45 to 10.00, 493.65
      - left edge; the bar runs 170 um over the pass device's source bar
    * - VOUT
      - TopMetal2
-     - 0.0, 474.3 to 10.0, 481.5
+     - 0.00, 474.25 to 10.00, 481.45
      - left edge; the bar runs 160 um over the pass device's drain bar
    * - VSS
      - TopMetal2
-     - 0.0, 389.8 to 10.0, 399.8
+     - 0.00, 389.75 to 10.00, 399.75
      - left edge, end of the 10 um VSS track
    * - VREF
      - TopMetal2
-     - 0.0, 379.8 to 10.0, 382.8
+     - 0.00, 379.75 to 10.00, 382.75
      - left edge, beside the soft-start
    * - EN
      - TopMetal2
-     - 809.1, 411.8 to 819.1, 414.8
+     - 852.24, 411.75 to 862.24, 414.75
      - right edge, beside the bias block
 
 The blocks stand in two rows with a wiring channel between them. The lower
@@ -131,8 +141,8 @@ with TopMetal2 lines to one TopMetal1 track a net in the channel.
 -----------
 
 Every figure names its source and run. Extraction means the regulator with
-the Magic extraction of the drawn ldo_core and the schematics of the other
-blocks. Schematic means the whole regulator from its schematics, before the
+every block as its Magic extraction. Schematic means the whole regulator
+from its schematics, before the
 core was drawn. Model means the Python model of section 4. Minimum, typical
 and maximum are taken over the three sign-off corners: tt (3.3 V, 27 C),
 slow_cold (ss, 2.2 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C,
@@ -145,24 +155,22 @@ bcs passives). The runs are named in the table below.
    * - Run
      - What was run
    * - A
-     - the clean-clone CI run of commit 3be181b: ``signoff run
-       signoff/ldo.toml``, ``signoff/ldo_core.toml`` and
-       ``signoff/ldo_macro.toml``, with every block simulated as its
-       extraction (the pass device's fingers merged) and the mission
-       bench's output error on the extraction of the whole macro, with
-       the loadstep and mission figures that those benches print
-   * - C
-     - ``signoff sim signoff/ldo.toml model`` at each corner on commit
-       c3cbdf4 (extraction for the transistor figures, model for the
-       model's), before ldo_slew was rebuilt; the row model_psr_agreement
-       is taken from run A
+     - ``signoff run`` of ``signoff/ldo.toml``, ``signoff/ldo_core.toml``
+       and ``signoff/ldo_macro.toml`` on commit ad8fcb7, each ended
+       ``SIGNOFF PASS``: every row at each corner with the mismatch
+       samples and the planted faults, and the model bench; every block
+       simulated as its extraction (the pass device's fingers merged),
+       the mission bench's output error also on the extraction of the
+       whole macro
+   * - B
+     - ``signoff sim signoff/ldo.toml`` of the lockout and ota benches,
+       which no row holds, at each corner on commit ad8fcb7
    * - D
      - ``signoff sim signoff/ldo.toml noise`` at each corner on commit
        b54e53a (extraction, .noise), before ldo_slew was rebuilt; the
-       noise bench was not run again
-   * - E
-     - ``signoff sim signoff/ldo.toml lockout`` at each corner on commit
-       1c3cc86 (extraction of the bias and soft-start blocks)
+       noise bench was not run again, and the noise figures of section
+       3.2 come from the model bench's .noise run of the transistors in
+       run A
 
 3.2 Characteristics
 -------------------
@@ -185,7 +193,7 @@ the specification's, and a row that misses it is marked.
    * - output error, mission profile
      -
      - 7.4
-     - 11.0
+     - 11.1
      - mV
      - at most 30
      - extraction
@@ -200,8 +208,8 @@ the specification's, and a row that misses it is marked.
      - A
    * - output accuracy, 30 mismatch seeds
      -
-     - 1.07
-     - 1.75
+     - 1.10
+     - 1.50
      - %
      - at most 2.5
      - extraction
@@ -217,11 +225,11 @@ the specification's, and a row that misses it is marked.
    * - load regulation, small signal at 20 mA, 2.2 V
      - 0.128
      - 0.142
-     - 0.165
+     - 0.164
      - mV/mA
      -
      - extraction
-     - C
+     - A
    * - supply rejection at DC, 20 mA, 2.2 V
      - 78.8
      - 79.6
@@ -231,48 +239,48 @@ the specification's, and a row that misses it is marked.
      - extraction
      - A
    * - supply rejection at 100 kHz, 20 mA, 2.2 V
-     - 41.2
-     - 42.2
+     - 41.1
+     - 42.0
      -
      - dB
      - at least 26
      - extraction
      - A
    * - supply rejection at 1 MHz (stretch)
-     - 20.7
+     - 20.6
      - 21.8
      -
      - dB
      - at least 20
      - extraction
      - A
-   * - phase margin, 0 to 20 mA
-     - 55.8
-     - 61.9
+   * - phase margin, 0 to 20 mA, the macro's 100 pF alone on VOUT
+     - 61.6
+     - 62.5
      -
      - deg
      - at least 45
      - extraction
      - A
    * - unity-gain frequency, no load
-     - 0.70
-     - 0.78
-     - 0.79
+     - 0.69
+     - 0.75
+     - 0.75
      - MHz
      -
      - extraction
      - A
    * - unity-gain frequency, 20 mA
-     - 14.2
-     - 15.9
-     - 16.7
+     - 13.9
+     - 15.6
+     - 16.3
      - MHz
      -
      - extraction
      - A
    * - booster loop margin (ldo_core)
-     - 64.4
-     - 64.7
+     - 64.3
+     - 64.6
      -
      - deg
      - at least 45
@@ -280,7 +288,7 @@ the specification's, and a row that misses it is marked.
      - A
    * - quiescent current, no load (tt only)
      -
-     - 102.5
+     - 107.5
      -
      - uA
      - at most 120
@@ -296,8 +304,8 @@ the specification's, and a row that misses it is marked.
      - A
    * - start-up peak
      -
-     - 1.202
-     - 1.213
+     - 1.203
+     - 1.214
      - V
      - at most 1.32
      - extraction
@@ -312,44 +320,44 @@ the specification's, and a row that misses it is marked.
      - A
    * - load-step undershoot, 0 to 20 mA in 1 us
      -
-     - 100.9
-     - 113.2
+     - 102.8
+     - 113.1
      - mV
      - at most 150
      - extraction
      - A
    * - load-step overshoot, 20 to 0 mA in 1 us
      -
-     - 101.1
-     - 121.3
+     - 102.6
+     - 123.4
      - mV
      - at most 150
      - extraction
      - A
-   * - output noise at 1 kHz, 20 mA
+   * - output noise at 1 kHz, 20 mA, 2.2 V
      - 238
      - 260
      - 291
      - nV/rtHz
      -
      - extraction, .noise
-     - D
-   * - output noise at 100 kHz, 20 mA
+     - A
+   * - output noise at 100 kHz, 20 mA, 2.2 V
      - 71
      - 90
      - 105
      - nV/rtHz
      -
      - extraction, .noise
-     - D
-   * - output noise, 10 Hz to 100 kHz, 20 mA
-     - 37.9
+     - A
+   * - output noise, 10 Hz to 100 kHz, 20 mA, 2.2 V
+     - 37.8
      - 41.4
-     - 44.0
+     - 43.9
      - uV rms
      -
      - extraction, .noise
-     - D
+     - A
    * - VIN lockout, rising threshold
      - 1.857
      - 1.930
@@ -357,7 +365,7 @@ the specification's, and a row that misses it is marked.
      - V
      -
      - extraction
-     - E
+     - B
    * - VIN lockout, falling threshold
      - 1.688
      - 1.784
@@ -365,18 +373,18 @@ the specification's, and a row that misses it is marked.
      - V
      -
      - extraction
-     - E
+     - B
    * - drawn area of ldo_core
      -
-     - 127,065
+     - 142,757
      -
      - um2
      -
      - layout
      - A
-   * - drawn area of the macro, 819.1 x 719.5 um
+   * - drawn area of the macro, 862.24 x 719.52 um
      -
-     - 582,806
+     - 613,501
      -
      - um2
      -
@@ -388,22 +396,52 @@ both edges: the undershoot is the largest fall of VOUT below the level
 settled before an edge, after either edge, and the overshoot the largest
 rise above it. At every corner the pull-down fires once on the rising edge
 and the pull-up once on the release, and neither fires on the 10 to 20 to 10
-mA steps, which stay inside the load windows and move VOUT by 15 mV at most.
-The dip after the release is 0 to 11.3 mV. The design aims at 120 mV at the
-three corners, which fast_hot misses by 1 mV on the release. While the
-pull-up conducts late in the release edge, VOUT carries a ripple near 20 MHz
-of about 7 and 18 mV peak to peak at tt and slow_cold and 1 mV at fast_hot
-(a scratch estimate, VOUT less its 100 ns running mean, on the raw files of
-run A), below the overshoot peak. With EN low, a supply ramping in 0.5 us
-lifts VOUT by 35.7 mV at most on the extraction of the whole macro (mission
-bench, run A); the disabled level is 0 V.
+mA steps, which stay inside the load windows and move VOUT by 15.7 mV at
+most. The dip after the release is 0 to 5.7 mV, and the pull-down does not
+fire after the release: the level comparator holds it off while VOUT is
+more than 40 to 70 mV above its target. The design aims at 120 mV at the
+three corners, which fast_hot misses by 3 mV on the release. While
+the pull-up conducts late in the release edge, VOUT carries a ripple near
+20 MHz of some 10 to 20 mV peak to peak at tt and slow_cold, below the
+overshoot peak. With EN low, a supply ramping in 0.5 us lifts VOUT by
+34.3 mV at most on the extraction of the whole macro (mission bench, run
+A); the disabled level is 0 V.
 
-The output noise is the .noise result of ngspice at 20 mA, at the corner's
-own supply. The bench first checks that the kit's rppd and rhigh models
+The load-step figures hold from 60 us after EN rises, once the transient
+path's hold-off has ended and its detectors have settled. The hold-off
+lasts up to 40 us, the time that an eighth of a bias unit (0.09 uA at ss
+and -40 C) takes to charge its 2 pF to half of a 3.6 V supply, and the
+pull-up detector's node C, held at ground until then, recharges its 8 pF
+at half a unit to the detector's gate-source voltage (0.62 V at tt) in
+some 14 us at slow_cold, so 20 us are allowed for it. A 0 to 20 mA step or
+its release in 1 us before then fails the undershoot or overshoot row. The
+mission bench's 0 to 20 to 0 mA pulse, 30 to 40 us after EN, comes before
+then: at slow_cold VOUT falls to 1.100 V and rises to 1.359 V on
+the extraction of the whole macro (run A), and returns to regulation.
+
+The load-step figures are for an edge from a settled output, at least 2 us
+after the previous load edge. The pull-down re-arms 0.6 to 1.4 us after a
+firing and its kick node recharges over 1.4 to 1.8 us (the cell's
+sizing). Four 0 to 20 to 0 mA pulses with edges 2 us apart fired the
+pull-down once on each rising edge, with 99 to 114 mV of undershoot at the
+three corners (scratch runs of the loadstep deck with that load, on the
+tree of commit be0a1a0). Edges closer than the drivers take to re-arm get
+a smaller kick or none and fail the undershoot row.
+
+With EN low the supply current is not specified and is not small. With the
+bias off, the load-window replica nodes of ldo_slew (HE, HU and HL) have
+no defined level, and the inverters that read them conduct; the level
+comparator's node LN2 is not held either. EN low is no low-power
+shutdown.
+
+The output noise is the .noise result of ngspice at 20 mA and 2.2 V, the
+transistor figures of the model bench (run A). The noise bench, at the
+corner's own supply, first checks that the kit's rppd and rhigh models
 make 4kTR of thermal noise in .noise (ratio 1.000001 at every corner in
-run D), and that no device's contribution to the output is negative or not
-a number (5,045 generators checked). The largest single source is the
-200 kOhm rhigh of the soft-start filter, whose corner lies near 90 kHz.
+run D), and that no device's contribution to the output is negative or
+not a number (5,045 generators checked in run D); it was not run again.
+In run D the largest single source was the 200 kOhm rhigh of the
+soft-start filter, whose corner lies near 90 kHz.
 
 4. Model
 ========
@@ -420,7 +458,8 @@ and VOUT; the output with the MIM array, the wire loads, the divider and
 the load, which is an ideal sink; the input pair with its tail and the
 adaptive replicas; the folding nodes XA and XB with their sinks, cascodes,
 boosters and lead-lag capacitors; the mirror onto GATE; Cc, Rf, MF and its
-twin; and the devices of ldo_slew, which are off at rest. VBP, VBN and ENA
+twin; and the devices of ldo_slew, which are off at rest but for the floor
+reference of its kick and the level comparator. VBP, VBN and ENA
 follow VIN as the bias block's own simulation gives, and REFF is held by
 the soft-start capacitor. Supply rejection is the solve with VIN driven,
 the loop gain is the return ratio of the pass device's transconductance,
@@ -444,7 +483,7 @@ or the bench fails.
 ----------------------------------
 
 The model's figures and the transistors' are compared in the table below
-(run C, at 20 mA and 2.2 V). The row model_psr_agreement holds the
+(run A, at 20 mA and 2.2 V). The row model_psr_agreement holds the
 difference at 100 kHz to at most 3 dB.
 
 .. list-table::
@@ -456,51 +495,48 @@ difference at 100 kHz to at most 3 dB.
      - slow_cold
      - fast_hot
    * - rejection at 100 kHz (dB)
-     - 46.4 / 46.8
-     - 47.9 / 48.2
-     - 44.5 / 44.9
+     - 42.1 / 42.0
+     - 42.8 / 42.6
+     - 40.9 / 41.1
    * - difference at 100 kHz (dB)
-     - 0.38
-     - 0.33
-     - 0.44
+     - 0.04
+     - 0.16
+     - 0.19
    * - rejection at DC (dB)
      - 79.6 / 79.6
      - 78.9 / 78.8
-     - 75.1 / 78.9
+     - 79.3 / 79.2
    * - rejection at 1 MHz (dB)
-     - 24.0 / 26.5
-     - 25.3 / 27.9
-     - 21.9 / 24.5
+     - 20.6 / 21.8
+     - 21.3 / 22.4
+     - 19.2 / 20.6
    * - load regulation (mV/mA)
      - 0.142 / 0.142
      - 0.128 / 0.128
-     - 0.172 / 0.165
+     - 0.167 / 0.164
    * - noise at 1 kHz (nV/rtHz)
      - 259 / 260
      - 237 / 238
      - 290 / 291
    * - noise at 100 kHz (nV/rtHz)
-     - 88.8 / 90.0
-     - 70.4 / 71.5
-     - 104.5 / 105.3
+     - 88.3 / 89.8
+     - 69.8 / 71.2
+     - 104.1 / 105.1
    * - noise, 10 Hz to 100 kHz (uV rms)
      - 41.2 / 41.4
-     - 37.6 / 37.9
-     - 43.8 / 44.0
+     - 37.5 / 37.8
+     - 43.8 / 43.9
    * - loop margin at 20 mA, model only (deg)
-     - 48.0
-     - 42.8
-     - 53.4
+     - 61.7
+     - 60.3
+     - 63.5
 
-At fast_hot the model's rejection at DC and its load regulation are 3.7 dB
-and 5 % worse than the transistors'. The junction conductances are in the
-model, so the difference lies in a conductance that the device parameters
-read here do not carry; its source was not found. At 1 MHz the model is
-2.5 to 2.7 dB pessimistic at every corner; the resistors' body
-capacitance, which the kit's resistor model holds inside and does not
-report, is left out. The model's loop margin is the return ratio of the
-pass device, not the loop broken at the pass drain as in the loop bench,
-and is not compared with the locked phase-margin row.
+At 1 MHz the model is 1.2 to 1.4 dB pessimistic at every corner; the
+resistors' body capacitance, which the kit's resistor model holds inside
+and does not report, is left out. At fast_hot the model's load regulation
+is 2 % worse than the transistors'. The model's loop margin is the return
+ratio of the pass device, not the loop broken at the pass drain as in the
+loop bench, and is not compared with the locked phase-margin row.
 
 4.3 Output-error budget
 -----------------------
@@ -511,7 +547,7 @@ and current factor, 4.5 mV um and 0.4 % um for the HV PMOS, and 1.5 % um
 for the rppd sheet resistance, all read from the kit's mismatch libraries.
 A current error on a folding node is divided by the transconductance of one
 side of the input pair, and every input offset reaches VOUT doubled. The
-3-sigma terms at 20 mA are listed in the table below (run C, model).
+3-sigma terms at 20 mA are listed in the table below (run A, model).
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +591,7 @@ side of the input pair, and every input offset reaches VOUT doubled. The
      - 6.8
 
 The linear sum is 45 % of the specification's 30 mV. The 30-seed
-mismatch run of the transistors (run A) stays within 1.75 %, or 21 mV,
+mismatch run of the transistors (run A) stays within 1.50 %, or 18 mV,
 which includes the systematic error of 6 to 11 mV.
 
 5. Typical curves
@@ -568,17 +604,15 @@ the 0 to 20 mA edge, the release, and the 10 to 20 to 10 mA steps.
 
 .. image:: img/loadstep_vout_extracted.png
 
-Supply rejection at 20 mA and 2.2 V, model and transistors (run C).
+Supply rejection at 20 mA and 2.2 V, model and transistors (run A).
 
 .. image:: img/psr_model.png
 
-Loop gain at the eight loads of the loop bench, extraction
-(``signoff sim signoff/ldo.toml loop --corner tt`` on commit c3cbdf4).
+Loop gain at the eight loads of the loop bench, extraction (run A).
 
 .. image:: img/loop_gain.png
 
-Start-up from enable at no load and 20 mA, extraction
-(``signoff sim signoff/ldo.toml startup --corner tt`` on commit c3cbdf4).
+Start-up from enable at no load and 20 mA, extraction (run A).
 
 .. image:: img/startup_vout.png
 
@@ -586,7 +620,7 @@ Output noise density at 20 mA, .noise result (run D).
 
 .. image:: img/noise_density.png
 
-Layout of ldo_core, 349 x 342 um, drawn by the layout script (commit 733c5d6).
+Layout of ldo_core, 392.5 x 363.7 um, drawn by the layout script (commit ad8fcb7).
 
 .. image:: img/ldo_core_layout.png
 
@@ -680,9 +714,10 @@ The changes of this macro and their reasons are listed in the table below.
    * - transient path
      - the differentiator MF only
      - ldo_slew: detectors coupled to VOUT, a pull-down that fires a
-       kick of bounded charge, a pull-up that stops at a replica's
-       no-load gate level, load windows, cross hold, hold-off after
-       enable
+       kick of bounded charge whose floor follows temperature, not VIN,
+       a pull-up that stops at a replica's no-load gate level, load
+       windows, cross hold, a comparator that holds the pull-down off
+       while VOUT is above its target, hold-off after enable
      - the differentiator moves Cc times the VOUT swing into a gate that
        needs about eight times that
    * - disabled state
@@ -700,16 +735,14 @@ The changes of this macro and their reasons are listed in the table below.
 =============
 
 Every block and the macro are drawn, and every row of the specification
-is simulated with every block extracted. At fast_hot and no load the
-loop bench's operating point needs ngspice's transient fallback with the
-drawn pass device, so phase_margin there (55.8 deg) comes from that
-point. On a 0 to 10 mA step, which no row holds, the pull-down
-fires twice at fast_hot. The stretch row load_undershoot_stretch (80 mV)
-is missed at every corner. At the crossings of the specification's ranges
-(make crossings on commit 1c3cc86, every block extracted) load_undershoot
-is missed at the five crossings at 125 C and 2.2 V (217.4 to 224.6 mV),
-because the kick's charge follows VIN while the gate swing that the pass
-device needs grows with temperature, and the stretch row psrr_1m_stretch
-at three of them (19.25 to 19.90 dB).
-Every open item is listed in the project's pending list, which the
-sign-off run prints, with its figure and run.
+is simulated with every block extracted. At two crossings of the
+specification's ranges (ff, 125 C, 2.2 V, with bcs and with wcs passives)
+the loop bench's operating point at one load needs ngspice's transient
+fallback (make crossings on commit ad8fcb7). The stretch row
+load_undershoot_stretch (80 mV) is missed at every corner and crossing,
+and psrr_1m_stretch at five of the 125 C, 2.2 V crossings (19.17 to
+19.96 dB). On the mission's 0 to 10 mA step, which no row holds, VOUT
+rises 20 to 36 mV above its level after the kick, and on its pulse 30 to
+40 us after EN, before the load-step figures hold, VOUT rises some
+165 mV at slow_cold. Every open item is listed in the project's pending
+list, which the sign-off run prints, with its figure and run.

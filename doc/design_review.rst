@@ -336,10 +336,10 @@ section 4, on the extracted core.
        200 ns at tt.
      - serious
      - The pull-down is a kick: B empties a node K that idles at VIN
-       behind 0.25 pF, so a firing moves a bounded charge whatever the
-       wiring on B; a one-shot holds B low for about 250 ns while K
-       recharges and a 3 uA follow-on sink acts (failure notes, section
-       21).
+       behind 0.63 pF down to a floor, so a firing moves a bounded charge
+       whatever the wiring on B; a one-shot on a timer of its own holds B
+       low for 0.6 to 1.4 us while a 3 uA follow-on sink acts (failure
+       notes, sections 21 and 32).
      - loadstep bench at every corner in the CI run: one pull-down firing
        on the rising edge and none elsewhere (figures pulldown_rise,
        pulldown_fall, pulldown_mid)
@@ -358,10 +358,10 @@ section 4, on the extracted core.
      - The load step has no margin for the passives and the hot
        low-supply corners.
      - serious
-     - Aim of 120 mV at the three CI corners. It is met at tt and
-       slow_cold and missed at fast_hot, and the 125 C, 2.2 V crossings
-       miss the row, because the kick's charge follows VIN and not the
-       gate swing that temperature sets (failure notes, section 21).
+     - Aim of 120 mV at the three CI corners. The undershoot meets it
+       and the overshoot misses it at fast_hot; every crossing meets both
+       rows since the kick's charge follows temperature and not VIN
+       (failure notes, sections 21 and 32).
      - loadstep bench in the CI run (rows load_undershoot,
        load_overshoot); make crossings (doc/crossings.rst), misses listed
        in signoff/pending
@@ -427,6 +427,27 @@ section 4, on the extracted core.
    * - R32
      - A whole drawn macro can break the CI time.
      - moderate
-     - Not yet applicable: only ldo_core is drawn. The CI wall time is
-       recorded in the README.
+     - Every block is drawn; the CI wall time is recorded in the
+       README.
      - CI wall time in the README, section 4
+   * - R33
+     - tt, 125 C, 2.2 V: 223 mV of undershoot; the kick drew 0.2 pF times
+       VIN.
+     - serious
+     - K falls to a floor that follows temperature, not VIN (failure
+       notes, section 32).
+     - make crossings, crossing tt_hot (doc/crossings.rst)
+   * - R34
+     - The documents gave load-step and stability figures without their
+       conditions, and no current with EN low.
+     - moderate
+     - Wait after EN, edge spacing, added VOUT capacitance and EN-low
+       current stated in the datasheet, sections 2 and 3.2.
+     - none, documents only
+   * - R35
+     - After an early release VOUT stayed near 1.6 V: the divider's fall
+       fired the kick again and again.
+     - serious
+     - A comparator of VFB against REFF holds the pull-down off while VOUT
+       is above its target (failure notes, section 33).
+     - mission bench's pulse at every corner and crossing

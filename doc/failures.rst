@@ -987,3 +987,11 @@ sources, as the amplifier's input pair has, ``signoff sim psr`` gave
 The comparator's threshold, with 30 mismatch seeds a corner as before,
 lies 19 to 35 mV above REFF at VFB (lowest seed 15.2 mV, at ss and
 -40 C).
+
+On commit ad8fcb7 the three sign-off configurations passed (``signoff
+run``, run A of the datasheet): the mission bench's pulse returns to
+regulation at every corner (7.4, 6.5 and 11.1 mV of regulation error at
+tt, slow_cold and fast_hot), load_undershoot is 102.8, 99.5 and 113.1 mV
+and load_overshoot 102.6, 92.9 and 123.4 mV, with one firing of each
+driver per edge and none of the pull-down after a release, and the
+supply rejection at 100 kHz is 42.0, 42.6 and 41.1 dB.

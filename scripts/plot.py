@@ -156,7 +156,7 @@ def main(argv):
         raise SystemExit(__doc__)
     kind, run_dir, out = argv
     if kind == "mission":
-        transient(run_dir, "mission", out, "mission profile (enable, 0/10/20 mA, supply step, 0 mA)")
+        transient(run_dir, "mission", out, "mission profile (enable, 0-20-0 mA pulse, 0/10/20 mA, supply step, 0 mA)")
     elif kind == "loadstep":
         load_edges(run_dir, out)
     elif kind == "loop":
