@@ -744,5 +744,8 @@ and psrr_1m_stretch at five of the 125 C, 2.2 V crossings (19.17 to
 19.96 dB). On the mission's 0 to 10 mA step, which no row holds, VOUT
 rises 20 to 36 mV above its level after the kick, and on its pulse 30 to
 40 us after EN, before the load-step figures hold, VOUT rises some
-165 mV at slow_cold. Every open item is listed in the project's pending
-list, which the sign-off run prints, with its figure and run.
+165 mV at slow_cold. A supply ramp of 0.2 V/us at no load, which no row
+holds, moves VOUT between 1.13 and 1.36 V and fires the pull-down several
+times before it settles (scratch run at tt). Every open item is listed in
+the project's pending list, which the sign-off run prints, with its
+figure and run.
