@@ -91,6 +91,12 @@ let vout_nl_3 = -1
 let margin_nl_1 = -1
 let margin_nl_2 = -1
 let margin_nl_3 = -1
+let down_nl_1 = -1
+let down_nl_2 = -1
+let down_nl_3 = -1
+let up_nl_1 = -1
+let up_nl_2 = -1
+let up_nl_3 = -1
 meas tran vout_nl_1 avg v(vout) from=20u to=22u
 meas tran vout_nl_2 avg v(vout) from=43u to=45u
 meas tran vout_nl_3 avg v(vout) from=63u to=65u
@@ -103,7 +109,13 @@ meas tran down_nl_3 avg down_gate from=63u to=65u
 meas tran up_nl_1 avg up_gate from=20u to=22u
 meas tran up_nl_2 avg up_gate from=43u to=45u
 meas tran up_nl_3 avg up_gate from=63u to=65u
+* the idle gate voltages sit just above 0 V, so a level under -0.5 V
+* is taken for a measure that failed
 if vout_nl_1 < 0 | vout_nl_2 < 0 | vout_nl_3 < 0 | margin_nl_1 < 0 | margin_nl_2 < 0 | margin_nl_3 < 0
+  echo "dc: a no-load level was not measured"
+  quit 1
+end
+if down_nl_1 < -0.5 | down_nl_2 < -0.5 | down_nl_3 < -0.5 | up_nl_1 < -0.5 | up_nl_2 < -0.5 | up_nl_3 < -0.5
   echo "dc: a no-load level was not measured"
   quit 1
 end

@@ -35,12 +35,23 @@ save v(vout)
 tran 20n 140u 0 50n uic
 
 * settled level at the end of each phase
+* each measure starts from -1, because a failed meas keeps its old value
+let v_noload = -1
+let v_pulse = -1
+let v_10m = -1
+let v_20m = -1
+let v_supply = -1
+let v_release = -1
 meas tran v_noload  avg v(vout) from=28u  to=30u
 meas tran v_pulse   avg v(vout) from=58u  to=60u
 meas tran v_10m     avg v(vout) from=78u  to=80u
 meas tran v_20m     avg v(vout) from=98u  to=100u
 meas tran v_supply  avg v(vout) from=118u to=120u
 meas tran v_release avg v(vout) from=138u to=140u
+if v_noload < 0 | v_pulse < 0 | v_10m < 0 | v_20m < 0 | v_supply < 0 | v_release < 0
+  echo "mission: a settled level was not measured"
+  quit 1
+end
 
 let errors = abs(vector(6))
 let errors[0] = abs(v_noload - 1.2)

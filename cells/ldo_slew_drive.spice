@@ -114,6 +114,7 @@ XKB   B    KL   VSS VSS sg13_hv_nmos w=2u l=0.5u
 * holds the gate below the no-load level against the amplifier's 2 uA
 * while VOUT is high.
 XFS   GATE KL   FS  VSS sg13_hv_nmos w=2u l=0.5u
+* 2u/0.5u as XFS, a switch that takes little of the sink's headroom
 XFL   FS   LO   FO  VSS sg13_hv_nmos w=2u l=0.5u
 XFO   FO   VBN  VSS VSS sg13_hv_nmos w=6u l=8u
 
@@ -203,6 +204,7 @@ XHDC  HD   VSS          cap_cmim w=7u l=7u
 XHD3  B    HD   VSS VSS sg13_hv_nmos w=1u l=0.5u
 * HD is also held up while VOUT is above its target (LO low), so the
 * pull-down stays off through an overshoot and the hold time after it
+* 1u/0.5u as XHB3, a switch far stronger than HD's half-unit sink
 XHL   HD   LO   VIN VIN sg13_hv_pmos w=1u l=0.5u
 
 * ---------------------------------------------------------------------------
@@ -233,6 +235,7 @@ XLP2  LN1  VFB  LC  LC  sg13_hv_pmos w=4u l=2u
 XLP3  LN1  VFB  LC  LC  sg13_hv_pmos w=4u l=2u
 XLR1  LN2  REFF LC  LC  sg13_hv_pmos w=4u l=2u
 XLR2  LN2  REFF LC  LC  sg13_hv_pmos w=4u l=2u
+* mirror load of VBN unit size, 8 um long for matching
 XLM1  LN1  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
 XLM2  LN2  LN1  VSS VSS sg13_hv_nmos w=2u l=8u
 * weak long PMOS against a wide NMOS puts the threshold low, under the
